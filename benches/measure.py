@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Waveform measurements of the Inistep benches"""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+VREFL = 0.4
+VREFH = 1.4
+LSB = (VREFH - VREFL) / 256
+
+
+class MeasureError(Exception):
+    """A waveform or table that can't give the figure asked for."""
+
+
+# Tables written by ngspice's wrdata (wr_singlescale, wr_vecnames)
+
+def read_table(path, wanted=()):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: the first line must name the columns, starting with time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    missing = [name for name in wanted if name.lower() not in table]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return table
+
+
+# Edges and levels
+
+def crossings(time, values, level, direction="both"):
+    """Times at which values cross level, linearly interpolated."""
+    above = values > level
+    turns = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in turns:
+        rising = bool(above[index + 1])
+        if direction == "rise" and not rising or direction == "fall" and rising:
+            continue
+        v0, v1 = values[index], values[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return found
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, values))
+
+
+def high_intervals(time, signals, level):
+    """(start, end) of the spans in which any of the signals is above level."""
+    spans = []
+    for values in signals:
+        rises = crossings(time, values, level, "rise")
+        falls = crossings(time, values, level, "fall")
+        if values[0] > level:
+            rises.insert(0, time[0])
+        if values[-1] > level:
+            falls.append(time[-1])
+        spans += zip(rises, falls)
+    merged = []
+    for start, end in sorted(spans):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((start, end))
+    return merged
+
+
+def latch_margin(edges, intervals):
+    """Smallest distance from a latch edge to the spans it must avoid; negative inside a span."""
+    if not edges:
+        raise MeasureError("the latch output never switched")
+    if not intervals:
+        raise MeasureError("the phase that the latch must avoid never rose")
+    worst = math.inf
+    for edge in edges:
+        for start, end in intervals:
+            if start <= edge <= end:
+                margin = -min(edge - start, end - edge)
+            else:
+                margin = min(abs(edge - start), abs(edge - end))
+            worst = min(worst, margin)
+    return worst
+
+
+# Conversions
+
+def ideal_output(code):
+    if not 0 <= code <= 255:
+        raise MeasureError(f"code {code} is outside 0 to 255")
+    return VREFL + code * LSB
+
+
+def error_lsb(volts, code):
+    return (volts - ideal_output(code)) / LSB
+
+
+def decode(bits):
+    """The code of eight logic levels, most significant first."""
+    if len(bits) != 8:
+        raise MeasureError(f"a code needs 8 bits, not {len(bits)}")
+    return sum(int(bit) << (7 - index) for index, bit in enumerate(bits))
+
+
+def holds(time, p2, trkl, level):
+    """The instants at which the output track-and-hold opens: P2 falls while TRKL is high."""
+    return [edge for edge in crossings(time, p2, level, "fall") if value_at(time, trkl, edge) > level]
+
+
+def conversions(table, names, vdd, dvdd, period):
+    """(hold time, code, held output) of each conversion in the run."""
+    time = table["time"]
+    found = []
+    for hold in holds(time, table[names["p2"]], table[names["trkl"]], vdd / 2):
+        captured = hold - 8.75 * period
+        if captured < time[0]:
+            continue
+        bits = [value_at(time, table[name], captured) > dvdd / 2 for name in names["din"]]
+        sampled = hold + 0.4 * period
+        if sampled > time[-1]:
+            raise MeasureError(f"the run ends before the output held at {hold * 1e9:.1f} ns can be read")
+        found.append((hold, decode(bits), value_at(time, table[names["vout"]], sampled)))
+    return found
+
+
+def conversion_figures(found, expected):
+    codes = [code for _, code, _ in found]
+    if codes != list(expected):
+        raise MeasureError(f"the run converted {codes}, not {list(expected)}")
+    judged = [(code, error_lsb(volts, code)) for _, code, volts in found[1:]]
+    main = [abs(error) for code, error in judged if code in (85, 170)]
+    if not main:
+        raise MeasureError("no conversion of code 85 or 170 after the first")
+    figures = {"convert_error_lsb": max(main)}
+    for code, error in judged:
+        figures.setdefault(f"code{code}_error_lsb", error)
+    after = {True: [], False: []}
+    for (_, previous, _), (_, code, volts) in zip(found, found[1:]):
+        if code == 0:
+            after[previous >= 128].append(error_lsb(volts, 0))
+    if after[True] and after[False]:
+        figures["code0_history_lsb"] = float(np.mean(after[True]) - np.mean(after[False]))
+    return figures
+
+
+def timing_margin(table, names, vdd):
+    """D1: latched BIT and RST must move while phase 1 is low, latched TRK while P2 is low."""
+    time, level = table["time"], vdd / 2
+    phase1 = high_intervals(time, [table[name] for name in names["phase1"]], level)
+    phase2 = high_intervals(time, [table[name] for name in names["phase2"]], level)
+    bit_edges = [edge for name in names["bit_latches"] for edge in crossings(time, table[name], level)]
+    track_edges = crossings(time, table[names["trkl"]], level)
+    return min(latch_margin(bit_edges, phase1), latch_margin(track_edges, phase2))
+
+
+# Settling against a slower reference run
+
+def phase_ends(table, names, vdd):
+    """Ends of phase 1 and phase 2 in order, as (time, kind), from the first reset cycle on."""
+    time, level = table["time"], vdd / 2
+    resets = crossings(time, table[names["pr"]], level, "rise")
+    if not resets:
+        raise MeasureError("no reset cycle in the run")
+    ends = [(t, 1) for t in crossings(time, table[names["p1e"]], level, "fall")]
+    ends += [(t, 2) for t in crossings(time, table[names["p2e"]], level, "fall")]
+    return [end for end in sorted(ends) if end[0] > resets[0]]
+
+
+def residues(fast, reference, names, vdd, skip_conversions=1):
+    """OUT of the fast run less the reference at each phase end, grouped by conversion and cycle."""
+    runs = []
+    for table in (fast, reference):
+        ends = phase_ends(table, names, vdd)
+        levels = [(kind, value_at(table["time"], table[names["out"]], t)) for t, kind in ends]
+        runs.append(levels)
+    count = min(len(run) for run in runs) // 18
+    if count <= skip_conversions:
+        raise MeasureError(f"only {count} whole conversions in the shorter run")
+    grouped = []
+    for conversion in range(skip_conversions, count):
+        cycles = []
+        for cycle in range(9):
+            pair = []
+            for phase in range(2):
+                index = conversion * 18 + cycle * 2 + phase
+                (kind_fast, out_fast), (kind_ref, out_ref) = runs[0][index], runs[1][index]
+                if kind_fast != kind_ref or kind_fast != phase + 1:
+                    raise MeasureError("the two runs' phases do not line up")
+                pair.append(out_fast - out_ref)
+            cycles.append(pair)
+        grouped.append(cycles)
+    return grouped
+
+
+def settle_figures(grouped):
+    worst = max(abs(value) for conversion in grouped for cycle in conversion for value in cycle)
+    cycle8 = []
+    for conversion in grouped:
+        others = [conversion[cycle][1] for cycle in range(1, 8)]
+        cycle8.append(conversion[8][1] - float(np.mean(others)))
+    return {"settle_error_lsb": worst / LSB, "cycle8_diff_mv": max(cycle8, key=abs) * 1e3}
+
+
+# Command line for the benches' post scripts
+
+CONV_NAMES = {
+    "vout": "v(vout)",
+    "p2": "v(xdut.p2)",
+    "trkl": "v(xdut.trkl)",
+    "din": [f"v(din{bit})" for bit in range(7, -1, -1)],
+    "phase1": ["v(xdut.p1e)", "v(xdut.p1h)", "v(xdut.p1l)", "v(xdut.pr)"],
+    "phase2": ["v(xdut.p2e)", "v(xdut.p2)"],
+    "bit_latches": ["v(xdut.xnov.bitl)", "v(xdut.xnov.rstl)"],
+}
+SETTLE_NAMES = {"out": "v(xdut.out)", "pr": "v(xdut.pr)", "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)"}
+
+
+def corner_value(name, given):
+    if given is not None:
+        return given
+    text = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if text is None:
+        raise MeasureError(f"give --{name} or set SIGNOFF_{name.upper()}")
+    return float(text)
+
+
+def flatten(names):
+    return [name for value in names.values() for name in (value if isinstance(value, list) else [value])]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of an Inistep bench run")
+    parser.add_argument("kind", choices=["conv", "settle"])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--codes", help="codes converted in turn, with commas")
+    parser.add_argument("--period", type=float, default=100e-9, help="clock period of the fast run in s")
+    parser.add_argument("--vdd", type=float)
+    parser.add_argument("--dvdd", type=float)
+    args = parser.parse_args(argv)
+    try:
+        vdd = corner_value("vdd", args.vdd)
+        folder = Path(args.folder)
+        if args.kind == "conv":
+            if not args.codes:
+                raise MeasureError("conv needs --codes")
+            expected = [int(word) for word in args.codes.split(",")]
+            dvdd = corner_value("dvdd", args.dvdd)
+            table = read_table(folder / "conv.dat", flatten(CONV_NAMES))
+            print(f"reading {len(table['time'])} points of {folder / 'conv.dat'}", file=sys.stderr)
+            figures = conversion_figures(conversions(table, CONV_NAMES, vdd, dvdd, args.period), expected)
+            figures["timing_margin_ns"] = timing_margin(table, CONV_NAMES, vdd) * 1e9
+        else:
+            fast = read_table(folder / "fast.dat", flatten(SETTLE_NAMES))
+            reference = read_table(folder / "reference.dat", flatten(SETTLE_NAMES))
+            figures = settle_figures(residues(fast, reference, SETTLE_NAMES, vdd))
+    except (MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

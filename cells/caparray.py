@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+"""Capacitor array netlist writer"""
+
+from pathlib import Path
+
+UNIT = "w=6.61u l=6.61u"
+OUTPUT = Path(__file__).with_name("caparray.spice")
+
+
+def units(prefix, plus, minus, count, note):
+    rows = []
+    for index in range(count):
+        comment = f" $ {note}" if index == 0 else ""
+        rows.append(f"X{prefix}{index:02d} {plus} {minus} cap_cmim {UNIT}{comment}")
+    return rows
+
+
+def netlist():
+    rows = [
+        "* Inistep capacitor array",
+        "* Written by cells/caparray.py from its unit list; edit the script, not this file.",
+        "",
+        ".subckt caparray X OUT C1A C1B T0 T1 T2 T3 M0 VSS",
+        "",
+        "* C1, top plates on the X side",
+        *units("C1U", "C1B", "C1A", 16, "66.6 fF, so C1 = C2 = 1.066 pF and one 2.13 fF cap is 0.2%"),
+        "",
+        "* C2 in feedback",
+        *units("C2U", "X", "OUT", 16, "same unit as C1, interleaved in common centroid"),
+        "",
+        "* Ratio trim on C2",
+        "XCT0A X M0 cap_cmim w=1.332u l=1.332u $ 2.87 fF pair is 0.1% with about 2 fF of switch junction on M0",
+        "XCT0B M0 T0 cap_cmim w=1.332u l=1.332u $ second half of the 0.1% pair",
+        "XCT1 X T1 cap_cmim w=1.14u l=1.14u $ 0.2%, the smallest legal cap",
+        "XCT2 X T2 cap_cmim w=1.633u l=1.633u $ 0.4%",
+        "XCT3 X T3 cap_cmim w=2.331u l=2.331u $ 0.8%, switched on at trim code 0",
+        "",
+        "* Replica of the 0.8% step on C1",
+        "XCR C1B C1A cap_cmim w=2.331u l=2.331u $ same cap as XCT3, so code 0 keeps C1 = C2",
+        "",
+        "* Dummy ring around the 4 by 8 array",
+        *units("CD", "VSS", "VSS", 28, "edge units for etch uniformity, both plates grounded"),
+        "",
+        ".ends caparray",
+        "",
+    ]
+    return "\n".join(rows)
+
+
+if __name__ == "__main__":
+    OUTPUT.write_text(netlist())
+    print(f"wrote {OUTPUT}")

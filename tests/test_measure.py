@@ -1,0 +1,287 @@
+"""Tests of the bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+NS = 1e-9
+
+
+def pulses(time, spans, high=3.3, edge=0.2 * NS):
+    """A logic waveform that is high within each (start, end), with linear edges."""
+    values = np.zeros_like(time)
+    for start, end in spans:
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((end - time) / edge, 0, 1)
+        values = np.maximum(values, high * np.minimum(rise, fall))
+    return values
+
+
+def write_table(path, table):
+    names = list(table)
+    rows = np.column_stack([table[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+# Edges
+
+def test_crossing_of_a_ramp_is_exact():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    values = np.array([0.0, 0.0, 2.0, 2.0])
+    assert measure.crossings(time, values, 0.5) == [pytest.approx(1.25)]
+    assert measure.crossings(time, values, 0.5, "fall") == []
+    assert measure.crossings(time, values[::-1], 1.5, "fall") == [pytest.approx(1.25)]
+
+
+def test_union_of_phases():
+    time = np.linspace(0, 100 * NS, 5001)
+    first = pulses(time, [(10 * NS, 30 * NS)])
+    second = pulses(time, [(25 * NS, 40 * NS), (60 * NS, 70 * NS)])
+    spans = measure.high_intervals(time, [first, second], 1.65)
+    assert len(spans) == 2
+    assert spans[0][0] == pytest.approx(10.1 * NS, abs=0.02 * NS)
+    assert spans[0][1] == pytest.approx(39.9 * NS, abs=0.02 * NS)
+    assert spans[1][1] - spans[1][0] == pytest.approx(9.8 * NS, abs=0.02 * NS)
+
+
+def test_latch_margin_picks_the_nearest_edge_in_either_order():
+    spans = [(0.0, 5.0), (50.0, 95.0)]
+    assert measure.latch_margin([10.0, 47.0], spans) == pytest.approx(3.0)
+    assert measure.latch_margin([47.0, 10.0], spans) == pytest.approx(3.0)
+    assert measure.latch_margin([8.0, 30.0], spans) == pytest.approx(3.0)
+
+
+def test_latch_edge_inside_a_phase_is_negative():
+    assert measure.latch_margin([52.0], [(50.0, 95.0)]) == pytest.approx(-2.0)
+
+
+def test_latch_margin_without_edges_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.latch_margin([], [(0.0, 1.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.latch_margin([1.0], [])
+
+
+# Errors in LSB
+
+def test_ideal_outputs_of_the_specification():
+    assert measure.ideal_output(85) == pytest.approx(0.7320, abs=1e-4)
+    assert measure.ideal_output(170) == pytest.approx(1.0641, abs=1e-4)
+    assert measure.LSB == pytest.approx(3.90625e-3)
+
+
+def test_error_sign_and_scale():
+    assert measure.error_lsb(measure.ideal_output(85) + 2 * 3.90625e-3, 85) == pytest.approx(2.0)
+    assert measure.error_lsb(measure.ideal_output(170) - 0.5 * 3.90625e-3, 170) == pytest.approx(-0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.error_lsb(0.5, 256)
+
+
+def test_decode_is_msb_first():
+    assert measure.decode([0, 1, 0, 1, 0, 1, 0, 1]) == 85
+    assert measure.decode([1, 0, 0, 0, 0, 0, 0, 0]) == 128
+    with pytest.raises(measure.MeasureError):
+        measure.decode([1, 0])
+
+
+# Whole conversions
+
+PERIOD = 100 * NS
+
+
+def conversion_table(codes, outputs, start=150 * NS):
+    """A run in which conversion n starts at start + 900 ns * n and holds outputs[n] at its end."""
+    end = start + 9 * PERIOD * len(codes) + 2 * PERIOD
+    time = np.linspace(0, end, int(end / (0.1 * NS)) + 1)
+    p2_spans, trkl_spans = [], []
+    vout = np.full_like(time, 0.65)
+    for index, volts in enumerate(outputs):
+        first = start + 9 * PERIOD * index
+        for cycle in range(9):
+            p2_spans.append((first + cycle * PERIOD + 52 * NS, first + cycle * PERIOD + 98 * NS))
+        trkl_spans.append((first + 8 * PERIOD + 2 * NS, first + 9 * PERIOD + 2 * NS))
+        vout[time >= first + 8 * PERIOD + 60 * NS] = volts
+    table = {"time": time, "v(vout)": vout, "v(xdut.p2)": pulses(time, p2_spans), "v(xdut.trkl)": pulses(time, trkl_spans)}
+    for bit in range(8):
+        spans = []
+        for index, code in enumerate(codes):
+            if code >> bit & 1:
+                first = start + 9 * PERIOD * index
+                spans.append((first - 450 * NS, first + 450 * NS))
+        table[f"v(din{bit})"] = pulses(time, spans, high=1.2)
+    return table
+
+
+def test_conversions_are_decoded_and_judged():
+    codes = [255, 85, 0, 170, 0]
+    lsb = measure.LSB
+    outputs = [measure.ideal_output(255), measure.ideal_output(85) + 1.5 * lsb, measure.ideal_output(0) + 0.2 * lsb,
+               measure.ideal_output(170) - 0.7 * lsb, measure.ideal_output(0) + 0.9 * lsb]
+    table = conversion_table(codes, outputs)
+    found = measure.conversions(table, measure.CONV_NAMES, 3.3, 1.2, PERIOD)
+    assert [code for _, code, _ in found] == codes
+    figures = measure.conversion_figures(found, codes)
+    assert figures["convert_error_lsb"] == pytest.approx(1.5, abs=1e-6)
+    assert figures["code170_error_lsb"] == pytest.approx(-0.7, abs=1e-6)
+    assert figures["code0_history_lsb"] == pytest.approx(0.7, abs=1e-6)
+
+
+def test_worst_of_85_and_170_in_either_order():
+    lsb = measure.LSB
+    for first, second in ((0.4, -1.2), (-1.2, 0.4)):
+        codes = [0, 85, 170]
+        outputs = [0.4, measure.ideal_output(85) + first * lsb, measure.ideal_output(170) + second * lsb]
+        found = measure.conversions(conversion_table(codes, outputs), measure.CONV_NAMES, 3.3, 1.2, PERIOD)
+        assert measure.conversion_figures(found, codes)["convert_error_lsb"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_wrong_code_sequence_fails():
+    table = conversion_table([255, 85, 0], [1.39, 0.732, 0.4])
+    found = measure.conversions(table, measure.CONV_NAMES, 3.3, 1.2, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_figures(found, [255, 170, 0])
+
+
+def test_first_conversion_is_not_judged():
+    table = conversion_table([85, 0], [0.9, 0.4])
+    found = measure.conversions(table, measure.CONV_NAMES, 3.3, 1.2, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.conversion_figures(found, [85, 0])
+
+
+# Timing margin
+
+def margin_table(bit_edge_ns, trk_fall_ns):
+    time = np.linspace(0, 400 * NS, 40001)
+    phase1 = [(cycle * 100 * NS + 2 * NS, cycle * 100 * NS + 48 * NS) for cycle in range(4)]
+    phase2 = [(cycle * 100 * NS + 52 * NS, cycle * 100 * NS + 98 * NS) for cycle in range(4)]
+    table = {"time": time}
+    for name in measure.CONV_NAMES["phase1"]:
+        table[name] = pulses(time, phase1)
+    for name in measure.CONV_NAMES["phase2"]:
+        table[name] = pulses(time, phase2)
+    table["v(xdut.xnov.bitl)"] = pulses(time, [(bit_edge_ns * NS, 390 * NS)], edge=0.01 * NS)
+    table["v(xdut.xnov.rstl)"] = pulses(time, [(155 * NS, 256 * NS)], edge=0.01 * NS)
+    table["v(xdut.trkl)"] = pulses(time, [(10 * NS, trk_fall_ns * NS)], edge=0.01 * NS)
+    return table
+
+
+def test_timing_margin_of_known_edges():
+    # Phase 1 falls at 47.9 ns and P2 at 297.9 ns, at half the swing.
+    margin = measure.timing_margin(margin_table(52, 303), measure.CONV_NAMES, 3.3)
+    assert margin == pytest.approx(4.1 * NS, abs=0.02 * NS)
+    margin = measure.timing_margin(margin_table(60, 300), measure.CONV_NAMES, 3.3)
+    assert margin == pytest.approx(2.1 * NS, abs=0.02 * NS)
+
+
+def test_latched_edge_inside_phase_one_is_caught():
+    margin = measure.timing_margin(margin_table(20, 303), measure.CONV_NAMES, 3.3)
+    assert margin < 0
+
+
+# Settling
+
+def settle_table(period, residue_of, conversions=3, start=150 * NS):
+    """OUT steps to a new level in every phase; residue_of(conversion, cycle, phase) is added at the phase end."""
+    end = start + 9 * period * conversions + period
+    time = np.linspace(0, end, int(end / (0.05 * NS)) + 1)
+    half = period / 2
+    p1, p2, pr = [], [], []
+    out = np.full_like(time, 0.9)
+    for conversion in range(conversions):
+        for cycle in range(9):
+            first = start + (conversion * 9 + cycle) * period
+            p1.append((first + 2 * NS, first + half - 2 * NS))
+            p2.append((first + half + 2 * NS, first + period - 2 * NS))
+            if cycle == 0:
+                pr.append((first + 2 * NS, first + half - 2 * NS))
+            for phase, (span_start, span_end) in enumerate((p1[-1], p2[-1])):
+                level = 0.5 + 0.05 * cycle + 0.02 * phase
+                inside = (time >= span_start) & (time < span_end + half / 2)
+                out[inside] = level + residue_of(conversion, cycle, phase)
+    return {"time": time, "v(xdut.out)": out, "v(xdut.pr)": pulses(time, pr),
+            "v(xdut.p1e)": pulses(time, p1), "v(xdut.p2e)": pulses(time, p2)}
+
+
+def test_settling_residue_and_cycle_eight():
+    lsb = measure.LSB
+
+    def fast_residue(conversion, cycle, phase):
+        if cycle == 8 and phase == 1:
+            return 0.3 * lsb
+        return 0.1 * lsb if phase == 1 else 0.0
+
+    fast = settle_table(100 * NS, fast_residue)
+    reference = settle_table(200 * NS, lambda *_: 0.0)
+    grouped = measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3)
+    assert len(grouped) == 2
+    figures = measure.settle_figures(grouped)
+    assert figures["settle_error_lsb"] == pytest.approx(0.3, abs=1e-6)
+    assert figures["cycle8_diff_mv"] == pytest.approx(0.2 * lsb * 1e3, abs=1e-6)
+
+
+def test_settling_of_the_reference_counts_with_its_sign():
+    lsb = measure.LSB
+    fast = settle_table(100 * NS, lambda *_: 0.0)
+    reference = settle_table(200 * NS, lambda conversion, cycle, phase: 0.45 * lsb if (conversion, cycle) == (1, 3) else 0.0)
+    figures = measure.settle_figures(measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3))
+    assert figures["settle_error_lsb"] == pytest.approx(0.45, abs=1e-6)
+
+
+def test_first_conversion_is_skipped_in_settling():
+    lsb = measure.LSB
+    fast = settle_table(100 * NS, lambda conversion, *_: 2 * lsb if conversion == 0 else 0.0)
+    reference = settle_table(200 * NS, lambda *_: 0.0)
+    figures = measure.settle_figures(measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3))
+    assert figures["settle_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+# Bad input
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.dat")
+
+
+def test_garbled_line_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    path.write_text("time v(a)\n0 1\n1e-9 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+    path.write_text("time v(a)\n0 1\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path)
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "run.dat"
+    write_table(path, {"time": np.array([0.0, 1e-9]), "v(a)": np.array([0.0, 1.0])})
+    assert measure.read_table(path, ["v(a)"])["v(a)"][1] == 1.0
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["v(b)"])
+
+
+def test_command_line_fails_on_a_broken_run(tmp_path, capsys):
+    (tmp_path / "conv.dat").write_text("time v(vout)\n0 nan\n1 0\n")
+    assert measure.main(["conv", str(tmp_path), "--codes", "85", "--vdd", "3.3", "--dvdd", "1.2"]) == 1
+    assert "error:" in capsys.readouterr().err
+
+
+def test_command_line_prints_figures(tmp_path, capsys):
+    codes = [255, 85, 0, 170, 0]
+    outputs = [1.39, measure.ideal_output(85) + 0.5 * measure.LSB, 0.4, measure.ideal_output(170), 0.4]
+    table = conversion_table(codes, outputs)
+    margins = margin_table(52, 303)
+    for name in ("v(xdut.p1e)", "v(xdut.p1h)", "v(xdut.p1l)", "v(xdut.pr)", "v(xdut.p2e)", "v(xdut.xnov.bitl)", "v(xdut.xnov.rstl)"):
+        table[name] = np.interp(table["time"], margins["time"], margins[name])
+    write_table(tmp_path / "conv.dat", {name: values[::10] for name, values in table.items()})
+    assert measure.main(["conv", str(tmp_path), "--codes", "255,85,0,170,0", "--vdd", "3.3", "--dvdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "convert_error_lsb = 0.5" in printed
+    assert "timing_margin_ns" in printed
