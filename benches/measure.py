@@ -185,40 +185,47 @@ def timing_margin(table, names, vdd):
 
 # Settling against a slower reference run
 
-def phase_ends(table, names, vdd):
-    """Ends of phase 1 and phase 2 in order, as (time, kind), from the first reset cycle on."""
+def conversion_phases(table, names, vdd, dvdd):
+    """(code, start, [(end of phase, kind)] * 18) of each whole conversion, from its reset cycle on."""
     time, level = table["time"], vdd / 2
     resets = crossings(time, table[names["pr"]], level, "rise")
     if not resets:
         raise MeasureError("no reset cycle in the run")
     ends = [(t, 1) for t in crossings(time, table[names["p1e"]], level, "fall")]
     ends += [(t, 2) for t in crossings(time, table[names["p2e"]], level, "fall")]
-    return [end for end in sorted(ends) if end[0] > resets[0]]
+    ends.sort()
+    found = []
+    for index, start in enumerate(resets):
+        stop = resets[index + 1] if index + 1 < len(resets) else time[-1]
+        mine = [end for end in ends if start < end[0] <= stop]
+        if len(mine) < 18 and index + 1 == len(resets):
+            break
+        if len(mine) != 18 or [kind for _, kind in mine] != [1, 2] * 9:
+            raise MeasureError(f"the conversion from {start * 1e9:.1f} ns has {len(mine)} phase ends, not 9 of each phase in turn")
+        bits = [value_at(time, table[name], start) > dvdd / 2 for name in names["din"]]
+        found.append((decode(bits), start, mine))
+    return found
 
 
-def residues(fast, reference, names, vdd, skip_conversions=1):
-    """OUT of the fast run less the reference at each phase end, grouped by conversion and cycle."""
-    runs = []
-    for table in (fast, reference):
-        ends = phase_ends(table, names, vdd)
-        levels = [(kind, value_at(table["time"], table[names["out"]], t)) for t, kind in ends]
-        runs.append(levels)
-    count = min(len(run) for run in runs) // 18
-    if count <= skip_conversions:
-        raise MeasureError(f"only {count} whole conversions in the shorter run")
+def residues(table, names, vdd, dvdd, period, reference_period):
+    """OUT of each fast conversion less that of the same conversion in the reference section, at every phase end."""
+    sections = {period: [], reference_period: []}
+    for code, start, ends in conversion_phases(table, names, vdd, dvdd):
+        length = (ends[-1][0] - start) / 9
+        nearest = min(sections, key=lambda candidate: abs(candidate - length))
+        if abs(nearest - length) > 0.2 * nearest:
+            raise MeasureError(f"the conversion from {start * 1e9:.1f} ns runs at neither clock period")
+        levels = [value_at(table["time"], table[names["out"]], t) for t, _ in ends]
+        sections[nearest].append((code, levels))
+    fast, reference = sections[period][1:], sections[reference_period][1:]
+    if not fast or len(fast) != len(reference):
+        raise MeasureError(f"{len(fast)} fast and {len(reference)} reference conversions after the first of each")
     grouped = []
-    for conversion in range(skip_conversions, count):
-        cycles = []
-        for cycle in range(9):
-            pair = []
-            for phase in range(2):
-                index = conversion * 18 + cycle * 2 + phase
-                (kind_fast, out_fast), (kind_ref, out_ref) = runs[0][index], runs[1][index]
-                if kind_fast != kind_ref or kind_fast != phase + 1:
-                    raise MeasureError("the two runs' phases do not line up")
-                pair.append(out_fast - out_ref)
-            cycles.append(pair)
-        grouped.append(cycles)
+    for (code, levels), (reference_code, reference_levels) in zip(fast, reference):
+        if code != reference_code:
+            raise MeasureError(f"a fast conversion of code {code} lines up with a reference of code {reference_code}")
+        differences = [a - b for a, b in zip(levels, reference_levels)]
+        grouped.append([differences[cycle * 2:cycle * 2 + 2] for cycle in range(9)])
     return grouped
 
 
@@ -242,7 +249,8 @@ CONV_NAMES = {
     "phase2": ["v(xdut.p2e)", "v(xdut.p2)"],
     "bit_latches": ["v(xdut.xnov.bitl)", "v(xdut.xnov.rstl)"],
 }
-SETTLE_NAMES = {"out": "v(xdut.out)", "pr": "v(xdut.pr)", "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)"}
+SETTLE_NAMES = {"out": "v(xdut.out)", "pr": "v(xdut.pr)", "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)",
+                "din": CONV_NAMES["din"]}
 
 
 def corner_value(name, given):
@@ -263,26 +271,27 @@ def main(argv=None):
     parser.add_argument("kind", choices=["conv", "settle"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--codes", help="codes converted in turn, with commas")
-    parser.add_argument("--period", type=float, default=100e-9, help="clock period of the fast run in s")
+    parser.add_argument("--period", type=float, default=100e-9, help="clock period of the judged conversions in s")
+    parser.add_argument("--reference", type=float, default=200e-9, help="clock period of the reference conversions in s")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--dvdd", type=float)
     args = parser.parse_args(argv)
     try:
         vdd = corner_value("vdd", args.vdd)
+        dvdd = corner_value("dvdd", args.dvdd)
         folder = Path(args.folder)
         if args.kind == "conv":
             if not args.codes:
                 raise MeasureError("conv needs --codes")
             expected = [int(word) for word in args.codes.split(",")]
-            dvdd = corner_value("dvdd", args.dvdd)
             table = read_table(folder / "conv.dat", flatten(CONV_NAMES))
             print(f"reading {len(table['time'])} points of {folder / 'conv.dat'}", file=sys.stderr)
             figures = conversion_figures(conversions(table, CONV_NAMES, vdd, dvdd, args.period), expected)
             figures["timing_margin_ns"] = timing_margin(table, CONV_NAMES, vdd) * 1e9
         else:
-            fast = read_table(folder / "fast.dat", flatten(SETTLE_NAMES))
-            reference = read_table(folder / "reference.dat", flatten(SETTLE_NAMES))
-            figures = settle_figures(residues(fast, reference, SETTLE_NAMES, vdd))
+            table = read_table(folder / "settle.dat", flatten(SETTLE_NAMES))
+            print(f"reading {len(table['time'])} points of {folder / 'settle.dat'}", file=sys.stderr)
+            figures = settle_figures(residues(table, SETTLE_NAMES, vdd, dvdd, args.period, args.reference))
     except (MeasureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

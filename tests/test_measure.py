@@ -187,40 +187,60 @@ def test_latched_edge_inside_phase_one_is_caught():
 
 # Settling
 
-def settle_table(period, residue_of, conversions=3, start=150 * NS):
-    """OUT steps to a new level in every phase; residue_of(conversion, cycle, phase) is added at the phase end."""
-    end = start + 9 * period * conversions + period
+def settle_table(codes, residue_of, periods=(200 * NS, 100 * NS), start=300 * NS, fast_codes=None):
+    """A reference section then a fast one, each converting codes; OUT takes a new level in every phase,
+    plus residue_of(section, conversion, cycle, phase) in the fast section."""
+    plan, first = [], start
+    for section, period in enumerate(periods):
+        for index, code in enumerate(fast_codes if section and fast_codes else codes):
+            plan.append((section, index, code, first, period))
+            first += 9 * period
+    end = first + 50 * NS
     time = np.linspace(0, end, int(end / (0.05 * NS)) + 1)
-    half = period / 2
     p1, p2, pr = [], [], []
     out = np.full_like(time, 0.9)
-    for conversion in range(conversions):
+    din = {bit: [] for bit in range(8)}
+    for section, index, code, begin, period in plan:
+        half = period / 2
+        for bit in range(8):
+            if code >> bit & 1:
+                din[bit].append((begin - 4 * period, begin + 4 * period))
         for cycle in range(9):
-            first = start + (conversion * 9 + cycle) * period
-            p1.append((first + 2 * NS, first + half - 2 * NS))
-            p2.append((first + half + 2 * NS, first + period - 2 * NS))
+            cycle_start = begin + cycle * period
+            p1.append((cycle_start + 2 * NS, cycle_start + half - 2 * NS))
+            p2.append((cycle_start + half + 2 * NS, cycle_start + period - 2 * NS))
             if cycle == 0:
-                pr.append((first + 2 * NS, first + half - 2 * NS))
+                pr.append(p1[-1])
             for phase, (span_start, span_end) in enumerate((p1[-1], p2[-1])):
-                level = 0.5 + 0.05 * cycle + 0.02 * phase
+                level = 0.5 + 0.05 * cycle + 0.02 * phase + 0.001 * code
                 inside = (time >= span_start) & (time < span_end + half / 2)
-                out[inside] = level + residue_of(conversion, cycle, phase)
-    return {"time": time, "v(xdut.out)": out, "v(xdut.pr)": pulses(time, pr),
-            "v(xdut.p1e)": pulses(time, p1), "v(xdut.p2e)": pulses(time, p2)}
+                out[inside] = level + residue_of(section, index, cycle, phase)
+    table = {"time": time, "v(xdut.out)": out, "v(xdut.pr)": pulses(time, pr),
+             "v(xdut.p1e)": pulses(time, p1), "v(xdut.p2e)": pulses(time, p2)}
+    for bit in range(8):
+        table[f"v(din{bit})"] = pulses(time, din[bit], high=1.2)
+    return table
+
+
+CODES = [0, 255, 0, 170]
+
+
+def judge(table):
+    return measure.settle_figures(measure.residues(table, measure.SETTLE_NAMES, 3.3, 1.2, 100 * NS, 200 * NS))
 
 
 def test_settling_residue_and_cycle_eight():
     lsb = measure.LSB
 
-    def fast_residue(conversion, cycle, phase):
+    def residue(section, index, cycle, phase):
+        if section == 0:
+            return 0.0
         if cycle == 8 and phase == 1:
             return 0.3 * lsb
         return 0.1 * lsb if phase == 1 else 0.0
 
-    fast = settle_table(100 * NS, fast_residue)
-    reference = settle_table(200 * NS, lambda *_: 0.0)
-    grouped = measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3)
-    assert len(grouped) == 2
+    grouped = measure.residues(settle_table(CODES, residue), measure.SETTLE_NAMES, 3.3, 1.2, 100 * NS, 200 * NS)
+    assert len(grouped) == 3
     figures = measure.settle_figures(grouped)
     assert figures["settle_error_lsb"] == pytest.approx(0.3, abs=1e-6)
     assert figures["cycle8_diff_mv"] == pytest.approx(0.2 * lsb * 1e3, abs=1e-6)
@@ -228,18 +248,30 @@ def test_settling_residue_and_cycle_eight():
 
 def test_settling_of_the_reference_counts_with_its_sign():
     lsb = measure.LSB
-    fast = settle_table(100 * NS, lambda *_: 0.0)
-    reference = settle_table(200 * NS, lambda conversion, cycle, phase: 0.45 * lsb if (conversion, cycle) == (1, 3) else 0.0)
-    figures = measure.settle_figures(measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3))
+    table = settle_table(CODES, lambda section, index, cycle, phase: 0.45 * lsb if (section, index, cycle) == (0, 2, 3) else 0.0)
+    figures = judge(table)
     assert figures["settle_error_lsb"] == pytest.approx(0.45, abs=1e-6)
+    table = settle_table(CODES, lambda section, index, cycle, phase: -0.25 * lsb if (section, index, cycle, phase) == (1, 3, 8, 1) else 0.0)
+    assert judge(table)["cycle8_diff_mv"] == pytest.approx(-0.25 * lsb * 1e3, abs=1e-6)
 
 
-def test_first_conversion_is_skipped_in_settling():
+def test_first_conversion_of_each_section_is_skipped():
     lsb = measure.LSB
-    fast = settle_table(100 * NS, lambda conversion, *_: 2 * lsb if conversion == 0 else 0.0)
-    reference = settle_table(200 * NS, lambda *_: 0.0)
-    figures = measure.settle_figures(measure.residues(fast, reference, measure.SETTLE_NAMES, 3.3))
-    assert figures["settle_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    table = settle_table(CODES, lambda section, index, *_: 2 * lsb if index == 0 else 0.0)
+    assert judge(table)["settle_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_unlike_sections_fail():
+    table = settle_table(CODES, lambda *_: 0.0, fast_codes=[0, 255, 170, 0])
+    with pytest.raises(measure.MeasureError, match="lines up"):
+        judge(table)
+
+
+def test_a_missing_phase_fails():
+    table = settle_table(CODES, lambda *_: 0.0)
+    table["v(xdut.p2e)"] = np.where((table["time"] > 1000 * NS) & (table["time"] < 1100 * NS), 0.0, table["v(xdut.p2e)"])
+    with pytest.raises(measure.MeasureError):
+        judge(table)
 
 
 # Bad input

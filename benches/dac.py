@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Whole-DAC transients for the command benches"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 100e-9
+START = 150e-9
+SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
+
+
+class BenchError(Exception):
+    """A simulation that failed or gave no figure."""
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set: run this bench through signoff")
+    return value
+
+
+def bits(code, width):
+    return [code >> bit & 1 for bit in range(width)]
+
+
+def pwl(levels, changes, high):
+    """A PWL source text that holds levels[0] and steps to levels[n] at changes[n - 1]."""
+    volts = lambda level: high if level else "0"
+    points = [f"0 {volts(levels[0])}"]
+    for level, before, at in zip(levels[1:], levels, changes):
+        points.append(f"{at * 1e9:.3f}n {volts(before)} {at * 1e9 + 0.3:.3f}n {volts(level)}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
+    """The deck text that converts codes in turn at the given trim codes."""
+    offset_bits = bits(trim.twos_complement(offset_code, 5), 5)
+    ratio_bits = bits(trim.twos_complement(ratio_code, 4), 4)
+    conversion = 9 * period
+    changes = [START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
+    stop = START + conversion * len(codes) + 0.5 * period
+    lines = [
+        "Inistep conversions for a command bench",
+        f".include {environment('HEADER')}",
+        f".include {environment('NETLIST')}",
+        f".include {ROOT / 'cells' / 'cdac.spice'}",
+        ".include sequencer.inc",
+        "",
+        "VVDD vdd 0 {vdd}",
+        "VDVDD dvdd 0 {dvdd}",
+        "VREFH refh 0 1.4", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
+        "VREFL refl 0 0.4", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
+        "VVCM cm 0 0.9", "RVCM cm vcm 50", "CVCM vcm 0 20p",
+        "IBIAS ibias 0 10u", "RBIAS ibias 0 10Meg",
+        f"VCLK clks 0 pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)",
+        "RCLK clks clk 200",
+        "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
+        "RRSTN rstns rstn 200",
+    ]
+    for bit in range(8):
+        levels = [code >> bit & 1 for code in codes]
+        lines += [f"VDIN{bit} dins{bit} 0 {pwl(levels, changes, '{dvdd}')}", f"RDIN{bit} dins{bit} din{bit} 200"]
+    for name, values in (("ost", offset_bits), ("rat", ratio_bits)):
+        for bit, value in enumerate(values):
+            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {'{vdd}' if value else '0'}")
+            lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
+    lines += [
+        "XSEQ clk rstn din7 din6 din5 din4 din3 din2 din1 din0 bit rst trk done dvdd 0 sequencer",
+        "XDUT clk bit rst trk ost4 ost3 ost2 ost1 ost0 rat3 rat2 rat1 rat0 vrefh vrefl vcm ibias vout dvdd vdd 0 cdac",
+        "CLOAD vout 0 1p",
+        "CDONE done 0 20f",
+        "",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(flat_names()),
+        f"tran 50p {stop * 1e9:.3f}n",
+        "wrdata run.dat " + " ".join(flat_names()),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+NAMES = {key: measure.CONV_NAMES[key] for key in ("vout", "p2", "trkl", "din")}
+
+
+def flat_names():
+    return measure.flatten(NAMES)
+
+
+def wrapper_text():
+    """The sequencer wrapper, with the Icarus build reached through a link in the run folder."""
+    text = (ROOT / "benches" / "sequencer.inc").read_text()
+    return text.replace("$ROOT/build/sequencer.vvp", "./sequencer.vvp")
+
+
+def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
+    """Run one transient in folder/name and return [(code, held volts)] of every conversion."""
+    built = ROOT / "build" / "sequencer.vvp"
+    if not built.is_file():
+        raise BenchError(f"{built} is missing: run make first")
+    run = Path(folder) / name
+    run.mkdir(parents=True, exist_ok=True)
+    link = run / "sequencer.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(built)
+    (run / "sequencer.inc").write_text(wrapper_text())
+    (run / "deck.sp").write_text(deck(codes, offset_code, ratio_code, period))
+    print(f"{name}: converting {codes} at offset code {offset_code}, ratio code {ratio_code}", file=sys.stderr)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
+    (run / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode or SIM_ERRORS.search(done.stdout + done.stderr):
+        found = SIM_ERRORS.search(done.stdout + done.stderr)
+        raise BenchError(f"ngspice failed in {run}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
+    table = measure.read_table(run / "run.dat", flat_names())
+    vdd, dvdd = float(environment("VDD")), float(environment("DVDD"))
+    found = measure.conversions(table, NAMES, vdd, dvdd, period)
+    got = [code for _, code, _ in found]
+    if got != list(codes):
+        raise BenchError(f"{name} converted {got}, not {list(codes)}")
+    return [(code, volts) for _, code, volts in found]
