@@ -42,12 +42,21 @@ def pwl(levels, changes, high):
     return "pwl(" + " ".join(points) + ")"
 
 
+def per_conversion(value, count):
+    values = list(value) if isinstance(value, (list, tuple)) else [value] * count
+    if len(values) != count:
+        raise BenchError(f"{len(values)} trim codes for {count} conversions")
+    return values
+
+
 def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
-    """The deck text that converts codes in turn at the given trim codes."""
-    offset_bits = bits(trim.twos_complement(offset_code, 5), 5)
-    ratio_bits = bits(trim.twos_complement(ratio_code, 4), 4)
+    """The deck text that converts codes in turn; a trim code may be one for each conversion."""
+    offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, len(codes))]
+    ratios = [bits(trim.twos_complement(code, 4), 4) for code in per_conversion(ratio_code, len(codes))]
     conversion = 9 * period
     changes = [START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
+    # Trim bits move in the reset cycle, where OUT is reset anyway.
+    trim_changes = [START + conversion * index + 0.1 * period for index in range(1, len(codes))]
     stop = START + conversion * len(codes) + 0.5 * period
     lines = [
         "Inistep conversions for a command bench",
@@ -70,9 +79,10 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
     for bit in range(8):
         levels = [code >> bit & 1 for code in codes]
         lines += [f"VDIN{bit} dins{bit} 0 {pwl(levels, changes, '{dvdd}')}", f"RDIN{bit} dins{bit} din{bit} 200"]
-    for name, values in (("ost", offset_bits), ("rat", ratio_bits)):
-        for bit, value in enumerate(values):
-            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {'{vdd}' if value else '0'}")
+    for name, settings in (("ost", offsets), ("rat", ratios)):
+        for bit in range(len(settings[0])):
+            levels = [setting[bit] for setting in settings]
+            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, trim_changes, '{vdd}')}")
             lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
     lines += [
         "XSEQ clk rstn din7 din6 din5 din4 din3 din2 din1 din0 bit rst trk done dvdd 0 sequencer",
@@ -84,7 +94,7 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(flat_names()),
-        f"tran 50p {stop * 1e9:.3f}n",
+        f"tran 1n {stop * 1e9:.3f}n",
         "wrdata run.dat " + " ".join(flat_names()),
         ".endc",
         ".end",
@@ -117,7 +127,7 @@ def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
     link.symlink_to(built)
     (run / "sequencer.inc").write_text(wrapper_text())
     (run / "deck.sp").write_text(deck(codes, offset_code, ratio_code, period))
-    print(f"{name}: converting {codes} at offset code {offset_code}, ratio code {ratio_code}", file=sys.stderr)
+    print(f"{name}: converting {codes} at offset codes {offset_code}, ratio codes {ratio_code}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode or SIM_ERRORS.search(done.stdout + done.stderr):

@@ -72,7 +72,7 @@ CLOAD vout 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
-tran 50p 9320n
+tran 1n 9320n
 wrdata settle.dat v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 .endc
 .end
