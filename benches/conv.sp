@@ -13,21 +13,21 @@ Inistep conversion of codes 255 85 0 170 0 with its sequencer
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .param vdd=3.3 dvdd=1.2
 
-* Supplies
-VVDD vdd 0 {vdd}
-VDVDD dvdd 0 {dvdd}
+* Supplies, ramped so that the operating point is the unpowered one
+VVDD vdd 0 pwl(0 0 20n {vdd})
+VDVDD dvdd 0 pwl(0 0 20n {dvdd})
 
 * References through the chip's distribution
-VREFH refh 0 1.4
+VREFH refh 0 pwl(0 0 20n 1.4)
 RREFH refh vrefh 50
 CREFH vrefh 0 20p
-VREFL refl 0 0.4
+VREFL refl 0 pwl(0 0 20n 0.4)
 RREFL refl vrefl 50
 CREFL vrefl 0 20p
-VVCM cm 0 0.9
+VVCM cm 0 pwl(0 0 20n 0.9)
 RVCM cm vcm 50
 CVCM vcm 0 20p
-IBIAS ibias 0 10u
+IBIAS ibias 0 pwl(0 0 20n 10u)
 RBIAS ibias 0 10Meg
 
 * Clock and sequencer reset; conversions start at 150 ns, every 900 ns

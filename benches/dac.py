@@ -15,6 +15,8 @@ import trim  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
 START = 150e-9
+# Supplies and inputs rise from zero, so that the operating point is the unpowered circuit
+RAMP = 20e-9
 SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
 
 
@@ -36,7 +38,7 @@ def bits(code, width):
 def pwl(levels, changes, high):
     """A PWL source text that holds levels[0] and steps to levels[n] at changes[n - 1]."""
     volts = lambda level: high if level else "0"
-    points = [f"0 {volts(levels[0])}"]
+    points = [f"0 0 {RAMP * 1e9:g}n {volts(levels[0])}"]
     for level, before, at in zip(levels[1:], levels, changes):
         points.append(f"{at * 1e9:.3f}n {volts(before)} {at * 1e9 + 0.3:.3f}n {volts(level)}")
     return "pwl(" + " ".join(points) + ")"
@@ -65,12 +67,12 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
         f".include {ROOT / 'cells' / 'cdac.spice'}",
         ".include sequencer.inc",
         "",
-        "VVDD vdd 0 {vdd}",
-        "VDVDD dvdd 0 {dvdd}",
-        "VREFH refh 0 1.4", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
-        "VREFL refl 0 0.4", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
-        "VVCM cm 0 0.9", "RVCM cm vcm 50", "CVCM vcm 0 20p",
-        "IBIAS ibias 0 10u", "RBIAS ibias 0 10Meg",
+        "VVDD vdd 0 pwl(0 0 20n {vdd})",
+        "VDVDD dvdd 0 pwl(0 0 20n {dvdd})",
+        "VREFH refh 0 pwl(0 0 20n 1.4)", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
+        "VREFL refl 0 pwl(0 0 20n 0.4)", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
+        "VVCM cm 0 pwl(0 0 20n 0.9)", "RVCM cm vcm 50", "CVCM vcm 0 20p",
+        "IBIAS ibias 0 pwl(0 0 20n 10u)", "RBIAS ibias 0 10Meg",
         f"VCLK clks 0 pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)",
         "RCLK clks clk 200",
         "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",

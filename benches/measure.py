@@ -183,6 +183,156 @@ def timing_margin(table, names, vdd):
     return min(latch_margin(bit_edges, phase1), latch_margin(track_edges, phase2))
 
 
+# Phase timing of the drive chain
+
+def handovers(table, falling, rising, level):
+    """({name: fall}, {name: rise}) of each handover from the falling group of phases to the rising one.
+
+    The falls are the last of each signal in the span of the falling group that ends, the rises the first
+    of each signal in the span of the rising group that follows."""
+    time = table["time"]
+    ending = high_intervals(time, [table[name] for name in falling], level)
+    starting = high_intervals(time, [table[name] for name in rising], level)
+    found = []
+    for index, (start, end) in enumerate(ending):
+        if end >= time[-1]:
+            continue
+
+        # find the span that takes over before the falling group rises again
+        again = ending[index + 1][0] if index + 1 < len(ending) else time[-1]
+        following = [span for span in starting if span[0] > start]
+        if not following or following[0][0] > again:
+            raise MeasureError(f"none of {', '.join(rising)} rose after {end * 1e9:.2f} ns")
+        rise_start, rise_end = following[0]
+
+        # collect the edges of each signal
+        falls, rises = {}, {}
+        for name in falling:
+            edges = [t for t in crossings(time, table[name], level, "fall") if start <= t <= end]
+            if edges:
+                falls[name] = edges[-1]
+        for name in rising:
+            edges = [t for t in crossings(time, table[name], level, "rise") if rise_start <= t <= rise_end]
+            if edges:
+                rises[name] = edges[0]
+        found.append((falls, rises))
+    return found
+
+
+def missing_edges(found, falling_groups, rising_groups):
+    """A line for each handover and group of which no signal switched."""
+    lines = []
+    for falls, rises in found:
+        when = max(falls.values()) * 1e9
+        for group in falling_groups:
+            if not falls.keys() & set(group):
+                lines.append(f"none of {', '.join(group)} fell in the handover at {when:.2f} ns")
+        for group in rising_groups:
+            if not rises.keys() & set(group):
+                lines.append(f"none of {', '.join(group)} rose after {when:.2f} ns")
+    return lines
+
+
+def gap_range(falls, rises):
+    """Shortest and longest time from a fall to a rise in one handover; negative when the phases overlap."""
+    return min(rises.values()) - max(falls.values()), max(rises.values()) - min(falls.values())
+
+
+def early_lead(falls, early, main):
+    """Time from the last fall of the early phases to the first fall of the main ones."""
+    early_edges = [falls[name] for name in early if name in falls]
+    main_edges = [falls[name] for name in main if name in falls]
+    if not early_edges or not main_edges:
+        raise MeasureError(f"a handover lacks a fall of {', '.join(early if not early_edges else main)}")
+    return min(main_edges) - max(early_edges)
+
+
+def pulse_widths(time, values, level):
+    """Widths of the whole pulses, leaving out those cut by the start or end of the run."""
+    return [end - start for start, end in high_intervals(time, [values], level) if time[0] < start and end < time[-1]]
+
+
+def pair_skews(table, enable, complement, level):
+    """Time of each complement edge less that of the enable edge it answers."""
+    time = table["time"]
+    skews = []
+    for direction, opposite in (("rise", "fall"), ("fall", "rise")):
+        edges = crossings(time, table[enable], level, direction)
+        answers = crossings(time, table[complement], level, opposite)
+        if len(edges) != len(answers):
+            raise MeasureError(f"{enable} has {len(edges)} {direction}s but {complement} has {len(answers)} {opposite}s")
+        skews += [answer - edge for edge, answer in zip(edges, answers)]
+    if not skews:
+        raise MeasureError(f"{enable} never switched")
+    return skews
+
+
+def shifter_delays(table, low_side, high_side, low_level, high_level):
+    """Delay of each edge through a level shifter, rises first."""
+    time = table["time"]
+    delays = []
+    for direction in ("rise", "fall"):
+        starts = crossings(time, table[low_side], low_level, direction)
+        ends = crossings(time, table[high_side], high_level, direction)
+        if len(starts) != len(ends):
+            raise MeasureError(f"{low_side} has {len(starts)} {direction}s but {high_side} has {len(ends)}")
+        delays += [end - start for start, end in zip(starts, ends)]
+    if not delays:
+        raise MeasureError(f"{low_side} never switched")
+    return delays
+
+
+def hold_errors(table, names, vdd, settle=5e-9):
+    """VOUT settle seconds after each hold less OUT at the hold."""
+    time = table["time"]
+    found = holds(time, table[names["p2"]], table[names["trkl"]], vdd / 2)
+    if not found:
+        raise MeasureError("the output track-and-hold never held")
+    return [value_at(time, table[names["vout"]], hold + settle) - value_at(time, table[names["out"]], hold)
+            for hold in found]
+
+
+def timing_figures(table, names, vdd, dvdd):
+    time, level = table["time"], vdd / 2
+
+    # check the handovers
+    forward = handovers(table, names["phase1"], names["phase2"], level)
+    backward = handovers(table, names["phase2"], names["phase1"], level)
+    if not forward or not backward:
+        raise MeasureError(f"{len(forward)} handovers to phase 2 and {len(backward)} to phase 1")
+    phase1_groups = [names["early1"], names["main1"]]
+    phase2_groups = [names["early2"], names["main2"]]
+    missing = missing_edges(forward, phase1_groups, phase2_groups) + missing_edges(backward, phase2_groups, phase1_groups)
+    if missing:
+        raise MeasureError("; ".join(missing))
+
+    # measure gaps and leads
+    gaps = [gap_range(falls, rises) for falls, rises in forward + backward]
+    leads = [early_lead(falls, names["early1"], names["main1"]) for falls, _ in forward]
+    leads += [early_lead(falls, names["early2"], names["main2"]) for falls, _ in backward]
+
+    # measure widths, skews and delays
+    widths = [width for name in names["phase1"] + names["phase2"] for width in pulse_widths(time, table[name], level)]
+    if not widths:
+        raise MeasureError("no whole phase in the run")
+    skews = [skew for enable, complement in zip(names["enables"], names["complements"])
+             for skew in pair_skews(table, enable, complement, level)]
+    delays = [delay for low_side, high_side in zip(names["shifter_inputs"], names["shifter_outputs"])
+              for delay in shifter_delays(table, low_side, high_side, dvdd / 2, level)]
+
+    return {
+        "missing_edges": len(missing),
+        "gap_min_ns": min(shortest for shortest, _ in gaps) * 1e9,
+        "gap_max_ns": max(longest for _, longest in gaps) * 1e9,
+        "early_min_ns": min(leads) * 1e9,
+        "phase_min_ns": min(widths) * 1e9,
+        "skew_max_ns": max(abs(skew) for skew in skews) * 1e9,
+        "ls_delay_max_ns": max(delays) * 1e9,
+        "latch_margin_ns": timing_margin(table, names, vdd) * 1e9,
+        "hold_error_mv": max(hold_errors(table, names, vdd), key=abs) * 1e3,
+    }
+
+
 # Settling against a slower reference run
 
 def conversion_phases(table, names, vdd, dvdd):
@@ -251,6 +401,23 @@ CONV_NAMES = {
 }
 SETTLE_NAMES = {"out": "v(xdut.out)", "pr": "v(xdut.pr)", "p1e": "v(xdut.p1e)", "p2e": "v(xdut.p2e)",
                 "din": CONV_NAMES["din"]}
+TIMING_NAMES = {
+    "phase1": ["v(p1e)", "v(p1h)", "v(p1l)", "v(pr)"],
+    "phase2": ["v(p2e)", "v(p2)"],
+    "early1": ["v(p1e)", "v(pr)"],
+    "main1": ["v(p1h)", "v(p1l)"],
+    "early2": ["v(p2e)"],
+    "main2": ["v(p2)"],
+    "enables": ["v(p1e)", "v(p1h)", "v(p1l)", "v(pr)", "v(p2e)", "v(p2)", "v(xth.en)"],
+    "complements": ["v(p1eb)", "v(p1hb)", "v(p1lb)", "v(prb)", "v(p2eb)", "v(p2b)", "v(xth.enb)"],
+    "shifter_inputs": ["v(clkin)", "v(bitin)", "v(rstin)", "v(trkin)"],
+    "shifter_outputs": ["v(clkhv)", "v(bithv)", "v(rsthv)", "v(trkhv)"],
+    "bit_latches": ["v(xnov.bitl)", "v(xnov.rstl)"],
+    "trkl": "v(trkl)",
+    "p2": "v(p2)",
+    "out": "v(out)",
+    "vout": "v(vout)",
+}
 
 
 def corner_value(name, given):
@@ -268,7 +435,7 @@ def flatten(names):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures of an Inistep bench run")
-    parser.add_argument("kind", choices=["conv", "settle"])
+    parser.add_argument("kind", choices=["conv", "settle", "timing"])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--codes", help="codes converted in turn, with commas")
     parser.add_argument("--period", type=float, default=100e-9, help="clock period of the judged conversions in s")
@@ -288,6 +455,10 @@ def main(argv=None):
             print(f"reading {len(table['time'])} points of {folder / 'conv.dat'}", file=sys.stderr)
             figures = conversion_figures(conversions(table, CONV_NAMES, vdd, dvdd, args.period), expected)
             figures["timing_margin_ns"] = timing_margin(table, CONV_NAMES, vdd) * 1e9
+        elif args.kind == "timing":
+            table = read_table(folder / "timing.dat", flatten(TIMING_NAMES))
+            print(f"reading {len(table['time'])} points of {folder / 'timing.dat'}", file=sys.stderr)
+            figures = timing_figures(table, TIMING_NAMES, vdd, dvdd)
         else:
             table = read_table(folder / "settle.dat", flatten(SETTLE_NAMES))
             print(f"reading {len(table['time'])} points of {folder / 'settle.dat'}", file=sys.stderr)

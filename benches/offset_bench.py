@@ -18,7 +18,7 @@ def main():
 
     # Read code 0 at offset codes 0 and 8
     first = dac.convert(folder, "untrimmed", [0, 0], offset_code=[0, 8])
-    step = (first[1][1] - first[0][1]) / 8
+    step = trim.offset_step(first[0][1], first[1][1], 8)
     code = trim.offset_code(first[0][1], step)
     print(f"code-0 error {measure.error_lsb(first[0][1], 0):+.3f} LSB, step {step * 1e3:.4f} mV, offset code {code}",
           file=sys.stderr)

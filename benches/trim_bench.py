@@ -25,7 +25,7 @@ def main():
     # Read codes 0, 64 and 128 at trim code 0, then code 0 at offset code 8 for the step
     held = dac.convert(folder, "readings", [128, 0, 64, 128, 0], offset_code=[0, 0, 0, 0, 8])
     readings = {code: volts for code, volts in held[1:4]}
-    step = (held[4][1] - readings[0]) / 8
+    step = trim.offset_step(readings[0], held[4][1], 8)
     print(f"offset step = {step * 1e3:.4f} mV per code at the output", file=sys.stderr)
     codes = trim.trim(readings, step)
     print(f"trim program: offset code {codes['offset_code']}, ratio code {codes['ratio_code']}, "
@@ -38,14 +38,12 @@ def main():
     # Apply ratio codes that toggle every bit, and hold the inferred C2 to the step table
     toggled = dac.convert(folder, "ratio", [128, 0, 64, 128, 0, 64, 128], ratio_code=[TOGGLED[0]] * 4 + [TOGGLED[1]] * 3)
     table = trim.step_table()
-    base = (1 - codes["share_ratio"]) / codes["share_ratio"]
     misses = []
     for ratio_code, part in zip(TOGGLED, (toggled[1:4], toggled[4:7])):
-        inferred = share({code: volts for code, volts in part})
-        change = (1 - inferred) / inferred / base - 1
-        print(f"ratio code {ratio_code}: C2 moved {change * 100:+.3f}%, the step table says {table[ratio_code] * 100:+.3f}%",
-              file=sys.stderr)
-        misses.append(change - table[ratio_code])
+        miss = trim.table_miss(codes["share_ratio"], share(dict(part)), ratio_code, table)
+        print(f"ratio code {ratio_code}: C2 moved {(table[ratio_code] + miss) * 100:+.3f}% against "
+              f"{table[ratio_code] * 100:+.3f}% in the step table", file=sys.stderr)
+        misses.append(miss)
     worst = max(misses, key=abs)
 
     print(f"offset_step_mv = {step * 1e3:.6g}")

@@ -317,3 +317,255 @@ def test_command_line_prints_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "convert_error_lsb = 0.5" in printed
     assert "timing_margin_ns" in printed
+
+
+# Phase timing
+
+def edges(pairs):
+    """Spans for pulses() from (rise, fall) crossings at half the swing, in ns."""
+    return [((rise - 0.1) * NS, (fall + 0.1) * NS) for rise, fall in pairs]
+
+
+def timing_plan():
+    """(rise, fall) crossings in ns of the phases, latches and level-shifter inputs of a clean run."""
+    return {
+        "v(p2e)": [[-10, 51], [106, 151], [206, 251], [306, 351]],
+        "v(p2)": [[-10, 53], [106.5, 153], [206.5, 253], [306.5, 353]],
+        "v(p1e)": [[55.5, 101], [155.5, 201], [255.5, 301], [355.5, 410]],
+        "v(pr)": [[155.5, 201]],
+        "v(p1l)": [[56, 102.5], [156, 202.5], [256, 302.5]],
+        "v(p1h)": [[356, 410]],
+        "v(xth.en)": [[106.6, 153.2]],
+        "v(xnov.bitl)": [[105.2, 205.1], [305.3, 410]],
+        "v(xnov.rstl)": [[105.4, 205.9]],
+        "v(trkl)": [[55.8, 155.7]],
+        "v(clkin)": [[50, 100], [150, 200], [250, 300], [350, 410]],
+        "v(bitin)": [[100.5, 200.5], [300.5, 410]],
+        "v(rstin)": [[100.5, 200.5]],
+        "v(trkin)": [[50.5, 150.5]],
+    }
+
+
+def timing_table(plan, skews=None, delays=None, pedestals=None):
+    """A run of plan, with each complement answering its enable after skews[enable] ns (0.1 unless given),
+    each level-shifter output following after delays[input] = (rise, fall) ns ((0.5, 0.8) unless given),
+    and VOUT held pedestals[hold] volts above OUT 5 ns after each hold in ns ({153: 1.5e-3} unless given)."""
+    names = measure.TIMING_NAMES
+    time = np.linspace(0, 400 * NS, 40001)
+    table = {"time": time}
+    for name, pairs in plan.items():
+        table[name] = pulses(time, edges(pairs), high=1.2 if name in names["shifter_inputs"] else 3.3)
+
+    # answer each enable
+    for enable, complement in zip(names["enables"], names["complements"]):
+        skew = (skews or {}).get(enable, 0.1)
+        table[complement] = 3.3 - pulses(time, edges([(rise + skew, fall + skew) for rise, fall in plan[enable]]))
+
+    # shift the levels
+    for low_side, high_side in zip(names["shifter_inputs"], names["shifter_outputs"]):
+        rise_delay, fall_delay = (delays or {}).get(low_side, (0.5, 0.8))
+        shifted = [(rise + rise_delay, fall + fall_delay) for rise, fall in plan[low_side]]
+        table[high_side] = pulses(time, edges(shifted))
+
+    # hold OUT, then let VOUT droop by 0.1 mV/ns
+    table["v(out)"] = 0.5 + 2e6 * time
+    table["v(vout)"] = table["v(out)"].copy()
+    for hold, pedestal in sorted((pedestals or {153: 1.5e-3}).items()):
+        after = time >= hold * NS
+        table["v(vout)"][after] = 0.5 + 2e6 * hold * NS + pedestal + 1e5 * (time[after] - (hold + 5) * NS)
+    return table
+
+
+def timing_of(plan, **changes):
+    return measure.timing_figures(timing_table(plan, **changes), measure.TIMING_NAMES, 3.3, 1.2)
+
+
+def test_figures_of_a_clean_run():
+    figures = timing_of(timing_plan())
+    assert figures["missing_edges"] == 0
+    assert figures["gap_min_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["gap_max_ns"] == pytest.approx(5.5, abs=1e-3)
+    assert figures["early_min_ns"] == pytest.approx(1.5, abs=1e-3)
+    assert figures["phase_min_ns"] == pytest.approx(45.0, abs=1e-3)
+    assert figures["skew_max_ns"] == pytest.approx(0.1, abs=1e-3)
+    assert figures["ls_delay_max_ns"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["latch_margin_ns"] == pytest.approx(2.6, abs=1e-3)
+    assert figures["hold_error_mv"] == pytest.approx(1.5, abs=1e-3)
+
+
+def test_handover_edges_and_gaps():
+    table = timing_table(timing_plan())
+    names = measure.TIMING_NAMES
+    forward = measure.handovers(table, names["phase1"], names["phase2"], 1.65)
+    backward = measure.handovers(table, names["phase2"], names["phase1"], 1.65)
+    assert len(forward) == 3 and len(backward) == 4
+    falls, rises = forward[1]
+    assert sorted(falls) == ["v(p1e)", "v(p1l)", "v(pr)"]
+    assert falls["v(p1l)"] == pytest.approx(202.5 * NS, abs=1e-3 * NS)
+    assert rises["v(p2)"] == pytest.approx(206.5 * NS, abs=1e-3 * NS)
+    shortest, longest = measure.gap_range(falls, rises)
+    assert shortest == pytest.approx(3.5 * NS, abs=1e-3 * NS)
+    assert longest == pytest.approx(5.5 * NS, abs=1e-3 * NS)
+    falls, rises = backward[3]
+    assert sorted(rises) == ["v(p1e)", "v(p1h)"]
+    assert measure.gap_range(falls, rises)[0] == pytest.approx(2.5 * NS, abs=1e-3 * NS)
+
+
+@pytest.mark.parametrize("signal, cycle, side, moved, figure, expected", [
+    ("v(p1e)", 0, 0, 54.3, "gap_min_ns", 1.3),
+    ("v(p1e)", 3, 0, 354.6, "gap_min_ns", 1.6),
+    ("v(p2e)", 1, 0, 104.1, "gap_min_ns", 1.6),
+    ("v(p2)", 3, 0, 303.8, "gap_min_ns", 1.3),
+    ("v(p1l)", 0, 0, 57.2, "gap_max_ns", 6.2),
+    ("v(p2)", 3, 0, 307.9, "gap_max_ns", 6.9),
+    ("v(p2e)", 2, 0, 202.0, "gap_min_ns", -0.5),
+])
+def test_gaps_take_the_worst_handover(signal, cycle, side, moved, figure, expected):
+    plan = timing_plan()
+    plan[signal][cycle][side] = moved
+    assert timing_of(plan)[figure] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("signal, cycle, moved, expected", [
+    ("v(p1l)", 0, 101.7, 0.7),
+    ("v(p1l)", 2, 302.1, 1.1),
+    ("v(p2)", 0, 52.2, 1.2),
+    ("v(p2)", 2, 251.9, 0.9),
+    ("v(p1l)", 1, 200.6, -0.4),
+])
+def test_early_leads_of_both_phases(signal, cycle, moved, expected):
+    plan = timing_plan()
+    plan[signal][cycle][1] = moved
+    assert timing_of(plan)["early_min_ns"] == pytest.approx(expected, abs=1e-3)
+
+
+@pytest.mark.parametrize("early, main, expected", [
+    ({"v(p1e)": 1.0, "v(pr)": 1.4}, {"v(p1l)": 2.2}, 0.8),
+    ({"v(p1e)": 1.4, "v(pr)": 1.0}, {"v(p1h)": 3.0, "v(p1l)": 2.2}, 0.8),
+    ({"v(p1e)": 1.0}, {"v(p1h)": 2.2, "v(p1l)": 3.0}, 1.2),
+])
+def test_early_lead_runs_from_the_last_early_fall_to_the_first_main_fall(early, main, expected):
+    names = measure.TIMING_NAMES
+    assert measure.early_lead({**early, **main}, names["early1"], names["main1"]) == pytest.approx(expected)
+    with pytest.raises(measure.MeasureError):
+        measure.early_lead(early, names["early1"], names["main1"])
+
+
+def test_dropout_inside_a_phase_is_not_a_handover():
+    plan = timing_plan()
+    plan["v(p1e)"][1:2] = [[155.5, 180], [181, 201]]
+    plan["v(p2)"][2:3] = [[206.5, 220], [221, 253]]
+    figures = timing_of(plan)
+    assert figures["gap_min_ns"] == pytest.approx(2.5, abs=1e-3)
+    assert figures["gap_max_ns"] == pytest.approx(5.5, abs=1e-3)
+    assert figures["phase_min_ns"] == pytest.approx(13.5, abs=1e-3)
+
+
+def test_shortest_phase_in_either_order():
+    plan = timing_plan()
+    plan["v(pr)"][0][1] = 190
+    plan["v(p2)"][2][1] = 245
+    assert timing_of(plan)["phase_min_ns"] == pytest.approx(34.5, abs=1e-3)
+    plan["v(p2)"][2][1] = 236
+    assert timing_of(plan)["phase_min_ns"] == pytest.approx(29.5, abs=1e-3)
+
+
+def test_skew_is_the_largest_magnitude():
+    plan = timing_plan()
+    assert timing_of(plan, skews={"v(p1e)": -0.3, "v(xth.en)": 0.2})["skew_max_ns"] == pytest.approx(0.3, abs=1e-3)
+    assert timing_of(plan, skews={"v(p1e)": 0.2, "v(xth.en)": -0.35})["skew_max_ns"] == pytest.approx(0.35, abs=1e-3)
+    skews = measure.pair_skews(timing_table(plan, skews={"v(p2)": -0.25}), "v(p2)", "v(p2b)", 1.65)
+    assert skews == [pytest.approx(-0.25 * NS, abs=1e-3 * NS)] * 7
+
+
+def test_level_shifter_delays_of_both_edges():
+    table = timing_table(timing_plan(), delays={"v(trkin)": (0.4, 1.1)})
+    delays = measure.shifter_delays(table, "v(trkin)", "v(trkhv)", 0.6, 1.65)
+    assert delays == [pytest.approx(0.4 * NS, abs=1e-3 * NS), pytest.approx(1.1 * NS, abs=1e-3 * NS)]
+    figures = timing_of(timing_plan(), delays={"v(clkin)": (1.3, 0.6), "v(rstin)": (0.5, 0.9)})
+    assert figures["ls_delay_max_ns"] == pytest.approx(1.3, abs=1e-3)
+    figures = timing_of(timing_plan(), delays={"v(clkin)": (0.6, 0.9), "v(rstin)": (0.5, 1.2)})
+    assert figures["ls_delay_max_ns"] == pytest.approx(1.2, abs=1e-3)
+
+
+def test_latch_margin_of_the_phase_bench():
+    plan = timing_plan()
+    plan["v(trkl)"][0][1] = 154.1
+    assert timing_of(plan)["latch_margin_ns"] == pytest.approx(1.1, abs=1e-3)
+    plan["v(xnov.bitl)"][0][0] = 101.5
+    assert timing_of(plan)["latch_margin_ns"] == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_hold_error_keeps_its_sign():
+    assert timing_of(timing_plan(), pedestals={153: -2.5e-3})["hold_error_mv"] == pytest.approx(-2.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("pedestals, expected", [
+    ({153: 1.0e-3, 253: -2.0e-3}, -2.0),
+    ({153: -2.0e-3, 253: 1.0e-3}, -2.0),
+    ({153: 2.0e-3, 253: -1.0e-3}, 2.0),
+])
+def test_hold_error_of_the_worst_hold(pedestals, expected):
+    plan = timing_plan()
+    plan["v(trkl)"] = [[55.8, 255.7]]
+    assert timing_of(plan, pedestals=pedestals)["hold_error_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_missing_phase_two_fails():
+    plan = timing_plan()
+    del plan["v(p2)"][2]
+    with pytest.raises(measure.MeasureError, match="v\\(p2\\)"):
+        timing_of(plan)
+
+
+def test_skipped_phase_fails():
+    plan = timing_plan()
+    del plan["v(p2)"][2]
+    del plan["v(p2e)"][2]
+    with pytest.raises(measure.MeasureError, match="rose after"):
+        timing_of(plan)
+
+
+def test_missing_early_phase_one_fails():
+    plan = timing_plan()
+    plan["v(p1e)"][2] = [255.5, 302.5]
+    del plan["v(p1e)"][3]
+    del plan["v(p1h)"][0]
+    with pytest.raises(measure.MeasureError):
+        timing_of(plan)
+
+
+def test_missing_complement_or_shifter_edge_fails():
+    table = timing_table(timing_plan())
+    table["v(p1lb)"] = np.full_like(table["time"], 3.3)
+    with pytest.raises(measure.MeasureError, match="v\\(p1lb\\)"):
+        measure.timing_figures(table, measure.TIMING_NAMES, 3.3, 1.2)
+    table = timing_table(timing_plan())
+    table["v(bithv)"] = np.zeros_like(table["time"])
+    with pytest.raises(measure.MeasureError, match="v\\(bithv\\)"):
+        measure.timing_figures(table, measure.TIMING_NAMES, 3.3, 1.2)
+
+
+def test_run_without_a_hold_fails():
+    plan = timing_plan()
+    plan["v(trkl)"] = [[55.8, 150]]
+    with pytest.raises(measure.MeasureError, match="never held"):
+        timing_of(plan)
+
+
+def test_timing_command_line(tmp_path, capsys):
+    table = timing_table(timing_plan())
+    write_table(tmp_path / "timing.dat", table)
+    assert measure.main(["timing", str(tmp_path), "--vdd", "3.3", "--dvdd", "1.2"]) == 0
+    printed = capsys.readouterr().out
+    assert "gap_min_ns = 2.5\n" in printed
+    assert "ls_delay_max_ns = 0.8\n" in printed
+
+    # drop a column
+    del table["v(xth.enb)"]
+    write_table(tmp_path / "timing.dat", table)
+    assert measure.main(["timing", str(tmp_path), "--vdd", "3.3", "--dvdd", "1.2"]) == 1
+    captured = capsys.readouterr()
+    assert "error:" in captured.err and "v(xth.enb)" in captured.err
+    assert captured.out == ""
+    assert measure.main(["timing", str(tmp_path / "absent"), "--vdd", "3.3", "--dvdd", "1.2"]) == 1

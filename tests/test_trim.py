@@ -134,3 +134,33 @@ def test_command_line(capsys):
     assert "ratio_code = 6" in capsys.readouterr().out
     assert trim.main(['{"0": 0.4, "64": 0.65}', "--step", "1e-3"]) == 1
     assert trim.main(["not json", "--step", "1e-3"]) == 1
+
+
+def test_offset_step_from_two_readings():
+    assert trim.offset_step(0.4050, 0.3970, -8) == pytest.approx(1.0e-3)
+    assert trim.offset_step(0.4050, 0.4130, 8) == pytest.approx(1.0e-3)
+    with pytest.raises(trim.TrimError):
+        trim.offset_step(0.405, 0.405, 0)
+    with pytest.raises(trim.TrimError):
+        trim.offset_step(0.405, "high", 8)
+
+
+def test_table_miss_of_a_trim_that_follows_the_table():
+    table = trim.step_table()
+    present = share_of(0.002)
+    for code in (-6, 5):
+        # C2 grows by the table's change, so C2/C1 grows by the same factor
+        c2_over_c1 = (1 - present) / present * (1 + table[code])
+        moved = 1 / (1 + c2_over_c1)
+        assert trim.table_miss(present, moved, code, table) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_table_miss_of_swapped_trim_switches():
+    # Swapped OUT and VCM switches act as switch code 15 - s, so t = -6 acts as t = +5.
+    table = trim.step_table()
+    present = 0.5
+    c2_over_c1 = (1 + table[5]) / (1 + table[0])
+    swapped = 1 / (1 + c2_over_c1)
+    miss = trim.table_miss(present, swapped, -6, table)
+    assert miss == pytest.approx(table[5] - table[-6], rel=1e-9)
+    assert miss > 0.01

@@ -97,6 +97,23 @@ def ratio_code(share, present_code=0, table=None):
     return min(RATIO_CODES, key=miss)
 
 
+def offset_step(code0_volts, moved_volts, moved_code):
+    """Output change per offset code, from code-0 readings at offset codes 0 and moved_code."""
+    if moved_code == 0:
+        raise TrimError("the second reading needs an offset code other than 0")
+    return (reading(moved_volts, "moved reading") - reading(code0_volts, "code-0 reading")) / moved_code
+
+
+def table_miss(present_share, share, ratio_code, table=None, present_code=0):
+    """How far the C2 change inferred between two ratio codes misses the step table, in parts of C1."""
+    table = table or step_table()
+    ratios = [(1 - value) / value for value in (present_share, share) if 0 < value < 1]
+    if len(ratios) != 2:
+        raise TrimError("C1/(C1+C2) must lie between 0 and 1")
+    expected = (1 + table[ratio_code]) / (1 + table[present_code]) - 1
+    return ratios[1] / ratios[0] - 1 - expected
+
+
 def trim(readings, step_volts, units=NOMINAL_UNITS, present_ratio_code=0):
     """Both trim codes from tester readings {0: V, 64: V, 128: V} taken at the present codes."""
     try:

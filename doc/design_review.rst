@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan of Inistep was reviewed before design work by reviewers who had no part in it, working by hand from the specification and the plan alone. A second review of the plan added four cases (S1 to S4). The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - BIT and RST change on the falling CLK edge while P1H, P1L and PR are still high, because the phases lag CLK by the level shifter, the NOR generator and the drivers. For code 170 each 0.1 ns of overlap moves the output by about 3 LSB.
+     - Serious
+     - nonoverlap latches BIT and RST while phase 2 is high and TRK while phase 1 is high, so each control can change only while the phase that it gates is low.
+     - conv prints ``timing_margin_ns``, the smallest time between a latched control edge and the phase edges that it must avoid (1 ns or more). The crossing of DVDD 1.08 V with VDD 3.6 V is run by the timing bench outside CI.
+   * - D2
+     - TRK rose at the start of cycle 8 while the late P2 of cycle 7 was high, so the 1 pF hold load was tied to OUT for about 1 ns. For code 0 after code 255 that moves VOUT by 0.33 V.
+     - Serious
+     - The TRK latch of D1, and the hold switch gated by P2 and the latched TRK.
+     - conv converts 255, 85, 0, 170 and 0 in one transient, so each judged code follows a distant one. settle converts 0, 255, 0 and 170.
+   * - D3
+     - The one-shot ratio trim magnifies reading errors about four times. A settling residue of 1 mV on the MSB step in cycle 8 alone drives the ratio code to the rail.
+     - Serious
+     - Every cycle settles alike within 0.1 mV, the hold pedestal is linear, the trim program averages repeated readings, and the model carries a cycle-8 settling term and the pedestal.
+     - settle prints ``cycle8_diff_mv``. The model's block runs and a trim-program test with a known reading error come with the model and the whole trim program, which are not built yet.
+   * - D4
+     - At 60 s a conversion the benches needed about 130 CPU-minutes, and CI could not close.
+     - Serious
+     - One transient for the readings and one for the trimmed outputs, a short offset bench for the mismatch samples, a 5 MHz reference, circuit faults aimed at the ota bench, and a target of 40 s a conversion.
+     - The first conversion that landed took 83 s a conversion with a 50 ps step, and 28 s with a 1 ns largest step and ngspice's XSPICE step tolerance left at its analog value (see Design failures). The whole CI time is written in the README.
+   * - D5
+     - convert_tt had no budget, and the plan's allocations summed to 2.16 LSB with a 2 mV systematic offset.
+     - Serious
+     - A convert_tt budget of 1.4 LSB, with the systematic offset held to 0.5 mV and settling to 0.1 LSB.
+     - The convert_tt row, and the ota bench, which prints ``offset_mv``.
+   * - D6
+     - The sampling path has two switches in series, and at 2 kOhm each phase 1 at 20 MHz leaves 1.7 LSB.
+     - Minor
+     - 1 kOhm or less for each switch in that path. One tgate is 839 Ohm at worst over 0.35 to 1.5 V at slow_cold.
+     - settle20.
+   * - D7
+     - The 0.1% trim unit, a series pair of minimum caps, comes out near 0.078% with the load of its middle node.
+     - Minor
+     - C1 and C2 are 1.066 pF, so one minimum cap is exactly 0.2%, the pair is sized with about 2 fF on M0, and the trim program takes the step table from the array.
+     - The cap array's own row, once it is drawn. Until then the trim bench holds the inferred C2 change at two ratio codes to the nominal step table within 0.1%.
+   * - D8
+     - 2 kOhm into 1 pF was taken as settled in 3 ns, and the 1 pC kick of the hold load as 5 ns at 130 uA.
+     - Minor
+     - The budget lines were corrected and the output stage carries 290 uA.
+     - settle, with a full 1 V kick at code 255 after code 0.
+   * - S1
+     - No transistor run applies a ratio-trim code, so trim switches wired the wrong way round, or a wrong two's-complement decode of RAT, pass every row and leave about 1.8 LSB of DNL on a part with a +0.63% ratio error.
+     - Serious
+     - RAT carries t in two's complement, and cdac inverts RAT3 for the switch code t + 8.
+     - trim converts 0, 64 and 128 at ratio codes -6 and +5, whose switch codes toggle every bit against each other, and fails unless the inferred change of C2 follows the step table within 0.1%.
+   * - S2
+     - The rows that require the extracted core are judged on schematics, so layout parasitics that slow the OTA can pass the 0.5 LSB settling row while the extracted core misses it.
+     - Serious
+     - trim, settle and agree must build cdac from the extracted OTA, tgate and caparray netlists at every corner, fail if one is missing, and print the source of each figure.
+     - Not built yet: the three cells are not drawn. The rows stand in the pending list until they are.
+   * - S3
+     - The settling bench omitted the full-scale upward step, where the OTA must source the 1 pC kick of the hold load.
+     - Serious
+     - settle and settle20 convert 0, 255, 0 and 170 in turn in the judged run and in the reference, and judge every conversion after the first.
+     - settle and settle20.
+   * - S4
+     - If BIT is left at the last MSB in the reset cycle and only PR is gated by RST, C1 samples VREFH after a code with MSB 1 and the next output rises by 0.5 LSB.
+     - Serious
+     - nonoverlap forces P1L on and P1H off whenever latched RST is high, whatever BIT is, and the sequencer sends BIT = 0 in the reset cycle.
+     - conv converts code 0 after 85 (MSB 0) and after 170 (MSB 1) and prints ``code0_history_lsb``, their difference.
