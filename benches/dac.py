@@ -142,3 +142,12 @@ def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
     if got != list(codes):
         raise BenchError(f"{name} converted {got}, not {list(codes)}")
     return [(code, volts) for _, code, volts in found]
+
+
+def run_bench(main):
+    """Exit with main's status, and with 1 and the reason when a run or a figure fails."""
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError, trim.TrimError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -252,34 +252,30 @@ def pulse_widths(time, values, level):
     return [end - start for start, end in high_intervals(time, [values], level) if time[0] < start and end < time[-1]]
 
 
+def edge_pairs(table, first, second, first_level, second_level, inverted):
+    """Time from each edge of first to the edge of second that answers it, rises of first before falls."""
+    time = table["time"]
+    gaps = []
+    for direction, opposite in (("rise", "fall"), ("fall", "rise")):
+        answer = opposite if inverted else direction
+        starts = crossings(time, table[first], first_level, direction)
+        ends = crossings(time, table[second], second_level, answer)
+        if len(starts) != len(ends):
+            raise MeasureError(f"{first} has {len(starts)} {direction}s but {second} has {len(ends)} {answer}s")
+        gaps += [end - start for start, end in zip(starts, ends)]
+    if not gaps:
+        raise MeasureError(f"{first} never switched")
+    return gaps
+
+
 def pair_skews(table, enable, complement, level):
     """Time of each complement edge less that of the enable edge it answers."""
-    time = table["time"]
-    skews = []
-    for direction, opposite in (("rise", "fall"), ("fall", "rise")):
-        edges = crossings(time, table[enable], level, direction)
-        answers = crossings(time, table[complement], level, opposite)
-        if len(edges) != len(answers):
-            raise MeasureError(f"{enable} has {len(edges)} {direction}s but {complement} has {len(answers)} {opposite}s")
-        skews += [answer - edge for edge, answer in zip(edges, answers)]
-    if not skews:
-        raise MeasureError(f"{enable} never switched")
-    return skews
+    return edge_pairs(table, enable, complement, level, level, inverted=True)
 
 
 def shifter_delays(table, low_side, high_side, low_level, high_level):
     """Delay of each edge through a level shifter, rises first."""
-    time = table["time"]
-    delays = []
-    for direction in ("rise", "fall"):
-        starts = crossings(time, table[low_side], low_level, direction)
-        ends = crossings(time, table[high_side], high_level, direction)
-        if len(starts) != len(ends):
-            raise MeasureError(f"{low_side} has {len(starts)} {direction}s but {high_side} has {len(ends)}")
-        delays += [end - start for start, end in zip(starts, ends)]
-    if not delays:
-        raise MeasureError(f"{low_side} never switched")
-    return delays
+    return edge_pairs(table, low_side, high_side, low_level, high_level, inverted=False)
 
 
 def hold_errors(table, names, vdd, settle=5e-9):

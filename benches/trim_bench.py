@@ -59,8 +59,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (dac.BenchError, measure.MeasureError, trim.TrimError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    dac.run_bench(main)

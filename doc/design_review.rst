@@ -16,7 +16,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - BIT and RST change on the falling CLK edge while P1H, P1L and PR are still high, because the phases lag CLK by the level shifter, the NOR generator and the drivers. For code 170 each 0.1 ns of overlap moves the output by about 3 LSB.
      - Serious
      - nonoverlap latches BIT and RST while phase 2 is high and TRK while phase 1 is high, so each control can change only while the phase that it gates is low.
-     - conv prints ``timing_margin_ns``, the smallest time between a latched control edge and the phase edges that it must avoid (1 ns or more). The crossing of DVDD 1.08 V with VDD 3.6 V is run by the timing bench outside CI.
+     - conv prints ``timing_margin_ns``, the smallest time between a latched control edge and the phase edges that it must avoid (1 ns or more). Outside CI, conv and the timing bench were run at the crossing of DVDD 1.08 V with VDD 3.6 V (slow process, -40 C), where the margin was 2.09 ns in conv and 2.05 ns in the timing bench.
    * - D2
      - TRK rose at the start of cycle 8 while the late P2 of cycle 7 was high, so the 1 pF hold load was tied to OUT for about 1 ns. For code 0 after code 255 that moves VOUT by 0.33 V.
      - Serious
@@ -31,7 +31,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - At 60 s a conversion the benches needed about 130 CPU-minutes, and CI could not close.
      - Serious
      - One transient for the readings and one for the trimmed outputs, a short offset bench for the mismatch samples, a 5 MHz reference, circuit faults aimed at the ota bench, and a target of 40 s a conversion.
-     - The first conversion that landed took 83 s a conversion with a 50 ps step, and 28 s with a 1 ns largest step and ngspice's XSPICE step tolerance left at its analog value (see Design failures). The whole CI time is written in the README.
+     - The first whole-DAC transient took 83 s a conversion with a 50 ps step. With a 1 ns largest step and ngspice's XSPICE step tolerance left at its analog value (see Design failures) the conv deck took 147 s of CPU for its five conversions at tt, 29 s a conversion. The whole CI time is written in the README.
    * - D5
      - convert_tt had no budget, and the plan's allocations summed to 2.16 LSB with a 2 mV systematic offset.
      - Serious
@@ -40,7 +40,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - D6
      - The sampling path has two switches in series, and at 2 kOhm each phase 1 at 20 MHz leaves 1.7 LSB.
      - Minor
-     - 1 kOhm or less for each switch in that path. One tgate is 839 Ohm at worst over 0.35 to 1.5 V at slow_cold.
+     - 1 kOhm or less for each switch in that path. In a block run of the tgate, its on-resistance was 839 Ohm at worst over 0.35 to 1.5 V at slow_cold.
      - settle20.
    * - D7
      - The 0.1% trim unit, a series pair of minimum caps, comes out near 0.078% with the load of its middle node.

@@ -32,4 +32,6 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Operating point failed.** X, M0 and the plates of C1 are reached only through capacitors and open switches, so gmin and source stepping failed and every node read nan. Every simulation now runs with `rshunt=1e12`, which puts 1 TOhm from each node to ground. It moves 1 pF by about 1 uV in a 0.9 us conversion.
 
+**Operating point failed at fast_hot with offset code -6.** The trimmed run of the trim bench stopped with "timestep too small" before its first point, although the same circuit had converged at code 0. With every supply, reference and bias powered at time zero, Newton's method had to find the latch states of nonoverlap and the levels of the floating switch network at once. Every whole-DAC deck now ramps VDD, DVDD, the references, IBIAS and the trim inputs from zero in 20 ns, so the operating point is that of the unpowered circuit, and the circuit powers up before the first clock edge at 50 ns.
+
 **One conversion took 83 s of CPU.** The deck's time step of 50 ps also set ngspice's largest step, and ngspice cuts its truncation tolerance (trtol) from 7 to 1 whenever XSPICE devices such as the sequencer's bridges are present. With a 1 ns step the outputs moved by less than 0.001 LSB and a conversion took 47 s. Setting `xtrtol=7` keeps the analog tolerance, moved the outputs by 0.009 LSB at most, and brought a conversion to 28 s. A looser reltol of 1e-3 instead moved the outputs by 0.016 LSB, which the trim inference would magnify four times, so it was not used. These figures come from the conv deck at tt, converting 255, 85, 0, 170 and 0 in 4.72 us.
