@@ -55,7 +55,7 @@ Outside CI, the conv deck converted at slow_cold and at fast_hot too, with untri
 
 ![Conversion at tt](doc/conversion.png)
 
-One conversion takes about 28 s of CPU at tt: the conv deck's five conversions (4.72 us) took 142 s in the CI run. The whole `.ci/run` took 11 min 7 s on 8 cores, 71 min of CPU, of which `signoff run` took 651 s.
+One conversion takes about 30 s of CPU at tt. The conv deck's five conversions (4.72 us) took 157 s in the CI run, beside seven other simulations, and 147 s alone in `signoff sim signoff/inistep.toml conv --corner tt`. The whole `.ci/run` took 11 min 7 s on 8 cores, 71 min of CPU, of which `signoff run` took 651 s.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending` with their reasons.
 
