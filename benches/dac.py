@@ -35,8 +35,12 @@ def bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
 
 
+def ramp(value):
+    return f"pwl(0 0 {RAMP * 1e9:g}n {value})"
+
+
 def pwl(levels, changes, high):
-    """A PWL source text that holds levels[0] and steps to levels[n] at changes[n - 1]."""
+    """A PWL source text that rises to levels[0] and steps to levels[n] at changes[n - 1]."""
     volts = lambda level: high if level else "0"
     points = [f"0 0 {RAMP * 1e9:g}n {volts(levels[0])}"]
     for level, before, at in zip(levels[1:], levels, changes):
@@ -67,12 +71,12 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
         f".include {ROOT / 'cells' / 'cdac.spice'}",
         ".include sequencer.inc",
         "",
-        "VVDD vdd 0 pwl(0 0 20n {vdd})",
-        "VDVDD dvdd 0 pwl(0 0 20n {dvdd})",
-        "VREFH refh 0 pwl(0 0 20n 1.4)", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
-        "VREFL refl 0 pwl(0 0 20n 0.4)", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
-        "VVCM cm 0 pwl(0 0 20n 0.9)", "RVCM cm vcm 50", "CVCM vcm 0 20p",
-        "IBIAS ibias 0 pwl(0 0 20n 10u)", "RBIAS ibias 0 10Meg",
+        f"VVDD vdd 0 {ramp('{vdd}')}",
+        f"VDVDD dvdd 0 {ramp('{dvdd}')}",
+        f"VREFH refh 0 {ramp('1.4')}", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
+        f"VREFL refl 0 {ramp('0.4')}", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
+        f"VVCM cm 0 {ramp('0.9')}", "RVCM cm vcm 50", "CVCM vcm 0 20p",
+        f"IBIAS ibias 0 {ramp('10u')}", "RBIAS ibias 0 10Meg",
         f"VCLK clks 0 pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)",
         "RCLK clks clk 200",
         "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
