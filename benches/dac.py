@@ -36,7 +36,7 @@ def bits(code, width):
 
 
 def ramp(value):
-    return f"pwl(0 0 {RAMP * 1e9:g}n {value})"
+    return pwl([value], [], value)
 
 
 def pwl(levels, changes, high):
@@ -136,8 +136,8 @@ def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
     print(f"{name}: converting {codes} at offset codes {offset_code}, ratio codes {ratio_code}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
     (run / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode or SIM_ERRORS.search(done.stdout + done.stderr):
-        found = SIM_ERRORS.search(done.stdout + done.stderr)
+    found = SIM_ERRORS.search(done.stdout + done.stderr)
+    if done.returncode or found:
         raise BenchError(f"ngspice failed in {run}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
     table = measure.read_table(run / "run.dat", flat_names())
     vdd, dvdd = float(environment("VDD")), float(environment("DVDD"))
