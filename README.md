@@ -21,7 +21,7 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 Every figure below comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout, since no cell is drawn yet.
 
-The figures were made by `signoff run signoff/inistep.toml` in a CI run (`.ci/run` on a fresh clone) of this design, at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The worst corner is given.
+The figures were made by `signoff run signoff/inistep.toml` in the CI run (`.ci/run` on a fresh clone) of commit 397340c, at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The worst corner is given.
 
 | Specification row | Limit | Result | Worst at | Bench |
 | --- | --- | --- | --- | --- |
