@@ -21,7 +21,7 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 Every figure below comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout, since no cell is drawn yet.
 
-The figures were made by `signoff run signoff/inistep.toml` in the CI run (`.ci/run` on a fresh clone) of commit 397340c, at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The worst corner is given.
+The figures were made by `signoff run signoff/inistep.toml` in the CI run (`.ci/run` on a fresh clone) of commit 02c9c80, at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The worst corner is given.
 
 | Specification row | Limit | Result | Worst at | Bench |
 | --- | --- | --- | --- | --- |
@@ -31,8 +31,8 @@ The figures were made by `signoff run signoff/inistep.toml` in the CI run (`.ci/
 | Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.149 LSB | tt, sample 4 | offset |
 | Code-85 error after the offset trim, before the ratio trim | within 2 LSB | 0.095 LSB | slow_cold | trim |
 | Code-170 error after the offset trim, before the ratio trim | within 2 LSB | 0.178 LSB | slow_cold | trim |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.055 LSB | fast_hot | settle |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.438 LSB | slow_cold | settle20 |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.051 LSB | tt | settle |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.428 LSB | slow_cold | settle20 |
 | OTA DC gain at mid-scale | 66 dB or more | 73.7 dB | fast_hot | ota |
 | OTA phase margin at feedback factor 1 | 60 degrees or more | 69.5 degrees | fast_hot | ota |
 | INL and DNL after both trims, model | 0.5 LSB or less | not built yet | | model |
@@ -44,18 +44,18 @@ The same run printed these figures, which no row judges:
 | Figure | tt | slow_cold | fast_hot | Bench |
 | --- | --- | --- | --- | --- |
 | Smallest latch margin to the phase edges (1 ns or more) | 2.54 ns | | | conv |
-| Code 0 after 170 less code 0 after 85 | -0.003 LSB | | | conv |
+| Code 0 after 170 less code 0 after 85 | -0.002 LSB | | | conv |
 | Systematic OTA input offset | -0.30 mV | -0.38 mV | -0.24 mV | ota |
 | OTA unity-gain frequency | 70.4 MHz | 79.2 MHz | 66.5 MHz | ota |
 | Output change per offset trim code | 1.055 mV | 0.945 mV | 1.155 mV | trim |
-| Cycle-8 settling residue less that of cycles 1 to 7 | 0.13 mV | 0.12 mV | 0.18 mV | settle |
+| Cycle-8 settling residue less that of cycles 1 to 7 | 0.12 mV | 0.13 mV | 0.18 mV | settle |
 | Inferred C2 change at ratio codes -6 and +5, worst miss of the nominal step table | -0.064% | -0.059% | -0.058% | trim |
 
 Outside CI, the conv deck converted at slow_cold and at fast_hot too, with untrimmed errors of 1.07 and 1.67 LSB and latch margins of 2.53 and 1.46 ns (`signoff sim signoff/inistep.toml conv --corner slow_cold`, and likewise fast_hot).
 
 ![Conversion at tt](doc/conversion.png)
 
-One conversion takes about 30 s of CPU at tt. The conv deck's five conversions (4.72 us) took 157 s in the CI run, beside seven other simulations, and 147 s alone in `signoff sim signoff/inistep.toml conv --corner tt`. The whole `.ci/run` took 11 min 7 s on 8 cores, 71 min of CPU, of which `signoff run` took 651 s.
+One conversion takes about 30 s of CPU at tt. The conv deck's five conversions (4.72 us) took 154 s in the CI run, beside seven other simulations, and 147 s alone in `signoff sim signoff/inistep.toml conv --corner tt`. The whole `.ci/run` took 11 min 32 s on 8 cores, 74 min of CPU, of which `signoff run` took 672 s.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending` with their reasons.
 
