@@ -1,5 +1,8 @@
 Inistep conversion of codes 255 85 0 170 0 with its sequencer
+.include dac_cells.inc
+.include sequencer.inc
 .include dac_bench.inc
+.include dac_codes.inc
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

@@ -15,7 +15,7 @@ import trim  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
 START = 150e-9
-# Supplies and inputs rise from zero, so that the operating point is the unpowered circuit
+# Inputs rise from zero with the supplies of dac_bench.inc, so that the operating point is the unpowered circuit
 RAMP = 20e-9
 SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
 
@@ -33,10 +33,6 @@ def environment(name):
 
 def bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
-
-
-def ramp(value):
-    return pwl([value], [], value)
 
 
 def pwl(levels, changes, high):
@@ -70,13 +66,8 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
         f".include {environment('NETLIST')}",
         f".include {ROOT / 'cells' / 'cdac.spice'}",
         ".include sequencer.inc",
+        f".include {ROOT / 'benches' / 'dac_bench.inc'}",
         "",
-        f"VVDD vdd 0 {ramp('{vdd}')}",
-        f"VDVDD dvdd 0 {ramp('{dvdd}')}",
-        f"VREFH refh 0 {ramp('1.4')}", "RREFH refh vrefh 50", "CREFH vrefh 0 20p",
-        f"VREFL refl 0 {ramp('0.4')}", "RREFL refl vrefl 50", "CREFL vrefl 0 20p",
-        f"VVCM cm 0 {ramp('0.9')}", "RVCM cm vcm 50", "CVCM vcm 0 20p",
-        f"IBIAS ibias 0 {ramp('10u')}", "RBIAS ibias 0 10Meg",
         f"VCLK clks 0 pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)",
         "RCLK clks clk 200",
         "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
@@ -91,10 +82,6 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
             lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, trim_changes, '{vdd}')}")
             lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
     lines += [
-        "XSEQ clk rstn din7 din6 din5 din4 din3 din2 din1 din0 bit rst trk done dvdd 0 sequencer",
-        "XDUT clk bit rst trk ost4 ost3 ost2 ost1 ost0 rat3 rat2 rat1 rat0 vrefh vrefl vcm ibias vout dvdd vdd 0 cdac",
-        "CLOAD vout 0 1p",
-        "CDONE done 0 20f",
         "",
         ".control",
         "set wr_singlescale",

@@ -1,5 +1,8 @@
 Inistep settling at 20 MHz against a 5 MHz reference
+.include dac_cells.inc
+.include sequencer.inc
 .include dac_bench.inc
+.include dac_codes.inc
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ

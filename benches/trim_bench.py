@@ -46,6 +46,7 @@ def main():
         misses.append(miss)
     worst = max(misses, key=abs)
 
+    print(f"code0_untrimmed_lsb = {measure.error_lsb(readings[0], 0):.6g}")
     print(f"offset_step_mv = {step * 1e3:.6g}")
     print(f"offset_code = {codes['offset_code']}")
     print(f"ratio_code = {codes['ratio_code']}")
