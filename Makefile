@@ -2,9 +2,11 @@
 
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-CONV_RUN := build/signoff/inistep.sim.conv/spec/conv/tt
+CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
+PYTHON_EXE ?= /opt/eda/bin/python3
+DRAWN := ota tgate caparray
 
-.PHONY: all clean demo test
+.PHONY: all clean demo test layout rules pictures crossings
 
 all: build/sequencer.vvp cells/caparray.spice
 
@@ -22,8 +24,26 @@ $(VENV)/done: requirements.txt
 	touch $@
 
 demo: all $(VENV)/done
-	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/inistep.toml conv --corner tt
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/inistep_schematic.toml conv --corner tt
 	$(PYTHON) benches/plot.py $(CONV_RUN)/conv.dat build/conversion.png
+
+# Drawn cells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py
+	$(PYTHON_EXE) layout/$*.py
+
+# Tie distance and wide-metal spacing on every drawn cell
+rules: layout $(VENV)/done
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# Pictures of the drawn cells for the datasheet
+pictures: layout $(VENV)/done
+	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# Block benches at the crossings of the operating ranges, outside CI
+crossings: all $(VENV)/done
+	$(PYTHON) benches/crossings.py --jobs 4
 
 test: all $(VENV)/done
 	$(PYTHON) -m pytest -q tests
