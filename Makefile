@@ -6,7 +6,7 @@ CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := ota tgate caparray
 
-.PHONY: all clean demo test layout rules pictures crossings
+.PHONY: all clean demo test layout rules pictures crossings steps
 
 all: build/sequencer.vvp cells/caparray.spice
 
@@ -32,6 +32,16 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) layout/$*.py
+
+# Ratio-trim steps of the extracted array; `make steps` renews the committed table
+build/extracted/caparray.spice: build/gds/caparray.gds cells/caparray.spice
+	signoff extract signoff/caparray.toml caparray
+
+build/steps/ratio_steps.csv: build/extracted/caparray.spice trim/ratio_steps.py benches/caparray_bench.py $(VENV)/done
+	$(PYTHON) trim/ratio_steps.py $@
+
+steps: build/steps/ratio_steps.csv
+	cp build/steps/ratio_steps.csv trim/ratio_steps.csv
 
 # Tie distance and wide-metal spacing on every drawn cell
 rules: layout $(VENV)/done

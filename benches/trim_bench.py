@@ -37,7 +37,7 @@ def main():
 
     # Apply ratio codes that toggle every bit, and hold the inferred C2 to the step table
     toggled = dac.convert(folder, "ratio", [128, 0, 64, 128, 0, 64, 128], ratio_code=[TOGGLED[0]] * 4 + [TOGGLED[1]] * 3)
-    table = trim.step_table()
+    table = trim.load_step_table(trim.STEP_TABLE)
     misses = []
     for ratio_code, part in zip(TOGGLED, (toggled[1:4], toggled[4:7])):
         miss = trim.table_miss(codes["share_ratio"], share(dict(part)), ratio_code, table)

@@ -40,14 +40,15 @@ XC2U14 X OUT cap_cmim w=6.61u l=6.61u
 XC2U15 X OUT cap_cmim w=6.61u l=6.61u
 
 * Ratio trim on C2
-XCT0A X M0 cap_cmim w=1.332u l=1.332u $ 2.87 fF pair is 0.1% with about 2 fF of switch junction on M0
-XCT0B M0 T0 cap_cmim w=1.332u l=1.332u $ second half of the 0.1% pair
-XCT1 X T1 cap_cmim w=1.14u l=1.14u $ 0.2%, the smallest legal cap
-XCT2 X T2 cap_cmim w=1.633u l=1.633u $ 0.4%
-XCT3 X T3 cap_cmim w=2.331u l=2.331u $ 0.8%, switched on at trim code 0
+* Sides are whole multiples of 10 nm, so the PCell's centred Vmim stays on the 5 nm grid.
+XCT0A X M0 cap_cmim w=1.77u l=1.77u $ 5.0 fF pair is 0.1% with the 12.4 fF of the open reset switch on M0
+XCT0B M0 T0 cap_cmim w=1.77u l=1.77u $ second half of the 0.1% pair
+XCT1 X T1 cap_cmim w=1.14u l=1.15u $ 0.2%, the smallest cap that MIM.f (1.30 um2) allows
+XCT2 X T2 cap_cmim w=1.63u l=1.63u $ 0.4%
+XCT3 X T3 cap_cmim w=2.33u l=2.33u $ 0.8%, switched on at trim code 0
 
 * Replica of the 0.8% step on C1
-XCR C1B C1A cap_cmim w=2.331u l=2.331u $ same cap as XCT3, so code 0 keeps C1 = C2
+XCR C1B C1A cap_cmim w=2.33u l=2.33u $ same cap as XCT3, so code 0 keeps C1 = C2
 
 * Dummy ring around the 4 by 8 array
 XCD00 VSS VSS cap_cmim w=6.61u l=6.61u $ edge units for etch uniformity, both plates grounded

@@ -5,6 +5,7 @@ import argparse
 import json
 import math
 import sys
+from pathlib import Path
 
 VREFL = 0.4
 VREFH = 1.4
@@ -13,6 +14,8 @@ OFFSET_CODES = range(-16, 16)
 RATIO_CODES = range(-8, 8)
 # Ratio trim units on C2, in parts of C1, for switch bits 0 to 3
 NOMINAL_UNITS = (0.001, 0.002, 0.004, 0.008)
+# C2 at each ratio code, from the extracted array
+STEP_TABLE = Path(__file__).with_name("ratio_steps.csv")
 
 
 class TrimError(Exception):
@@ -53,6 +56,33 @@ def step_table(units=NOMINAL_UNITS):
         switches = switch_code(code)
         added = sum(unit for bit, unit in enumerate(units) if switches >> bit & 1)
         table[code] = (1 + added) / (1 + replica) - 1
+    return table
+
+
+def load_step_table(path):
+    """The step table that trim/ratio_steps.py wrote from the extracted array, in the form step_table() returns."""
+    try:
+        with open(path) as file:
+            lines = [line.strip() for line in file if line.strip() and not line.startswith("#")]
+    except OSError as error:
+        raise TrimError(f"step table: {error}") from None
+    if not lines or lines[0].replace(" ", "") != "ratio_code,switch_code,c2_change":
+        raise TrimError(f"{path}: the first row must be ratio_code,switch_code,c2_change")
+    table = {}
+    for line in lines[1:]:
+        words = line.split(",")
+        if len(words) != 3:
+            raise TrimError(f"{path}: {line!r} does not have three values")
+        try:
+            code, switches = int(words[0]), int(words[1])
+        except ValueError:
+            raise TrimError(f"{path}: {line!r} does not start with two codes") from None
+        if code in table or switches != switch_code(code):
+            raise TrimError(f"{path}: ratio code {code} is repeated or has the wrong switch code")
+        table[code] = reading(words[2], f"step of ratio code {code}")
+    missing = [code for code in RATIO_CODES if code not in table]
+    if missing:
+        raise TrimError(f"{path}: no step for ratio code {', '.join(map(str, missing))}")
     return table
 
 
