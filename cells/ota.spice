@@ -10,11 +10,11 @@ XMPB IBIAS IBIAS VDD VDD sg13_hv_pmos w=8u l=1u $ 0.25 V overdrive at 10 uA, sam
 XMPT tail IBIAS VDD VDD sg13_hv_pmos w=64u l=1u ng=8 $ 8 x reference, 80 uA slews Cc at 130 V/us
 XMP1 stage1 INP tail VDD sg13_hv_pmos w=40u l=1u ng=4 $ gm/Id near 7 for slew, 40 um2 for 1 mV Vth mismatch
 XMP2 mirror INN tail VDD sg13_hv_pmos w=40u l=1u ng=4 $ matches XMP1
-XMN3 mirror mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=2 $ long for first-stage gain, 40 um2 for 1.5 mV mismatch
-XMN4 stage1 mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=2 $ matches XMN3
+XMN3 mirror mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=4 $ long for first-stage gain, 40 um2 for 1.5 mV mismatch
+XMN4 stage1 mirror VSS VSS sg13_hv_nmos w=20u l=2u ng=4 $ matches XMN3
 
 * second stage
-XMN6 OUT stage1 VSS VSS sg13_hv_nmos w=31.5u l=0.5u ng=3 $ short L for a light stage1, W puts Vgs equal to mirror at 290 uA
+XMN6 OUT stage1 VSS VSS sg13_hv_nmos w=31.5u l=0.5u ng=6 $ short L for a light stage1, W puts Vgs equal to mirror at 290 uA
 XMP7 OUT IBIAS VDD VDD sg13_hv_pmos w=224u l=1u ng=28 $ 28 x reference, 290 uA slews 1.6 pF at 100 V/us
 XCC comp stage1 cap_cmim w=20u l=20u $ 0.6 pF, 70 MHz unity gain with gm of XMP1
 XRZ OUT comp VSS rppd w=1u l=10u $ 2.7 kOhm, zero near unity gain keeps 60 deg at fast_hot
@@ -25,7 +25,7 @@ XMPU1 unit1 IBIAS VDD VDD sg13_hv_pmos w=1.08u l=4u $ two units
 XMPU2 unit2 IBIAS VDD VDD sg13_hv_pmos w=2.16u l=4u $ four units
 XMPU3 unit3 IBIAS VDD VDD sg13_hv_pmos w=4.32u l=4u $ eight units
 XMPU4 unit4 IBIAS VDD VDD sg13_hv_pmos w=8.64u l=4u $ sixteen units
-XMPUF unitf IBIAS VDD VDD sg13_hv_pmos w=0.54u l=4u $ fixed unit that balances code 0
+XMPUF unitf IBIAS VDD VDD sg13_hv_pmos w=4.86u l=4u $ nine units, one balancing code 0 and eight cancelling the +4 mV that the switches inject at tt
 
 * trim steering
 * A set bit sends its weight to mirror, which raises OUT. OST4 is steered the

@@ -108,7 +108,7 @@ PMOS_ROWS = [
     ("down", [sources(14, "OUT", X0), Mos("pmosHV", 8.0, 1.0, ["IBIAS", "VDD"], ["IBIAS"], X0 + 20.3),
               trim_source("unit4", 8.64, X0 + 22.6)]),
     ("up", [trim_source("unit0", 0.54, X0), trim_source("unit1", 1.08, X0 + 5.4),
-            trim_source("unit2", 2.16, X0 + 10.8), trim_source("unitf", 5.94, X0 + 16.2)]),
+            trim_source("unit2", 2.16, X0 + 10.8), trim_source("unitf", 4.86, X0 + 16.2)]),
     ("down", [trim_switch(0, X0 + 0.7), trim_switch(1, X0 + 6.1), trim_switch(2, X0 + 11.5),
               Mos("pmosHV", 0.6, 0.4, ["stage1", "unitf"], ["VSS"], X0 + 17.6),
               trim_switch(3, X0 + 21.6), trim_switch(4, X0 + 23.8)]),
