@@ -52,11 +52,12 @@ XST3C t3 VCM RAT3 rat3b VDD VSS tgate
 * Output track-and-hold
 XTH out VOUT p2 p2b trkl VDD VSS trackhold
 
-* Estimated wire loads
-CWX x VSS 40f
-CWOUT out VSS 60f
-CWC1A c1a VSS 20f
-CWC1B c1b VSS 20f
+* Estimated wire loads between cells
+* The drawn OTA, switches and array carry their own wiring, so these stand only for the runs between them.
+CWX x VSS 10f
+CWOUT out VSS 20f
+CWC1A c1a VSS 10f
+CWC1B c1b VSS 10f
 CWM0 m0 VSS 0.5f
 CWVOUT VOUT VSS 20f
 CWP1E p1e VSS 15f
