@@ -100,7 +100,8 @@ def run(bench, crossing, out):
         return bench, crossing, {}, f"ngspice failed ({reason.strip()})"
     if bench.post:
         environment = dict(os.environ, SIGNOFF_VDD=str(crossing.vdd), SIGNOFF_DVDD=str(crossing.dvdd))
-        post = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), *bench.post, str(folder)],
+        kind, *options = bench.post
+        post = subprocess.run([sys.executable, str(ROOT / "benches" / "measure.py"), kind, str(folder), *options],
                               capture_output=True, text=True, env=environment)
         log += post.stdout + post.stderr
         if post.returncode:

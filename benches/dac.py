@@ -84,6 +84,7 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
     lines += [
         "",
         ".control",
+        "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(flat_names()),
