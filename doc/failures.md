@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives what failed, its cause and the fix. Runs named here are schematic runs.
+Each entry gives what failed, its cause and the fix. Runs named here are schematic runs unless they say that the cells were extracted.
 
 ## OTA
 
@@ -9,6 +9,8 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 **Input-pair drain junction forward biased by 0.27 V.** With the pair's n-well on its tail node, a jump of X from 1.6 V to 0.2 V left the first-stage output above the tail for a few ns. The n-well now goes to VDD.
 
 **Rising slew of 89 V/us with 240 uA in the output current source.** Parasitics on OUT and the gate-drain capacitance of the source, which coupled 15 mV onto IBIAS, slowed the edge. The source was raised to 28 times the reference (290 uA) and the NMOS driver widened to keep its gate voltage equal to the mirror's, for 40 uA more supply current.
+
+**Offset trim off centre.** The untrimmed code-0 error was +5 mV, which used a third of the trim range on one side. Widening the fixed trim source from one unit to six moved it by only 2.6 mV, because a fixed unit adds current to one side of the first stage, so it is worth half a code, while a trim code moves a unit from one side to the other. The fixed source now has nine units. The offset bench then read an untrimmed code-0 error of -0.114 LSB at tt on the extracted core.
 
 **Loop-gain bench printed nothing.** ngspice does not accept `$&(expression)`, and the operating-point vectors are gone once `ac` has run. Results are now computed with `let` and kept with `set` before they are printed.
 
@@ -35,3 +37,29 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 **Operating point failed at fast_hot with offset code -6.** The trimmed run of the trim bench stopped with "timestep too small" before its first point, although the same circuit had converged at code 0. With every supply, reference and bias powered at time zero, Newton's method had to find the latch states of nonoverlap and the levels of the floating switch network at once. Every whole-DAC deck now ramps VDD, DVDD, the references, IBIAS and the trim inputs from zero in 20 ns, so the operating point is that of the unpowered circuit, and the circuit powers up before the first clock edge at 50 ns.
 
 **One conversion took 83 s of CPU.** The deck's time step of 50 ps also set ngspice's largest step, and ngspice cuts its truncation tolerance (trtol) from 7 to 1 whenever XSPICE devices such as the sequencer's bridges are present. With a 1 ns step the outputs moved by less than 0.001 LSB and a conversion took 47 s. Setting `xtrtol=7` keeps the analog tolerance, moved the outputs by 0.009 LSB at most, and brought a conversion to 28 s. A looser reltol of 1e-3 instead moved the outputs by 0.016 LSB, which the trim inference would magnify four times, so it was not used. These figures come from the conv deck at tt, converting 255, 85, 0, 170 and 0 in 4.72 us.
+
+## Drawn cells
+
+**Switch: gaps in the thick oxide and the p+ implant (TGO.b, TGO.e, pSD.b).** Each PCell draws its own ThickGateOx and pSD, which left gaps between the devices of a row and put the tap's active area too close to the oxide edge. One ThickGateOx rectangle now covers both rows and the substrate tap, and one pSD rectangle covers the PMOS row.
+
+**Switch and OTA: n-well enclosure of the n-well tap (NW.e1).** An ntap1 inside thick oxide needs 0.62 um of n-well around it. The switch's tap was moved outside the oxide, where 0.24 um is enough, and the OTA's tap strips have 0.62 um.
+
+**OTA: LVS counted the dummies as devices.** Dummies that shared the outer drain of a row with their gate on the supply were extracted as extra transistors. Tying each dummy's gate to its own drain made LVS match.
+
+**OTA: phase margin of 59.8 degrees at fast_hot, extracted.** With the dummies still on the signal diffusion, the extraction gave each of them the whole net's junction area and their gates loaded stage1 and mirror. The dummies now have diffusion of their own with every terminal on the supply, which gave 65.0 degrees.
+
+**OTA: merged vias, small pads and notches (V1.a, M2.d, M4.d, M1.a, M2.b).** Two IBIAS wires 0.04 um apart merged their vias into one oversized cut, so close wires of one net now share one via. Bare via-stack pads were below the minimum metal area and got Metal2 and Metal4 pads. Thin joins and notches left by those fixes were redrawn as single rectangles.
+
+**Array: smallest cap below the minimum MIM area (MIM.f).** A 1.14 um square cap is 1.2996 um2, under the 1.30 um2 minimum. XCT1 is now 1.14 by 1.15 um.
+
+**Array: shapes off the 5 nm grid.** The cmim PCell centres its Vmim, so a side that is no multiple of 10 nm (1.332, 1.633, 2.331 um) put shapes off grid. The sides are now 1.77, 1.63 and 2.33 um.
+
+**Array: the 0.1% pair was sized for the wrong load on M0.** The pair was sized for about 2 fF on M0, but the open reset switch, a whole tgate, puts 12.4 fF there at tt. The pair was resized to two 1.77 um caps, which gives 0.11% in the extracted array.
+
+**Array: AC bench had no operating point.** M0 has no DC path except the open reset switch, so gmin and source stepping failed. The AC deck sets `rshunt=1e12`, as the whole-DAC decks do.
+
+**Array: 139 fF between C1A and OUT.** Most of it was sidewall coupling between the Metal4 lines of the two nets. Narrower lines spaced 3.2 um apart brought it to 89 fF. It is not part of C1 or C2, because OUT is driven in phase 1 and C1A is shorted to OUT in phase 2, but it loads the OTA in phase 1.
+
+## Benches
+
+**Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run by hand that way, the two transients held the same output to 1 uV.
