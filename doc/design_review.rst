@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Inistep was reviewed before design work by reviewers who had no part in it, working by hand from the specification and the plan alone. A second review of the plan added four cases (S1 to S4). The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
+The plan of Inistep was reviewed before design work by reviewers who had no part in it, working by hand from the specification and the plan alone. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - D7
      - The 0.1% trim unit, a series pair of minimum caps, comes out near 0.078% with the load of its middle node.
      - Minor
-     - C1 and C2 are 1.066 pF, so one minimum cap is exactly 0.2%, the pair is sized with about 2 fF on M0, and the trim program takes the step table from the array.
-     - The cap array's own row, once it is drawn. Until then the trim bench holds the inferred C2 change at two ratio codes to the nominal step table within 0.1%.
+     - C1 and C2 are 1.066 pF, so one minimum cap is about 0.2%. The open reset switch puts 12.4 fF on M0, not 2 fF, so the pair is two 1.77 um caps. The trim program takes the step table of the extracted array (trim/ratio_steps.csv, written by trim/ratio_steps.py, and compared with a fresh copy in CI).
+     - The array's own row (array_dnl_trimmed), on the extracted array under 16 mismatch samples. The extracted 0.1% step is 0.111% at tt. The trim bench holds the inferred C2 change at ratio codes -6 and +5 to the extracted step table within 0.1%.
    * - D8
      - 2 kOhm into 1 pF was taken as settled in 3 ns, and the 1 pC kick of the hold load as 5 ns at 130 uA.
      - Minor
@@ -61,7 +61,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The rows that require the extracted core are judged on schematics, so layout parasitics that slow the OTA can pass the 0.5 LSB settling row while the extracted core misses it.
      - Serious
      - trim, settle and agree must build cdac from the extracted OTA, tgate and caparray netlists at every corner, fail if one is missing, and print the source of each figure.
-     - Not built yet: the three cells are not drawn. The rows stand in the pending list until they are.
+     - signoff/inistep.toml gives the drawn OTA, switch and array their layout key, so trim, offset, settle and settle20 simulate their extracted netlists, and signoff names the cells that stay schematic (nonoverlap, levelshift, trackhold) in every result. A missing GDS fails the run. agree comes with the model, which is not built yet.
    * - S3
      - The settling bench omitted the full-scale upward step, where the OTA must source the 1 pC kick of the hold load.
      - Serious
@@ -72,3 +72,28 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - Serious
      - nonoverlap forces P1L on and P1H off whenever latched RST is high, whatever BIT is, and the sequencer sends BIT = 0 in the reset cycle.
      - conv converts code 0 after 85 (MSB 0) and after 170 (MSB 1) and prints ``code0_history_lsb``, their difference.
+   * - E1
+     - The offset code was computed with one committed step of 1.05 mV, while the built circuit's step is 0.945 to 1.155 mV over the corners, and the +5 mV of systematic injection used a third of the trim range on one side.
+     - Serious
+     - The OTA's fixed trim source has nine units, which cancels the systematic offset, so the untrimmed code-0 error sits near zero and the 32 codes cover the random offset on both sides. The trim and offset benches measure each part's step from a second code-0 reading at offset code 8. The trim program's own step measurement and its end-code handling come with the production trim program, which is not built yet.
+     - The untrimmed code-0 error (conv on the schematic, the offset bench on the extracted core), the sigma over the offset bench's 8 samples and the spread over the corners from the trim bench, all in the README.
+   * - E2
+     - The model had no term for switch injection, so it would predict about +0.7 mV where the core shows about +5 mV.
+     - Serious
+     - A per-cycle injection term q, measured at each corner in the model's own core transient.
+     - Not built yet: the model and the agree bench are listed in the pending list.
+   * - E3
+     - The offset bench could not run the trim program, because it converts only code 0.
+     - Serious
+     - The trim and offset benches call the program's own functions (the step from two code-0 readings, the offset code and the share ratio), never a copy of its arithmetic.
+     - The offset bench, 8 mismatch samples in CI. The test that the bench and the production program give the same code comes with that program, which is not built yet.
+   * - E4
+     - With the drawn cells in the one models configuration, the OTA rows and the supply current, which the specification states on the schematic, would be judged on the extracted view.
+     - Serious
+     - Two configurations of kind models: inistep_schematic (no layout keys) judges convert_tt, the supply current and the OTA's gain and phase margin, and inistep judges the rows of the extracted core, the model and the logic. The compensation fault moved with the OTA rows.
+     - Both configurations in CI.
+   * - E5
+     - The model's runs, agree, the offset samples, the settling runs and a model fault came to 24 to 30 minutes on 8 perfectly packed cores before extraction, DRC, LVS and the flow, and a machine may have only 2 cores.
+     - Serious
+     - The plan counts the simulated core time of each run, the offset samples stay at typical, and the whole of .ci/run must stay within 160 CPU-minutes. .ci/run prints its CPU time at the end.
+     - The CPU time printed by CI, written in the README with the core time of each bench.

@@ -19,72 +19,128 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with the kit's models, junction areas and estimated wire loads. None comes from an extracted layout, since no cell is drawn yet.
+The figures below were made by the CI run of commit 41d2d0c (`.ci/run` on a fresh clone with an empty HOME), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives). The worst corner is given. Each row names its view:
+- schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads (`signoff/inistep_schematic.toml`).
+- extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only), and nonoverlap, levelshift and trackhold, which are not drawn yet, from their SPICE netlists (`signoff/inistep.toml`). signoff's own tables call these runs schematic, because part of the core still is.
+- extracted cell: the drawn cell alone, in its configuration of kind analog.
 
-The figures were made by `signoff run signoff/inistep.toml` in the CI run (`.ci/run` on a fresh clone) of commit 02c9c80, at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff, 3.6 V, 85 C). The worst corner is given.
+| Specification row | Limit | Result | Worst at | Bench | View |
+| --- | --- | --- | --- | --- | --- |
+| Output error at codes 85 and 170, both trims at code 0 (convert_tt) | 2 LSB or less | 0.371 LSB | tt | conv | schematic |
+| Supply current from VDD, bias included | 0.7 mA or less | 0.426 mA | tt | conv | schematic |
+| OTA DC gain at mid-scale | 66 dB or more | 73.1 dB | fast_hot | ota | schematic |
+| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.8 degrees | fast_hot | ota | schematic |
+| OTA phase margin, drawn OTA | 60 degrees or more | 65.0 degrees | fast_hot | ota | extracted cell |
+| Settling of C1 through two switches in a 40 ns phase | 0.5 LSB or less | 0 LSB as printed, since 40 ns is about 26 time constants | all | tgate | extracted cell |
+| DNL of the array after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.066 LSB | tt, sample 9 | caparray | extracted cell |
+| Code-0 error after the offset trim | within 1 LSB | 0.143 LSB | slow_cold | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.217 LSB | tt, sample 7 | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | 0.144 LSB | slow_cold | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.711 LSB | tt | trim | extracted core |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.063 LSB | tt | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.302 LSB | slow_cold | settle20 | extracted core |
+| INL and DNL after both trims | 0.5 LSB or less | not built yet | | model | model |
+| Model against the extracted core at codes 85 and 170 | 1 LSB or less | not built yet | | agree | |
+| Sequencer bench, reset test, slack and routing | | not built yet | | logic, flow | |
 
-| Specification row | Limit | Result | Worst at | Bench |
-| --- | --- | --- | --- | --- |
-| Output error at codes 85 and 170, both trims at code 0 (convert_tt) | 2 LSB or less | 1.30 LSB | tt | conv |
-| Supply current from VDD, bias included | 0.7 mA or less | 0.425 mA | tt | conv |
-| Code-0 error after the offset trim | within 1 LSB | 0.121 LSB | slow_cold | trim |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.149 LSB | tt, sample 4 | offset |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | 0.095 LSB | slow_cold | trim |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | 0.178 LSB | slow_cold | trim |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.051 LSB | tt | settle |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.428 LSB | slow_cold | settle20 |
-| OTA DC gain at mid-scale | 66 dB or more | 73.7 dB | fast_hot | ota |
-| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.5 degrees | fast_hot | ota |
-| INL and DNL after both trims, model | 0.5 LSB or less | not built yet | | model |
-| Model against transistors at codes 85 and 170 | 1 LSB or less | not built yet | | agree |
-| Sequencer bench, reset test, slack and routing | | not built yet | | logic, flow |
+The drawn cells, from the same run:
+
+| Cell | Size | Area | Wiring capacitance | DRC, LVS | Farthest N+ from a substrate tie | Spacing beside wide metal |
+| --- | --- | --- | --- | --- | --- | --- |
+| ota | 37.7 x 109.4 um | 4118 um2 | 528 fF | clean, match | 17.8 um | no violation |
+| tgate | 6.4 x 9.3 um | 60 um2 | 7.8 fF | clean, match | 2.6 um | no violation |
+| caparray | 91.0 x 68.5 um | 6235 um2 | 344 fF | clean, match | no N+ | no violation |
+
+The planted faults were both caught: the OTA's compensation resistor drawn 1 um long fails the phase margin row on the schematic, and an EN line drawn into the ENB bar of the switch fails LVS.
 
 The same run printed these figures, which no row judges:
 
-| Figure | tt | slow_cold | fast_hot | Bench |
-| --- | --- | --- | --- | --- |
-| Smallest latch margin to the phase edges (1 ns or more) | 2.54 ns | | | conv |
-| Code 0 after 170 less code 0 after 85 | -0.002 LSB | | | conv |
-| Systematic OTA input offset | -0.30 mV | -0.38 mV | -0.24 mV | ota |
-| OTA unity-gain frequency | 70.4 MHz | 79.2 MHz | 66.5 MHz | ota |
-| Output change per offset trim code | 1.055 mV | 0.945 mV | 1.155 mV | trim |
-| Cycle-8 settling residue less that of cycles 1 to 7 | 0.12 mV | 0.13 mV | 0.18 mV | settle |
-| Inferred C2 change at ratio codes -6 and +5, worst miss of the nominal step table | -0.064% | -0.059% | -0.058% | trim |
+| Figure | tt | slow_cold | fast_hot | Bench | View |
+| --- | --- | --- | --- | --- | --- |
+| Untrimmed code-0 error | +0.335 LSB | | | conv | schematic |
+| Untrimmed code-0 error | -0.115 LSB | -0.181 LSB | +0.042 LSB | trim | extracted core |
+| Output change per offset trim code | 1.149 mV | 1.020 mV | 1.266 mV | trim | extracted core |
+| Inferred C1/(C1+C2) at ratio code 0, and the ratio code picked | 0.49823, -7 | 0.49848, -6 | 0.49803, -8 | trim | extracted core |
+| Worst miss of the inferred C2 change at ratio codes -6 and +5 against the extracted step table | -0.016% | +0.010% | +0.018% | trim | extracted core |
+| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | 0.05 mV | 0.07 mV | 0.09 mV | settle | extracted core |
+| OTA input offset at trim code 0, set by the fixed trim source | -4.38 mV | -4.04 mV | -4.70 mV | ota | schematic |
+| OTA unity-gain frequency | 70.7 MHz | 80.1 MHz | 66.6 MHz | ota | schematic |
+| OTA unity-gain frequency, drawn OTA | 67.5 MHz | 76.6 MHz | 63.4 MHz | ota | extracted cell |
+| Time constant of C1 through two switches | 1.36 ns | 1.53 ns | 1.20 ns | tgate | extracted cell |
+| Smallest latch margin to the phase edges (1 ns or more) | 2.54 ns | | | conv | schematic |
 
-Outside CI, the conv deck converted at slow_cold and at fast_hot too, with untrimmed errors of 1.07 and 1.67 LSB and latch margins of 2.53 and 1.46 ns (`signoff sim signoff/inistep.toml conv --corner slow_cold`, and likewise fast_hot).
+Over the 8 mismatch samples of the offset bench, the untrimmed code-0 error on the extracted core ran from -0.94 to +0.69 LSB, with a mean of -0.14 LSB and a sigma of 0.51 LSB (2.0 mV). Four sigma and the spread over the corners need about -2.2 to +2.1 LSB of trim, while the 32 offset codes reach -4.2 to +3.9 LSB even at the smallest step (slow_cold).
+
+On the extracted core the trim bench infers C1/(C1+C2) of 0.4980 to 0.4985 at every corner, where the array alone measures 0.50001, and the ratio code it picks lies at or near the end of the range (-8 at fast_hot). That is why code 170 reads 0.35 to 0.71 LSB below code 85. The rows above hold, but the ratio trim has little range left for mismatch, so the cause must be found before the trimmed INL and DNL rows are judged.
+
+The block benches were also run at the crossings of the operating ranges outside CI (`make crossings`); their figures are in [the crossings record](doc/crossings.md).
 
 ![Conversion at tt](doc/conversion.png)
 
-One conversion takes about 30 s of CPU at tt. The conv deck's five conversions (4.72 us) took 154 s in the CI run, beside seven other simulations, and 147 s alone in `signoff sim signoff/inistep.toml conv --corner tt`. The whole `.ci/run` took 11 min 32 s on 8 cores, 74 min of CPU, of which `signoff run` took 672 s.
+### CPU time
+
+The whole `.ci/run` took 25 min 27 s on 8 cores and 140 CPU-minutes (139.2 user, 0.9 system), within the 160 allowed. Almost all of it is whole-core transients. The extracted core simulates at about 45 to 65 CPU-seconds a microsecond, against about 40 on the schematic.
+
+| Bench | Runs | Core time a run | CPU time a run |
+| --- | --- | --- | --- |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 197 s |
+| trim | 3 corners | 16 conversions in three transients, 15 us | 970 to 1020 s |
+| offset | 8 samples | 4 conversions in two transients, 4 us | 225 to 295 s |
+| settle | 3 corners | 11.1 us | 510 to 535 s |
+| settle20 | 3 corners | 9.3 us | 505 to 565 s |
+| ota, tgate, caparray | 3 corners or 16 samples | AC and short transients | under 10 s |
+
+The CPU time of a run is the span of its own files, since each run is one ngspice process on one thread.
 
 The figures that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending` with their reasons.
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog, `signoff`) and the IHP SG13G2 kit under `PDK_ROOT`. The first command builds the sequencer, sets up the Python packages in `build/venv`, converts codes 255, 85, 0, 170 and 0 at the typical corner (about 2.5 minutes), prints the figures, and writes `build/conversion.png`:
+You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog, KLayout's Python module in `PYTHON_EXE`, `signoff`) and the IHP SG13G2 kit under `PDK_ROOT`. The first command builds the sequencer, sets up the Python packages in `build/venv`, converts codes 255, 85, 0, 170 and 0 at the typical corner on the schematic (about 2.5 minutes), prints the figures, and writes `build/conversion.png`:
 
 ```
 make demo
 ```
 
-The second command runs the tests of the measurement code and the trim arithmetic:
+The second command runs the tests of the measurement code, the rule script, the array bench and the trim arithmetic:
 
 ```
 make test
 ```
 
+Other targets:
+
+| Target | What it does |
+| --- | --- |
+| `make layout` | draws the OTA, the switch and the array into `build/gds/` |
+| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on each drawn cell, and fails on a violation |
+| `make steps` | extracts the array, writes its ratio-trim step table to `build/steps/` and copies it to `trim/ratio_steps.csv` |
+| `make pictures` | draws `doc/ota.png`, `doc/tgate.png` and `doc/caparray.png` from the GDS |
+| `make crossings` | runs the block benches at the crossings of the operating ranges (about 10 minutes on 4 cores) and writes `build/crossings/table.md` |
+
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. `signoff run signoff/inistep.toml` runs every bench at the corners of the specification and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. To run one bench at one corner while you work, use `signoff sim signoff/inistep.toml conv --corner tt`.
+The project needs `signoff`, the sign-off tool installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. There are five configurations:
+
+| Configuration | Kind | Judges |
+| --- | --- | --- |
+| `signoff/inistep_schematic.toml` | models | convert_tt, the supply current and the OTA's gain and phase margin, on the schematic |
+| `signoff/inistep.toml` | models | the trimmed errors and settling on the core with the drawn cells extracted, then the model and the sequencer |
+| `signoff/ota.toml` | analog | DRC, LVS, extraction and the phase margin of the extracted OTA |
+| `signoff/tgate.toml` | analog | DRC, LVS, extraction, the settling of C1 through two extracted switches, and the planted layout fault |
+| `signoff/caparray.toml` | analog | DRC, LVS, extraction, the trimmed DNL of the extracted array under mismatch, and the committed step table |
+
+To run one bench at one corner while you work, use for example `signoff sim signoff/inistep.toml settle --corner slow_cold`.
 
 ## Layout of the project
 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and `cdac`, the core that wires them |
+| `layout/` | one drawing script a drawn cell, the drawing helpers, the rule script and the picture script |
 | `benches/` | ngspice decks, the command benches and their measurement code |
 | `rtl/` | the sequencer in SystemVerilog |
-| `trim/` | the trim computation |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `trim/` | the trim computation and the step table of the extracted array, with its generator |
+| `signoff/` | the five configurations, the locked limits and the pending list |
 | `tests/` | unit tests, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures and the plots |
+| `doc/` | the design review, the design failures, the crossings and the plots |
