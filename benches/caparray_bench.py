@@ -15,8 +15,9 @@ ROOT = Path(__file__).resolve().parents[1]
 FREQUENCY = 1e6
 VCM = 0.9
 PORTS = ("x", "out", "c1a", "c1b", "t0", "t1", "t2", "t3")
-# Each driven port, with the port whose current gives its capacitance
-DRIVES = {"out": "x", "t0": "x", "t1": "x", "t2": "x", "t3": "x", "c1a": "c1b"}
+# Each capacitance by name, as the driven port and the port whose current gives it
+DRIVES = {"out": ("out", "x"), "t0": ("t0", "x"), "t1": ("t1", "x"), "t2": ("t2", "x"), "t3": ("t3", "x"),
+          "c1a": ("c1a", "c1b"), "c1a_x": ("c1a", "x"), "out_c1b": ("out", "c1b")}
 VALUE = re.compile(r"^cap_(\w+) = (\S+)$", re.M)
 
 
@@ -41,12 +42,12 @@ def deck(header, netlist):
         "set num_threads=1",
         "set numdgt=10",
     ]
-    for port, sense in DRIVES.items():
+    for name, (port, sense) in DRIVES.items():
         lines += [
             f"alter @v{port}[acmag]=1",
             f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-            f"let cap_{port} = imag(i(v{sense})) / (2 * pi * {FREQUENCY:g})",
-            f"print cap_{port}",
+            f"let cap_{name} = imag(i(v{sense})) / (2 * pi * {FREQUENCY:g})",
+            f"print cap_{name}",
             f"alter @v{port}[acmag]=0",
         ]
     lines += [".endc", ".end"]
@@ -73,7 +74,7 @@ def read_capacitances(text):
 
 
 def capacitances(folder, header, netlist, environment=None):
-    """C1 between C1A and C1B, and from X to OUT and to each trim port, by AC in folder."""
+    """C1 between C1A and C1B, X to OUT and to each trim port, and the couplings across the plates, by AC in folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "ac.sp").write_text(deck(header, netlist))
@@ -85,13 +86,18 @@ def capacitances(folder, header, netlist, environment=None):
     if done.returncode or failed:
         raise dac.BenchError(f"ngspice failed in {folder}: {failed.group(0) if failed else 'exit ' + str(done.returncode)}")
     caps = read_capacitances(done.stdout)
-    return {"c1": caps["c1a"], **{port: caps[port] for port in ("out", "t0", "t1", "t2", "t3")}}
+    return {"c1": caps["c1a"], "cross": caps["c1a_x"] + caps["out_c1b"],
+            **{port: caps[port] for port in ("out", "t0", "t1", "t2", "t3")}}
 
 
 def c2_at(caps, ratio_code):
-    """C2 from X to OUT with the trim units that the ratio code switches to OUT."""
+    """C2 in the charge share: X to OUT with the trim units that the ratio code switches to OUT, and the cross couplings.
+
+    A coupling from C1A to X moves OUT in phase 1, and one from C1B to OUT carries that OUT into phase 2,
+    so both weigh like C2, not like C1.
+    """
     switches = trim.switch_code(ratio_code)
-    return caps["out"] + sum(caps[f"t{bit}"] for bit in range(4) if switches >> bit & 1)
+    return caps["out"] + caps["cross"] + sum(caps[f"t{bit}"] for bit in range(4) if switches >> bit & 1)
 
 
 def step_table(caps):
@@ -134,6 +140,7 @@ def linearity(caps, table):
         "c1_ff": caps["c1"] * 1e15,
         "c2_ff": c2_at(caps, 0) * 1e15,
         "c2_trimmed_ff": c2_at(caps, code) * 1e15,
+        "cross_ff": caps["cross"] * 1e15,
     }
     for bit in range(4):
         figures[f"step_t{bit}_pct"] = caps[f"t{bit}"] / caps["c1"] * 100

@@ -48,7 +48,8 @@ XCT2 X T2 cap_cmim w=1.63u l=1.63u $ 0.4%
 XCT3 X T3 cap_cmim w=2.33u l=2.33u $ 0.8%, switched on at trim code 0
 
 * Replica of the 0.8% step on C1
-XCR C1B C1A cap_cmim w=2.33u l=2.33u $ same cap as XCT3, so code 0 keeps C1 = C2
+* The couplings from C1A to X and from C1B to OUT weigh like C2 in the charge share, so the replica also carries their 7.5 fF.
+XCR C1B C1A cap_cmim w=3.3u l=3.3u $ XCT3 plus 7.5 fF, so code 0 keeps C1 equal to C2 in the charge share
 
 * Dummy ring around the 4 by 8 array
 XCD00 VSS VSS cap_cmim w=6.61u l=6.61u $ edge units for etch uniformity, both plates grounded

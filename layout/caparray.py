@@ -31,7 +31,7 @@ OUT_BUS = (-4.2, -3.4)
 # Ratio trim and replica, centred on one row above the X bus
 TRIM_Y = 60.0
 TRIM = [
-    ("XCR", 2.33, 2.33, 3.3),
+    ("XCR", 3.3, 3.3, 3.3),
     ("XCT0B", 1.77, 1.77, 9.3),
     ("XCT0A", 1.77, 1.77, 14.3),
     ("XCT1", 1.14, 1.15, 19.3),

@@ -17,6 +17,8 @@ cap_t1 = 2.3477392449e-15
 cap_t2 = 4.4584283487e-15
 cap_t3 = 8.7701300000e-15
 cap_c1a = 1.0828199465e-12
+cap_c1a_x = 3.7567300000e-15
+cap_out_c1b = 3.7738700000e-15
 """
 
 
@@ -24,7 +26,7 @@ def nominal_caps(ratio_error=0.0):
     """Caps in units of C2's 16 units, the trim units as nominal and C1/C2 off by ratio_error at code 0."""
     replica = trim.NOMINAL_UNITS[3]
     caps = {f"t{bit}": unit for bit, unit in enumerate(trim.NOMINAL_UNITS)}
-    return {"out": 1.0, "c1": (1 + replica) * (1 + ratio_error), **caps}
+    return {"out": 1.0, "c1": (1 + replica) * (1 + ratio_error), "cross": 0.0, **caps}
 
 
 def carry_dnl(share):
@@ -66,11 +68,19 @@ def test_trim_moves_c2_towards_c1(ratio_error):
     assert figures["dnl_lsb"] < 0.1
 
 
+def test_cross_couplings_weigh_with_c2():
+    caps = nominal_caps()
+    crossed = {**caps, "cross": 0.007}
+    assert caparray_bench.c2_at(crossed, 0) - caparray_bench.c2_at(caps, 0) == pytest.approx(0.007)
+    assert caparray_bench.step_table(crossed)[0] > caparray_bench.step_table(caps)[0]
+
+
 def test_printed_capacitances_are_read():
     caps = caparray_bench.read_capacitances(PRINTED)
     assert caps["out"] == pytest.approx(1073.98654 * FEMTO)
     assert caps["c1a"] == pytest.approx(1082.8199465 * FEMTO)
     assert caps["t0"] == pytest.approx(1.1974881559 * FEMTO)
+    assert caps["out_c1b"] == pytest.approx(3.77387 * FEMTO)
 
 
 @pytest.mark.parametrize("text", [

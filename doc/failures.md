@@ -60,6 +60,8 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Array: 139 fF between C1A and OUT.** Most of it was sidewall coupling between the Metal4 lines of the two nets. Narrower lines spaced 3.2 um apart brought it to 89 fF. It is not part of C1 or C2, because OUT is driven in phase 1 and C1A is shorted to OUT in phase 2, but it loads the OTA in phase 1.
 
+**Array: ratio off by 0.7% in the core although C1 equalled C2.** On the extracted core the trim bench inferred C1/(C1+C2) of 0.4980 to 0.4985 at every corner, where the array's own AC measurement gave 0.50001, so the ratio code sat at the end of its range (-8 at fast_hot) and code 170 read up to 0.71 LSB low. Transients of the readings at tt with one cell extracted at a time put the whole shift in the array, and deleting the array's couplings one kind at a time put it in the 3.8 fF from C1A to X and the 3.8 fF from C1B to OUT. Both weigh like C2 in the charge share: C1A's step onto Vref moves OUT through the C1A-to-X coupling in phase 1, and the C1B-to-OUT coupling carries that OUT into phase 2. The array bench and the step table now count both with C2, and the replica on C1 grew from 2.33 um to 3.3 um to balance them.
+
 ## Benches
 
 **Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run by hand that way, the two transients held the same output to 1 uV.
