@@ -19,26 +19,26 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-The figures below were made by the CI run of commit 41d2d0c (`.ci/run` on a fresh clone with an empty HOME), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives). The worst corner is given. Each row names its view:
+The figures below were made by the CI run of commit 852dbbe (`.ci/run` on a fresh clone with an empty HOME), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives). The worst corner is given. Each row names its view:
 - schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads (`signoff/inistep_schematic.toml`).
 - extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only), and nonoverlap, levelshift and trackhold, which are not drawn yet, from their SPICE netlists (`signoff/inistep.toml`). signoff's own tables call these runs schematic, because part of the core still is.
 - extracted cell: the drawn cell alone, in its configuration of kind analog.
 
 | Specification row | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| Output error at codes 85 and 170, both trims at code 0 (convert_tt) | 2 LSB or less | 0.371 LSB | tt | conv | schematic |
+| Output error at codes 85 and 170, both trims at code 0 (convert_tt) | 2 LSB or less | 0.599 LSB | tt | conv | schematic |
 | Supply current from VDD, bias included | 0.7 mA or less | 0.426 mA | tt | conv | schematic |
 | OTA DC gain at mid-scale | 66 dB or more | 73.1 dB | fast_hot | ota | schematic |
 | OTA phase margin at feedback factor 1 | 60 degrees or more | 69.8 degrees | fast_hot | ota | schematic |
 | OTA phase margin, drawn OTA | 60 degrees or more | 65.0 degrees | fast_hot | ota | extracted cell |
 | Settling of C1 through two switches in a 40 ns phase | 0.5 LSB or less | 0 LSB as printed, since 40 ns is about 26 time constants | all | tgate | extracted cell |
-| DNL of the array after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.066 LSB | tt, sample 9 | caparray | extracted cell |
-| Code-0 error after the offset trim | within 1 LSB | 0.143 LSB | slow_cold | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.217 LSB | tt, sample 7 | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | 0.144 LSB | slow_cold | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.711 LSB | tt | trim | extracted core |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.063 LSB | tt | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.302 LSB | slow_cold | settle20 | extracted core |
+| DNL of the array after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.062 LSB | tt, sample 15 | caparray | extracted cell |
+| Code-0 error after the offset trim | within 1 LSB | 0.134 LSB | slow_cold | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.207 LSB | tt, sample 7 | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.329 LSB | tt | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.483 LSB | tt | trim | extracted core |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.034 LSB | tt | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.297 LSB | slow_cold | settle20 | extracted core |
 | INL and DNL after both trims | 0.5 LSB or less | not built yet | | model | model |
 | Model against the extracted core at codes 85 and 170 | 1 LSB or less | not built yet | | agree | |
 | Sequencer bench, reset test, slack and routing | | not built yet | | logic, flow | |
@@ -51,27 +51,29 @@ The drawn cells, from the same run:
 | tgate | 6.4 x 9.3 um | 60 um2 | 7.8 fF | clean, match | 2.6 um | no violation |
 | caparray | 91.0 x 68.5 um | 6235 um2 | 344 fF | clean, match | no N+ | no violation |
 
+The three drawn cells with the core's 20 switches take about 11,600 um2, so the core will pass the plan's 0.012 mm2 target once nonoverlap, the level shifters and the track-and-hold are drawn. Most of the OTA's height is wiring channels between its rows, which is the first place to win area back.
+
 The planted faults were both caught: the OTA's compensation resistor drawn 1 um long fails the phase margin row on the schematic, and an EN line drawn into the ENB bar of the switch fails LVS.
 
 The same run printed these figures, which no row judges:
 
 | Figure | tt | slow_cold | fast_hot | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| Untrimmed code-0 error | +0.335 LSB | | | conv | schematic |
-| Untrimmed code-0 error | -0.115 LSB | -0.181 LSB | +0.042 LSB | trim | extracted core |
-| Output change per offset trim code | 1.149 mV | 1.020 mV | 1.266 mV | trim | extracted core |
-| Inferred C1/(C1+C2) at ratio code 0, and the ratio code picked | 0.49823, -7 | 0.49848, -6 | 0.49803, -8 | trim | extracted core |
-| Worst miss of the inferred C2 change at ratio codes -6 and +5 against the extracted step table | -0.016% | +0.010% | +0.018% | trim | extracted core |
-| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | 0.05 mV | 0.07 mV | 0.09 mV | settle | extracted core |
+| Untrimmed code-0 error | +0.322 LSB | | | conv | schematic |
+| Untrimmed code-0 error | -0.124 LSB | -0.192 LSB | +0.031 LSB | trim | extracted core |
+| Output change per offset trim code | 1.149 mV | 1.022 mV | 1.266 mV | trim | extracted core |
+| Inferred C1/(C1+C2) at ratio code 0, and the ratio code picked | 0.50015, +1 | 0.50038, +2 | 0.49996, 0 | trim | extracted core |
+| Worst miss of the inferred C2 change at ratio codes -6 and +5 against the extracted step table | -0.004% | -0.010% | +0.006% | trim | extracted core |
+| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | 0.07 mV | 0.09 mV | 0.10 mV | settle | extracted core |
 | OTA input offset at trim code 0, set by the fixed trim source | -4.38 mV | -4.04 mV | -4.70 mV | ota | schematic |
 | OTA unity-gain frequency | 70.7 MHz | 80.1 MHz | 66.6 MHz | ota | schematic |
 | OTA unity-gain frequency, drawn OTA | 67.5 MHz | 76.6 MHz | 63.4 MHz | ota | extracted cell |
 | Time constant of C1 through two switches | 1.36 ns | 1.53 ns | 1.20 ns | tgate | extracted cell |
 | Smallest latch margin to the phase edges (1 ns or more) | 2.54 ns | | | conv | schematic |
 
-Over the 8 mismatch samples of the offset bench, the untrimmed code-0 error on the extracted core ran from -0.94 to +0.69 LSB, with a mean of -0.14 LSB and a sigma of 0.51 LSB (2.0 mV). Four sigma and the spread over the corners need about -2.2 to +2.1 LSB of trim, while the 32 offset codes reach -4.2 to +3.9 LSB even at the smallest step (slow_cold).
+Over the 8 mismatch samples of the offset bench, the untrimmed code-0 error on the extracted core ran from -0.95 to +0.68 LSB, with a mean of -0.15 LSB and a sigma of 0.51 LSB (2.0 mV). Four sigma and the spread over the corners need about -2.2 to +2.1 LSB of trim, while the 32 offset codes reach -4.2 to +3.9 LSB even at the smallest step (slow_cold).
 
-On the extracted core the trim bench infers C1/(C1+C2) of 0.4980 to 0.4985 at every corner, where the array alone measures 0.50001, and the ratio code it picks lies at or near the end of the range (-8 at fast_hot). That is why code 170 reads 0.35 to 0.71 LSB below code 85. The rows above hold, but the ratio trim has little range left for mismatch, so the cause must be found before the trimmed INL and DNL rows are judged.
+The ratio trim is centred on the extracted core. The array's couplings from C1A to X and from C1B to OUT (7.5 fF together) weigh like C2 in the charge share, so the replica on C1 carries that much more than the 0.8% unit, and the array bench and the step table count them with C2. On the schematic, which has no such couplings, C1 is therefore about 0.7% larger than C2, and code 170 reads 0.49 LSB above code 85 in conv. After the offset trim, codes 85 and 170 of the extracted core read 0.07 to 0.48 LSB low, because the span is about 0.2% short. That is a gain error, which moves each code in proportion to its value, so it changes the DNL very little.
 
 The block benches were also run at the crossings of the operating ranges outside CI (`make crossings`); their figures are in [the crossings record](doc/crossings.md).
 
@@ -79,15 +81,15 @@ The block benches were also run at the crossings of the operating ranges outside
 
 ### CPU time
 
-The whole `.ci/run` took 25 min 27 s on 8 cores and 140 CPU-minutes (139.2 user, 0.9 system), within the 160 allowed. Almost all of it is whole-core transients. The extracted core simulates at about 45 to 65 CPU-seconds a microsecond, against about 40 on the schematic.
+The whole `.ci/run` took 24 min 47 s on 8 cores and 135 CPU-minutes (134.4 user, 0.9 system), within the 160 allowed. Almost all of it is whole-core transients. The extracted core simulates at about 45 to 65 CPU-seconds a microsecond, against about 40 on the schematic.
 
 | Bench | Runs | Core time a run | CPU time a run |
 | --- | --- | --- | --- |
-| conv (schematic) | 1 | 4.7 us, 5 conversions | 197 s |
-| trim | 3 corners | 16 conversions in three transients, 15 us | 970 to 1020 s |
-| offset | 8 samples | 4 conversions in two transients, 4 us | 225 to 295 s |
-| settle | 3 corners | 11.1 us | 510 to 535 s |
-| settle20 | 3 corners | 9.3 us | 505 to 565 s |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 220 s |
+| trim | 3 corners | 16 conversions in three transients, 15 us | 920 to 970 s |
+| offset | 8 samples | 4 conversions in two transients, 4 us | 240 to 265 s |
+| settle | 3 corners | 11.1 us | 470 to 530 s |
+| settle20 | 3 corners | 9.3 us | 470 to 500 s |
 | ota, tgate, caparray | 3 corners or 16 samples | AC and short transients | under 10 s |
 
 The CPU time of a run is the span of its own files, since each run is one ngspice process on one thread.
