@@ -46,7 +46,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The 0.1% trim unit, a series pair of minimum caps, comes out near 0.078% with the load of its middle node.
      - Minor
      - C1 and C2 are 1.066 pF, so one minimum cap is about 0.2%. The open reset switch puts 12.4 fF on M0, not 2 fF, so the pair is two 1.77 um caps. The trim program takes the step table of the extracted array (trim/ratio_steps.csv, written by trim/ratio_steps.py, and compared with a fresh copy in CI).
-     - The array's own row (array_dnl_trimmed), on the extracted array under 16 mismatch samples. The extracted 0.1% step is 0.111% at tt. The trim bench holds the inferred C2 change at ratio codes -6 and +5 to the extracted step table within 0.1%.
+     - The array's own row (array_dnl_trimmed), on the extracted array under 16 mismatch samples. The extracted 0.1% step is 0.108% at tt. The trim bench holds the inferred C2 change at ratio codes -6 and +5 to the extracted step table within 0.1%.
    * - D8
      - 2 kOhm into 1 pF was taken as settled in 3 ns, and the 1 pC kick of the hold load as 5 ns at 130 uA.
      - Minor

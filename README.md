@@ -51,7 +51,7 @@ The drawn cells, from the same run:
 | tgate | 6.4 x 9.3 um | 60 um2 | 7.8 fF | clean, match | 2.6 um | no violation |
 | caparray | 91.0 x 68.5 um | 6235 um2 | 344 fF | clean, match | no N+ | no violation |
 
-The three drawn cells with the core's 20 switches take about 11,600 um2, so the core will pass the plan's 0.012 mm2 target once nonoverlap, the level shifters and the track-and-hold are drawn. Most of the OTA's height is wiring channels between its rows, which is the first place to win area back.
+The three drawn cells with the core's 20 switches take about 11,600 um2, so the core will exceed the plan's 0.012 mm2 target once nonoverlap, the level shifters and the track-and-hold are drawn. Most of the OTA's height is wiring channels between its rows, which is the first place to win area back.
 
 The planted faults were both caught: the OTA's compensation resistor drawn 1 um long fails the phase margin row on the schematic, and an EN line drawn into the ENB bar of the switch fails LVS.
 

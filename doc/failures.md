@@ -54,7 +54,7 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Array: shapes off the 5 nm grid.** The cmim PCell centres its Vmim, so a side that is no multiple of 10 nm (1.332, 1.633, 2.331 um) put shapes off grid. The sides are now 1.77, 1.63 and 2.33 um.
 
-**Array: the 0.1% pair was sized for the wrong load on M0.** The pair was sized for about 2 fF on M0, but the open reset switch, a whole tgate, puts 12.4 fF there at tt. The pair was resized to two 1.77 um caps, which gives 0.11% in the extracted array.
+**Array: the 0.1% pair was sized for the wrong load on M0.** The pair was sized for about 2 fF on M0, but the open reset switch, a whole tgate, puts 12.4 fF there at tt. The pair was resized to two 1.77 um caps, which gives 0.108% in the extracted array.
 
 **Array: AC bench had no operating point.** M0 has no DC path except the open reset switch, so gmin and source stepping failed. The AC deck sets `rshunt=1e12`, as the whole-DAC decks do.
 
