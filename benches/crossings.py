@@ -11,12 +11,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
+
+ROOT = dac.ROOT
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 xtrtol=7"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf|nan)\s*$")
-SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
 
 
 @dataclass(frozen=True)
@@ -27,15 +29,14 @@ class Crossing:
     vdd: float
     dvdd: float
     temp: float
-    about: str
 
 
 CROSSINGS = [
-    Crossing("ss_cold_3v6", "ss", "wcs", 3.6, 1.08, -40, "slow and cold, high VDD against low DVDD"),
-    Crossing("ff_hot_3v0", "ff", "bcs", 3.0, 1.08, 85, "fast and hot at low supply"),
-    Crossing("ss_hot_3v0", "ss", "wcs", 3.0, 1.08, 85, "slow and hot at low supply, slowest settling"),
-    Crossing("ff_wcs", "ff", "wcs", 3.3, 1.2, 27, "fast devices with worst-case passives"),
-    Crossing("ss_bcs", "ss", "bcs", 3.3, 1.2, 27, "slow devices with best-case passives"),
+    Crossing("ss_cold_3v6", "ss", "wcs", 3.6, 1.08, -40),
+    Crossing("ff_hot_3v0", "ff", "bcs", 3.0, 1.08, 85),
+    Crossing("ss_hot_3v0", "ss", "wcs", 3.0, 1.08, 85),
+    Crossing("ff_wcs", "ff", "wcs", 3.3, 1.2, 27),
+    Crossing("ss_bcs", "ss", "bcs", 3.3, 1.2, 27),
 ]
 
 
@@ -94,7 +95,7 @@ def run(bench, crossing, out):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, PDK="ihp-sg13g2"))
     log = done.stdout + done.stderr
-    failed = SIM_ERRORS.search(log)
+    failed = dac.SIM_ERRORS.search(log)
     if done.returncode or failed:
         reason = failed.group(0) if failed else f"exit {done.returncode}"
         return bench, crossing, {}, f"ngspice failed ({reason.strip()})"

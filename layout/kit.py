@@ -21,7 +21,6 @@ LAYERS = {
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "Vmim": (129, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 UM = 1000
 
 
@@ -46,11 +45,6 @@ class Drawing:
         transform = pya.DCplxTrans(1, rotation, mirror, x, y)
         self.top.insert(pya.DCellInstArray(cell.cell_index(), transform))
         return cell.dbbox().transformed(transform)
-
-    def cell_box(self, pcell, params):
-        """The box of a PCell at the origin, without placing it."""
-        cell = self.layout.create_cell(pcell, "SG13_dev", params)
-        return cell.dbbox()
 
     def rect(self, layer, x1, y1, x2, y2):
         box = pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
