@@ -354,18 +354,21 @@ def conversion_phases(table, names, vdd, dvdd):
 
 
 def residues(table, names, vdd, dvdd, period, reference_period):
-    """OUT of each fast conversion less that of the same conversion in the reference section, at every phase end."""
+    """OUT of each fast conversion less that of the same conversion in the reference section, at every phase end.
+
+    The first conversion of the run follows power-up and only sets the held output for the next one,
+    so it is not judged and has no counterpart in the other section."""
     sections = {period: [], reference_period: []}
-    for code, start, ends in conversion_phases(table, names, vdd, dvdd):
+    for code, start, ends in conversion_phases(table, names, vdd, dvdd)[1:]:
         length = (ends[-1][0] - start) / 9
         nearest = min(sections, key=lambda candidate: abs(candidate - length))
         if abs(nearest - length) > 0.2 * nearest:
             raise MeasureError(f"the conversion from {start * 1e9:.1f} ns runs at neither clock period")
         levels = [value_at(table["time"], table[names["out"]], t) for t, _ in ends]
         sections[nearest].append((code, levels))
-    fast, reference = sections[period][1:], sections[reference_period][1:]
+    fast, reference = sections[period], sections[reference_period]
     if not fast or len(fast) != len(reference):
-        raise MeasureError(f"{len(fast)} fast and {len(reference)} reference conversions after the first of each")
+        raise MeasureError(f"{len(fast)} fast and {len(reference)} reference conversions after the first of the run")
     grouped = []
     for (code, levels), (reference_code, reference_levels) in zip(fast, reference):
         if code != reference_code:

@@ -187,12 +187,12 @@ def test_latched_edge_inside_phase_one_is_caught():
 
 # Settling
 
-def settle_table(codes, residue_of, periods=(200 * NS, 100 * NS), start=300 * NS, fast_codes=None):
-    """A reference section then a fast one, each converting codes; OUT takes a new level in every phase,
-    plus residue_of(section, conversion, cycle, phase) in the fast section."""
+def settle_table(codes, residue_of, periods=(100 * NS, 200 * NS), start=300 * NS, reference_codes=None):
+    """A fast section converting codes, then a reference one converting all but the first;
+    OUT takes a new level in every phase, plus residue_of(section, conversion, cycle, phase)."""
     plan, first = [], start
     for section, period in enumerate(periods):
-        for index, code in enumerate(fast_codes if section and fast_codes else codes):
+        for index, code in enumerate((reference_codes or codes[1:]) if section else codes):
             plan.append((section, index, code, first, period))
             first += 9 * period
     end = first + 50 * NS
@@ -233,7 +233,7 @@ def test_settling_residue_and_cycle_eight():
     lsb = measure.LSB
 
     def residue(section, index, cycle, phase):
-        if section == 0:
+        if section == 1:
             return 0.0
         if cycle == 8 and phase == 1:
             return 0.3 * lsb
@@ -248,21 +248,29 @@ def test_settling_residue_and_cycle_eight():
 
 def test_settling_of_the_reference_counts_with_its_sign():
     lsb = measure.LSB
-    table = settle_table(CODES, lambda section, index, cycle, phase: 0.45 * lsb if (section, index, cycle) == (0, 2, 3) else 0.0)
+    table = settle_table(CODES, lambda section, index, cycle, phase: 0.45 * lsb if (section, index, cycle) == (1, 1, 3) else 0.0)
     figures = judge(table)
     assert figures["settle_error_lsb"] == pytest.approx(0.45, abs=1e-6)
-    table = settle_table(CODES, lambda section, index, cycle, phase: -0.25 * lsb if (section, index, cycle, phase) == (1, 3, 8, 1) else 0.0)
+    table = settle_table(CODES, lambda section, index, cycle, phase: -0.25 * lsb if (section, index, cycle, phase) == (0, 3, 8, 1) else 0.0)
     assert judge(table)["cycle8_diff_mv"] == pytest.approx(-0.25 * lsb * 1e3, abs=1e-6)
 
 
-def test_first_conversion_of_each_section_is_skipped():
+def test_first_conversion_of_the_run_is_skipped():
     lsb = measure.LSB
-    table = settle_table(CODES, lambda section, index, *_: 2 * lsb if index == 0 else 0.0)
+    table = settle_table(CODES, lambda section, index, *_: 2 * lsb if (section, index) == (0, 0) else 0.0)
     assert judge(table)["settle_error_lsb"] == pytest.approx(0.0, abs=1e-9)
+    table = settle_table(CODES, lambda section, index, *_: 2 * lsb if (section, index) == (1, 0) else 0.0)
+    assert judge(table)["settle_error_lsb"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_a_reference_that_repeats_the_first_conversion_fails():
+    table = settle_table(CODES, lambda *_: 0.0, reference_codes=CODES)
+    with pytest.raises(measure.MeasureError, match="conversions after the first"):
+        judge(table)
 
 
 def test_unlike_sections_fail():
-    table = settle_table(CODES, lambda *_: 0.0, fast_codes=[0, 255, 170, 0])
+    table = settle_table(CODES, lambda *_: 0.0, reference_codes=[255, 170, 0])
     with pytest.raises(measure.MeasureError, match="lines up"):
         judge(table)
 
