@@ -1,47 +1,361 @@
-"""Tests of the trim arithmetic"""
+"""Tests of the production trim program"""
 
+import subprocess
 import sys
+from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "trim"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "benches"))
+import dac  # noqa: E402
+import offset_bench  # noqa: E402
 import trim  # noqa: E402
+import trim_bench  # noqa: E402
 
-VCM = 0.9
-
-
-def convert(code, share, offset=0.0):
-    """Output of the cyclic recursion, LSB first, after a reset cycle that samples VREFL."""
-    held = VCM + offset
-    held = share * trim.VREFL + (1 - share) * held + share * offset
-    for cycle in range(8):
-        bit = trim.VREFH if code >> cycle & 1 else trim.VREFL
-        held = share * bit + (1 - share) * held + share * offset
-    return held
+PROGRAM = ROOT / "trim" / "trim.py"
+CASES = ROOT / "tests" / "cases" / "trim"
+TABLE = trim.load_step_table(trim.STEP_TABLE)
+VREFL, VREFH, VCM = 0.4, 1.4, 0.9
+LSB = (VREFH - VREFL) / 256
+OFFSET_CODES = range(-16, 16)
+RATIO_CODES = range(-8, 8)
+CODES = np.arange(256)
 
 
-def share_of(ratio_error):
-    """C1/(C1+C2) where C1/C2 = 1 + ratio_error."""
-    return (1 + ratio_error) / (2 + ratio_error)
+@dataclass(frozen=True)
+class Part:
+    """A part of the ideal recursion, with its reading errors."""
+    ratio_error: float
+    offset: float
+    step: float
+    reset: float = 0.0
+    repeats: int = 1
+    code64_errors: tuple = (0.0,)
+    noise: float = 0.0
+    seed: int = 0
+    moved_codes: tuple = (8,)
+    swapped: bool = False
+
+    def share(self, ratio_code):
+        """C1/(C1+C2) where C1/C2 = 1 + ratio_error at ratio code 0, and C2 follows the step table."""
+        if self.swapped:
+            ratio_code = -1 - ratio_code
+        c2_over_c1 = (1 + TABLE[ratio_code]) / (1 + TABLE[0]) / (1 + self.ratio_error)
+        return 1 / (1 + c2_over_c1)
+
+    def held(self, offset_code, ratio_code):
+        """Every code of the recursion, with the level that the reset cycle leaves moved by reset."""
+        share = self.share(ratio_code)
+        offset = self.offset + offset_code * self.step
+        volts = np.full(256, share * VREFL + (1 - share) * (VCM + offset) + share * offset + self.reset)
+        for cycle in range(8):
+            bits = np.where(CODES >> cycle & 1, VREFH, VREFL)
+            volts = share * bits + (1 - share) * volts + share * offset
+        return volts
+
+    def rows(self):
+        """Tester rows, each key read repeats times, with the code-64 errors in turn and seeded noise."""
+        taken = [(0, 0), (64, 0), (128, 0)] + [(0, code) for code in self.moved_codes]
+        noise = np.random.default_rng(self.seed).normal(0.0, self.noise, (self.repeats, len(taken)))
+        rows = []
+        for repeat in range(self.repeats):
+            for index, (code, offset_code) in enumerate(taken):
+                volts = self.held(offset_code, 0)[code] + noise[repeat, index]
+                if code == 64:
+                    volts += self.code64_errors[repeat % len(self.code64_errors)]
+                rows.append((code, offset_code, float(volts)))
+        return rows
 
 
-def readings(share, offset=0.0):
-    return {code: convert(code, share, offset) for code in (0, 64, 128)}
+def dnl_lsb(volts):
+    mean = (volts[-1] - volts[0]) / 255
+    return float(np.max(np.abs(np.diff(volts) / mean - 1)))
 
 
-def test_share_ratio_is_recovered_whatever_the_offset():
+@lru_cache(maxsize=None)
+def brute_force(part):
+    """Simulate all 256 codes at every one of the 512 code pairs.
+
+    The best ratio code gives the least largest |DNL|, against the mean step from code 0 to 255.
+    The best offset code gives the least |code-0 error| at that ratio code.
+    """
+    error = {}
+    dnl = {}
+    for offset_code in OFFSET_CODES:
+        for ratio_code in RATIO_CODES:
+            volts = part.held(offset_code, ratio_code)
+            error[offset_code, ratio_code] = (volts[0] - VREFL) / LSB
+            dnl[offset_code, ratio_code] = dnl_lsb(volts)
+    ratio_code = min(dnl, key=dnl.get)[1]
+    offset_code = min(OFFSET_CODES, key=lambda code: abs(error[code, ratio_code]))
+    return {"offset_code": offset_code, "ratio_code": ratio_code, "error": error, "dnl": dnl}
+
+
+def write_rows(path, rows):
+    path.write_text("code,offset_code,volts\n" + "".join(f"{code},{offset},{volts!r}\n" for code, offset, volts in rows))
+    return path
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = int(value) if value.lstrip("-").isdigit() else float(value)
+    return found
+
+
+def run_main(path, capsys, *options):
+    status = trim.main([str(path), *options])
+    out, err = capsys.readouterr()
+    return status, figures(out), err
+
+
+# Synthetic parts
+
+STEPS = (0.86e-3, 1.05e-3, 1.19e-3)
+PARTS = {}
+for step in STEPS:
+    name = f"{step * 1e3:.2f}mV"
+    PARTS[f"specification offset 10.6 mV ratio +0.63% step {name}"] = Part(0.0063, 10.6e-3, step)
+    PARTS[f"specification ratio -0.72% step {name}"] = Part(-0.0072, -2.4e-3, step, reset=0.03)
+    PARTS[f"offset beyond the negative end step {name}"] = Part(0.0021, 22e-3, step)
+    PARTS[f"offset beyond the positive end step {name}"] = Part(-0.0035, -19e-3, step, reset=-0.02)
+PARTS.update({
+    "random 10.6 mV and systematic 5 mV offset step 0.945mV": Part(0.0063, 15.6e-3, 0.945e-3),
+    "code-64 reading 0.01 LSB high": Part(0.0063, 10.6e-3, 1.05e-3, code64_errors=(0.01 * LSB,)),
+    "16 repeats with code-64 errors of 0.13 LSB both ways": Part(
+        -0.0072, 4e-3, 1.05e-3, repeats=16, code64_errors=(0.13 * LSB, -0.13 * LSB)),
+    "16 repeats with 0.1 mV rms noise": Part(0.0045, -6e-3, 0.86e-3, repeats=16, noise=0.1e-3, seed=1),
+    "code 0 read at offset codes -8 and 8": Part(-0.0017, 3e-3, 1.19e-3, moved_codes=(-8, 8)),
+})
+CASES_IN_BOTH_ORDERS = [pytest.param(part, order, id=f"{name}, {order}")
+                        for name, part in PARTS.items() for order in ("forward", "reversed")]
+
+
+@pytest.mark.parametrize("part, order", CASES_IN_BOTH_ORDERS)
+def test_codes_match_a_brute_force_search(tmp_path, capsys, part, order):
+    rows = part.rows()
+    if order == "reversed":
+        rows = rows[::-1]
+    status, found, err = run_main(write_rows(tmp_path / "readings.csv", rows), capsys)
+    best = brute_force(part)
+    pair = (found["offset_code"], found["ratio_code"])
+    error, dnl = best["error"][pair], best["dnl"][pair]
+    print(f"program {pair}, brute force ({best['offset_code']}, {best['ratio_code']}), "
+          f"code-0 error {error:+.3f} LSB, DNL {dnl:.3f} LSB {err.strip()}")
+
+    assert found["readings_averaged"] == len(rows)
+    assert found["offset_step_mv"] == pytest.approx(part.step * 1e3, abs=0.01)
+    assert pair == (best["offset_code"], best["ratio_code"])
+    assert dnl <= 0.1
+    assert found["code0_residue_lsb"] == pytest.approx(error, abs=0.02)
+    assert found["dnl_residue_lsb"] == pytest.approx(dnl, abs=0.05)
+    assert status == (1 if abs(found["code0_residue_lsb"]) > 1 else 0)
+
+
+def test_beyond_the_range_sets_the_end_code_and_fails_only_beyond_one_lsb(tmp_path, capsys):
+    outcomes = {}
+    for name, offset, code in (("low", 21e-3, -16), ("high", -20e-3, 15)):
+        for step in STEPS:
+            part = Part(0.0, offset, step)
+            status, found, err = run_main(write_rows(tmp_path / f"{name}.csv", part.rows()), capsys)
+            assert found["offset_code"] == code
+            assert "beyond the trim range" in err
+            outcomes[name, step] = status, found["code0_residue_lsb"]
+    for (name, step), (status, residue) in outcomes.items():
+        print(f"{name} at {step * 1e3:.2f} mV a code: residue {residue:+.3f} LSB, status {status}")
+    outcomes = {key: status for key, (status, _) in outcomes.items()}
+    assert outcomes["low", 0.86e-3] == 1 and outcomes["low", 1.19e-3] == 0
+    assert outcomes["high", 0.86e-3] == 1 and outcomes["high", 1.05e-3] == 0
+
+
+def test_single_reading_error_at_code_64_is_magnified_four_times(tmp_path, capsys):
+    # An error e64 alone moves the trimmed DNL by about 4 e64, which averaging must keep small.
+    part = Part(0.0, 0.0, 1.05e-3, code64_errors=(0.13 * LSB,))
+    status, found, _ = run_main(write_rows(tmp_path / "readings.csv", part.rows()), capsys)
+    best = brute_force(part)
+    dnl = best["dnl"][found["offset_code"], found["ratio_code"]]
+    print(f"ratio code {found['ratio_code']} against {best['ratio_code']}, trimmed DNL {dnl:.3f} LSB")
+    assert status == 0
+    assert dnl == pytest.approx(4 * 0.13, abs=0.1)
+
+
+# Refused readings
+
+@pytest.mark.parametrize("name, message", [
+    ("missing_code.csv", "no reading of code 64"),
+    ("garbled_volts.csv", "'0.651l0' is not a number"),
+    ("garbled_code.csv", "'64x' is not a whole number"),
+    ("nan_volts.csv", "'nan' is not finite"),
+    ("inf_volts.csv", "'inf' is not finite"),
+    ("empty.csv", "is empty"),
+    ("bad_header.csv", "the header must be code,offset_code,volts"),
+    ("no_ratio.csv", "give no ratio"),
+    ("no_second_offset.csv", "no reading of code 0 at a second offset code"),
+    ("negative_step.csv", "is not positive"),
+    ("short_row.csv", "does not have three values"),
+    ("offset_code_out_of_range.csv", "offset code: 20 is outside -16 to 15"),
+])
+def test_refused_readings(capsys, name, message):
+    status, found, err = run_main(CASES / name, capsys)
+    print(err.strip())
+    assert status == trim.REFUSED
+    assert not found
+    assert err.startswith("error: ") and message in err
+
+
+def test_missing_file_and_bad_step_table_are_refused(tmp_path, capsys):
+    status, _, err = run_main(tmp_path / "none.csv", capsys)
+    assert status == trim.REFUSED and "No such file" in err
+    status, _, err = run_main(CASES / "part.csv", capsys, "--steps", str(CASES / "bad_steps.csv"))
+    assert status == trim.REFUSED and "no step for ratio code 6, 7" in err
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([(0, 0, 0.4012), (128, 0, 0.9014), (0, 8, 0.4096)], "no reading of code 64"),
+    ([(0, 0, 0.4012), (64, 0, float("nan")), (128, 0, 0.9014), (0, 8, 0.4096)], "is not finite"),
+    ([(0, 0, 0.4012), (64, 0, 0.6511), (128, 0, 0.9014), (0, 0, 0.4013)], "second offset code"),
+    ([(0, 0, 0.4012), (64, 0, 0.4012), (128, 0, 0.9014), (0, 8, 0.4096)], "give no ratio"),
+    ([(0, 0, 0.4012), (64, 0, 0.6511), (128, 0, 0.9014), (0, 8, 0.4012)], "is not positive"),
+    ([(0, 0, 0.4012), (64, 0, 0.6511), (128, 0, 0.9014), (0, 8)], "is not a code, an offset code and volts"),
+])
+def test_library_refuses_what_the_command_refuses(rows, message):
+    with pytest.raises(trim.TrimError, match=message):
+        trim.solve(rows, TABLE)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("nan_volts.csv", "is not finite"),
+    ("bad_header.csv", "the header must be"),
+    ("missing_code.csv", "no reading of code 64"),
+    ("../none.csv", "No such file"),
+])
+def test_command_refuses_as_a_subprocess(name, message):
+    done = subprocess.run([sys.executable, str(PROGRAM), str(CASES / name)], capture_output=True, text=True)
+    print(done.stderr.strip())
+    assert done.returncode == trim.REFUSED
+    assert done.stdout == ""
+    assert done.stderr.startswith("error: ") and message in done.stderr
+
+
+def test_help_explains_the_file():
+    done = subprocess.run([sys.executable, str(PROGRAM), "--help"], capture_output=True, text=True)
+    assert done.returncode == 0
+    assert "code,offset_code,volts" in done.stdout
+    assert "averaged" in done.stdout
+
+
+# Bench calls against the command line
+
+def command_line(path):
+    done = subprocess.run([sys.executable, str(PROGRAM), str(path)], capture_output=True, text=True)
+    print(done.stdout.strip())
+    assert done.returncode in (0, 1), done.stderr
+    return figures(done.stdout)
+
+
+def test_library_and_command_line_agree(tmp_path):
+    part = Part(0.0063, 10.6e-3, 0.945e-3, reset=0.01)
+    rows = part.rows()
+    found = command_line(write_rows(tmp_path / "readings.csv", rows))
+    solved = trim.solve(rows, TABLE)
+    assert list(found) == list(solved)
+    for name, value in solved.items():
+        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-9)
+
+
+def test_committed_part_is_trimmed():
+    found = command_line(CASES / "part.csv")
+    assert found["readings_averaged"] == 8
+    assert found["offset_step_mv"] == pytest.approx(1.05)
+    assert found["share_ratio"] == pytest.approx(1 - 0.2499 / 0.5002)
+    assert found["offset_code"] == -1
+
+
+def fake_convert(part, conversions):
+    """A stand-in for dac.convert that reads the part's recursion and keeps every run."""
+    def convert(folder, name, codes, offset_code=0, ratio_code=0, period=dac.PERIOD):
+        offsets = dac.per_conversion(offset_code, len(codes))
+        ratios = dac.per_conversion(ratio_code, len(codes))
+        held = [(code, float(part.held(offset, ratio)[code])) for code, offset, ratio in zip(codes, offsets, ratios)]
+        conversions[name] = list(zip(codes, offsets, ratios, (volts for _, volts in held)))
+        return held
+    return convert
+
+
+def run_bench(module, part, monkeypatch, tmp_path, capsys):
+    conversions = {}
+    monkeypatch.setattr(dac, "convert", fake_convert(part, conversions))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = module.main()
+    out, err = capsys.readouterr()
+    print(err.strip())
+    return status, figures(out), conversions
+
+
+def full_readings(part, tmp_path):
+    return command_line(write_rows(tmp_path / "readings.csv", part.rows()))
+
+
+def test_trim_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
+    part = Part(0.0063, 10.6e-3, 1.149e-3, reset=0.01)
+    status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
+    rows = [(code, offset, volts) for code, offset, _, volts in conversions["readings"][1:5]]
+    program = command_line(write_rows(tmp_path / "bench.csv", rows))
+    assert status == 0
+    assert set(found) == {"code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code",
+                          "ratio_table_error_pct", "code0_error_lsb", "code85_error_lsb", "code170_error_lsb"}
+    for name in ("code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code"):
+        assert found[name] == pytest.approx(program[name], rel=1e-5)
+    assert found["code0_error_lsb"] == pytest.approx(program["code0_residue_lsb"], abs=0.02)
+
+
+@pytest.mark.parametrize("swapped, expected", [(False, 0), (True, 1)])
+def test_trim_bench_holds_c2_to_the_step_table(monkeypatch, tmp_path, capsys, swapped, expected):
+    # Swapped OUT and VCM switches act as switch code 15 - s, so t acts as -1 - t.
+    part = Part(0.002, 1e-3, 1.05e-3, swapped=swapped)
+    status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
+    assert [row[2] for row in conversions["readings"]] == [0] * 5 + [-6] * 3 + [5] * 3
+    assert [row[0] for row in conversions["readings"][5:]] == [0, 64, 128, 0, 64, 128]
+    assert status == expected
+    if swapped:
+        assert abs(found["ratio_table_error_pct"]) > 1
+    else:
+        assert found["ratio_table_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_offset_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
+    part = Part(-0.0035, -7.3e-3, 0.86e-3)
+    status, found, conversions = run_bench(offset_bench, part, monkeypatch, tmp_path, capsys)
+    program = full_readings(part, tmp_path)
+    assert status == 0
+    assert set(found) == {"code0_untrimmed_lsb", "offset_code", "code0_error_lsb"}
+    assert [row[:3] for row in conversions["untrimmed"]] == [(0, 0, 0), (0, 8, 0)]
+    assert found["offset_code"] == program["offset_code"]
+    assert found["code0_untrimmed_lsb"] == pytest.approx(program["code0_untrimmed_lsb"], rel=1e-5)
+    assert found["code0_error_lsb"] == pytest.approx(program["code0_residue_lsb"], abs=0.02)
+
+
+# Arithmetic shared with the benches
+
+def test_share_ratio_is_recovered_whatever_the_offset_and_reset():
     for offset in (0.0, 10.6e-3, -7e-3):
         for error in (0.0063, -0.0072):
-            values = readings(share_of(error), offset)
-            assert trim.share_ratio(values[0], values[64], values[128]) == pytest.approx(share_of(error), abs=1e-9)
+            part = Part(error, offset, 1e-3, reset=0.05)
+            volts = part.held(0, 0)
+            assert trim.share_ratio(volts[0], volts[64], volts[128]) == pytest.approx(part.share(0), abs=1e-12)
 
 
 def test_ratio_code_for_the_specification_cases():
     # C1 large by 0.63%: C2 must grow by about 0.6%, six steps above code 0.
-    assert trim.ratio_code(share_of(0.0063)) == 6
+    assert trim.ratio_code(Part(0.0063, 0, 1e-3).share(0)) == 6
     # C1 small by 0.72%: C2 must shrink by about 0.7%, seven steps below.
-    assert trim.ratio_code(share_of(-0.0072)) == -7
+    assert trim.ratio_code(Part(-0.0072, 0, 1e-3).share(0)) == -7
     assert trim.ratio_code(0.5) == 0
 
 
@@ -50,13 +364,6 @@ def test_ratio_code_from_another_present_code():
     table = trim.step_table()
     share = 1 / (1 + (1 + table[6]) / (1 + 0.0063))
     assert trim.ratio_code(share, present_code=6) == 6
-
-
-def test_ratio_code_matches_a_search_of_the_step_table():
-    table = trim.step_table()
-    for error in (-0.0079, -0.0031, 0.0004, 0.0048, 0.0066):
-        best = min(trim.RATIO_CODES, key=lambda code: abs((1 + table[code]) / (1 + error) - 1))
-        assert trim.ratio_code(share_of(error)) == best
 
 
 def test_step_table_is_relative_to_code_zero():
@@ -83,71 +390,9 @@ def test_codes_in_twos_complement():
         trim.twos_complement(8, 4)
 
 
-def test_offset_code_cancels_the_code_zero_error():
-    step = 0.98e-3
-    values = readings(share_of(0.0063), offset=10.6e-3)
-    code = trim.offset_code(values[0], step)
-    error = values[0] - trim.VREFL
-    assert code == min(trim.OFFSET_CODES, key=lambda candidate: abs(error + candidate * step))
-    assert code < 0
-    assert abs(error + code * step) <= step / 2
-
-
-def test_offset_code_sign_for_a_low_output():
-    assert trim.offset_code(trim.VREFL - 5.2e-3, 1e-3) == 5
-
-
-def test_offset_beyond_the_range_fails():
-    with pytest.raises(trim.TrimError):
-        trim.offset_code(trim.VREFL + 20e-3, 1e-3)
-    with pytest.raises(trim.TrimError):
-        trim.offset_code(trim.VREFL, 0.0)
-
-
-def test_whole_trim_in_either_order_of_readings():
-    values = readings(share_of(-0.0072), offset=-3e-3)
-    forward = trim.trim(values, 1e-3)
-    backward = trim.trim(dict(reversed(list(values.items()))), 1e-3)
-    assert forward == backward
-    assert forward["ratio_code"] == -7
-
-
-def test_missing_or_garbled_reading_fails():
-    values = readings(0.5)
-    del values[64]
-    with pytest.raises(trim.TrimError):
-        trim.trim(values, 1e-3)
-    values = readings(0.5)
-    values[128] = "0.9x"
-    with pytest.raises(trim.TrimError):
-        trim.trim(values, 1e-3)
-    values = readings(0.5)
-    values[64], values[128] = values[128], values[64]
-    with pytest.raises(trim.TrimError):
-        trim.trim(values, 1e-3)
-
-
-def test_command_line(capsys):
-    values = readings(share_of(0.0063))
-    text = "{" + ", ".join(f'"{code}": {volts}' for code, volts in values.items()) + "}"
-    assert trim.main([text, "--step", "1e-3"]) == 0
-    assert "ratio_code = 6" in capsys.readouterr().out
-    assert trim.main(['{"0": 0.4, "64": 0.65}', "--step", "1e-3"]) == 1
-    assert trim.main(["not json", "--step", "1e-3"]) == 1
-
-
-def test_offset_step_from_two_readings():
-    assert trim.offset_step(0.4050, 0.3970, -8) == pytest.approx(1.0e-3)
-    assert trim.offset_step(0.4050, 0.4130, 8) == pytest.approx(1.0e-3)
-    with pytest.raises(trim.TrimError):
-        trim.offset_step(0.405, 0.405, 0)
-    with pytest.raises(trim.TrimError):
-        trim.offset_step(0.405, "high", 8)
-
-
 def test_table_miss_of_a_trim_that_follows_the_table():
     table = trim.step_table()
-    present = share_of(0.002)
+    present = Part(0.002, 0, 1e-3).share(0)
     for code in (-6, 5):
         # C2 grows by the table's change, so C2/C1 grows by the same factor
         c2_over_c1 = (1 - present) / present * (1 + table[code])
@@ -155,12 +400,8 @@ def test_table_miss_of_a_trim_that_follows_the_table():
         assert trim.table_miss(present, moved, code, table) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_table_miss_of_swapped_trim_switches():
-    # Swapped OUT and VCM switches act as switch code 15 - s, so t = -6 acts as t = +5.
-    table = trim.step_table()
-    present = 0.5
-    c2_over_c1 = (1 + table[5]) / (1 + table[0])
-    swapped = 1 / (1 + c2_over_c1)
-    miss = trim.table_miss(present, swapped, -6, table)
-    assert miss == pytest.approx(table[5] - table[-6], rel=1e-9)
-    assert miss > 0.01
+def test_recursion_matches_the_test_part():
+    part = Part(0.0041, -3.3e-3, 1e-3)
+    held = trim.outputs(part.share(0), part.offset)
+    assert held == pytest.approx(list(part.held(0, 0)), abs=1e-12)
+    assert trim.largest_dnl(held) == pytest.approx(dnl_lsb(part.held(0, 0)), rel=1e-9)

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
-"""Inistep trim computation"""
+"""Inistep production trim"""
 
 import argparse
-import json
 import math
 import sys
 from pathlib import Path
 
 VREFL = 0.4
 VREFH = 1.4
+VCM = 0.9
 LSB = (VREFH - VREFL) / 256
 OFFSET_CODES = range(-16, 16)
 RATIO_CODES = range(-8, 8)
@@ -16,6 +16,12 @@ RATIO_CODES = range(-8, 8)
 NOMINAL_UNITS = (0.001, 0.002, 0.004, 0.008)
 # C2 at each ratio code, from the extracted array
 STEP_TABLE = Path(__file__).with_name("ratio_steps.csv")
+HEADER = "code,offset_code,volts"
+# Readings that the program needs, as (code, offset code)
+NEEDED = ((0, 0), (64, 0), (128, 0))
+CODE0_LIMIT_LSB = 1.0
+REFUSED = 2
+FAILED = 1
 
 
 class TrimError(Exception):
@@ -32,6 +38,18 @@ def reading(value, name):
     return number
 
 
+def whole(value, name, allowed):
+    if isinstance(value, bool) or not isinstance(value, int):
+        try:
+            text = value.strip()
+            value = int(text)
+        except (AttributeError, ValueError):
+            raise TrimError(f"{name}: {value!r} is not a whole number") from None
+    if value not in allowed:
+        raise TrimError(f"{name}: {value} is outside {allowed[0]} to {allowed[-1]}")
+    return value
+
+
 def switch_code(ratio_code):
     """RAT carries t in two's complement; the switches take t + 8."""
     if ratio_code not in RATIO_CODES:
@@ -44,6 +62,8 @@ def twos_complement(code, bits):
         raise TrimError(f"{code} does not fit {bits} bits")
     return code & ((1 << bits) - 1)
 
+
+# Step tables
 
 def step_table(units=NOMINAL_UNITS):
     """C2 at each ratio code t, in parts of C1 (replica included), less 1."""
@@ -64,7 +84,7 @@ def load_step_table(path):
     try:
         with open(path) as file:
             lines = [line.strip() for line in file if line.strip() and not line.startswith("#")]
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise TrimError(f"step table: {error}") from None
     if not lines or lines[0].replace(" ", "") != "ratio_code,switch_code,c2_change":
         raise TrimError(f"{path}: the first row must be ratio_code,switch_code,c2_change")
@@ -80,24 +100,119 @@ def load_step_table(path):
         if code in table or switches != switch_code(code):
             raise TrimError(f"{path}: ratio code {code} is repeated or has the wrong switch code")
         table[code] = reading(words[2], f"step of ratio code {code}")
+        if table[code] <= -1:
+            raise TrimError(f"{path}: ratio code {code} leaves no C2")
     missing = [code for code in RATIO_CODES if code not in table]
     if missing:
         raise TrimError(f"{path}: no step for ratio code {', '.join(map(str, missing))}")
     return table
 
 
-# Offset trim from the code-0 reading
+# Tester readings
 
-def offset_code(code0_volts, step_volts):
-    """The offset code that brings the code-0 output nearest its ideal, VREFL."""
-    error = reading(code0_volts, "code-0 reading") - VREFL
-    step = reading(step_volts, "offset step")
-    if step <= 0:
-        raise TrimError(f"the offset step must be positive, not {step}")
-    code = round(-error / step)
-    if code not in OFFSET_CODES:
-        raise TrimError(f"a code-0 error of {error * 1e3:.2f} mV needs offset code {code}, outside -16 to 15")
-    return code
+def read_readings(path):
+    """Rows of (code, offset code, volts) from a CSV file, with its line numbers in any error."""
+    try:
+        with open(path, encoding="utf-8-sig") as file:
+            lines = list(enumerate(file, 1))
+    except OSError as error:
+        raise TrimError(f"{path}: {error.strerror or error}") from None
+    except UnicodeDecodeError:
+        raise TrimError(f"{path} is not a text file") from None
+    lines = [(number, line.strip()) for number, line in lines if line.strip() and not line.lstrip().startswith("#")]
+    if not lines:
+        raise TrimError(f"{path} is empty")
+    number, header = lines[0]
+    if header.replace(" ", "") != HEADER:
+        raise TrimError(f"{path}, line {number}: the header must be {HEADER}, not {header!r}")
+    if len(lines) == 1:
+        raise TrimError(f"{path} has a header but no readings")
+    rows = []
+    for number, line in lines[1:]:
+        words = line.split(",")
+        if len(words) != 3:
+            raise TrimError(f"{path}, line {number}: {line!r} does not have three values")
+        try:
+            rows.append((whole(words[0], "code", range(256)), whole(words[1], "offset code", OFFSET_CODES),
+                         reading(words[2], "volts")))
+        except TrimError as error:
+            raise TrimError(f"{path}, line {number}: {error}") from None
+    return rows
+
+
+def averages(rows):
+    """Mean volts and the number of readings at each (code, offset code)."""
+    sums = {}
+    for number, row in enumerate(rows, 1):
+        try:
+            code, offset, volts = row
+        except (TypeError, ValueError):
+            raise TrimError(f"reading {number}: {row!r} is not a code, an offset code and volts") from None
+        try:
+            key = (whole(code, "code", range(256)), whole(offset, "offset code", OFFSET_CODES))
+            volts = reading(volts, "volts")
+        except TrimError as error:
+            raise TrimError(f"reading {number}: {error}") from None
+        total, count = sums.get(key, (0.0, 0))
+        sums[key] = (total + volts, count + 1)
+    means = {key: total / count for key, (total, count) in sums.items()}
+    counts = {key: count for key, (_, count) in sums.items()}
+    return means, counts
+
+
+# Ideal recursion
+
+def outputs(share, offset=0.0):
+    """Held output at every code, LSB first after a reset cycle that leaves VREFL on C1 and VCM + offset on OUT."""
+    if not 0 < share < 1:
+        raise TrimError(f"C1/(C1+C2) = {share} is not between 0 and 1")
+    held = []
+    for code in range(256):
+        volts = share * VREFL + (1 - share) * (VCM + offset) + share * offset
+        for cycle in range(8):
+            bit = VREFH if code >> cycle & 1 else VREFL
+            volts = share * bit + (1 - share) * volts + share * offset
+        held.append(volts)
+    return held
+
+
+def largest_dnl(held):
+    """Largest |DNL| in LSB, against the mean step from code 0 to 255."""
+    mean = (held[-1] - held[0]) / (len(held) - 1)
+    return max(abs((high - low) / mean - 1) for low, high in zip(held, held[1:]))
+
+
+# Offset trim from the code-0 readings
+
+def offset_step(means):
+    """Output change per offset code, fitted through the code-0 means at every offset code read."""
+    if (0, 0) not in means:
+        raise TrimError("no reading of code 0 at offset code 0")
+    points = sorted((offset, volts) for (code, offset), volts in means.items() if code == 0)
+    if len(points) < 2:
+        raise TrimError("no reading of code 0 at a second offset code, so the offset step cannot be measured")
+    centre = sum(offset for offset, _ in points) / len(points)
+    level = sum(volts for _, volts in points) / len(points)
+    spread = sum((offset - centre) ** 2 for offset, _ in points)
+    step = sum((offset - centre) * (volts - level) for offset, volts in points) / spread
+    if not step > 0:
+        raise TrimError(f"the offset step of {step * 1e3:.4f} mV a code is not positive")
+    return step
+
+
+def offset_trim(rows, shift=0.0):
+    """The offset code nearest to cancelling the code-0 error, where shift is the change that the ratio trim brings."""
+    means, _ = averages(rows)
+    step = offset_step(means)
+    untrimmed = means[0, 0] - VREFL
+    error = untrimmed + shift
+    code = min(max(round(-error / step), OFFSET_CODES[0]), OFFSET_CODES[-1])
+    return {
+        "offset_step_mv": step * 1e3,
+        "code0_untrimmed_lsb": untrimmed / LSB,
+        "offset_code": code,
+        "code0_residue_lsb": (error + code * step) / LSB,
+    }
 
 
 # Ratio trim from the readings at codes 0, 64 and 128
@@ -109,29 +224,22 @@ def share_ratio(code0_volts, code64_volts, code128_volts):
     d128 = reading(code128_volts, "code-128 reading") - low
     if not 0 < d64 < d128:
         raise TrimError(f"the readings give D64 = {d64 * 1e3:.2f} mV and D128 = {d128 * 1e3:.2f} mV, "
-                        "which must satisfy 0 < D64 < D128")
+                        "which give no ratio unless 0 < D64 < D128")
     return 1 - d64 / d128
+
+
+def trimmed_share(share, ratio_code, table, present_code=0):
+    """C1/(C1+C2) at ratio_code, for a part whose share is known at present_code."""
+    if not 0 < share < 1:
+        raise TrimError(f"C1/(C1+C2) = {share} is not between 0 and 1")
+    c2_over_c1 = (1 - share) / share * (1 + table[ratio_code]) / (1 + table[switch_code(present_code) - 8])
+    return 1 / (1 + c2_over_c1)
 
 
 def ratio_code(share, present_code=0, table=None):
     """The ratio code whose C2 brings C1/(C1+C2) nearest one half."""
     table = table or step_table()
-    if not 0 < share < 1:
-        raise TrimError(f"C1/(C1+C2) = {share} is not between 0 and 1")
-    present = table[switch_code(present_code) - 8]
-    c2_over_c1 = (1 - share) / share
-
-    def miss(code):
-        return abs(c2_over_c1 * (1 + table[code]) / (1 + present) - 1)
-
-    return min(RATIO_CODES, key=miss)
-
-
-def offset_step(code0_volts, moved_volts, moved_code):
-    """Output change per offset code, from code-0 readings at offset codes 0 and moved_code."""
-    if moved_code == 0:
-        raise TrimError("the second reading needs an offset code other than 0")
-    return (reading(moved_volts, "moved reading") - reading(code0_volts, "code-0 reading")) / moved_code
+    return min(RATIO_CODES, key=lambda code: abs(trimmed_share(share, code, table, present_code) - 0.5))
 
 
 def table_miss(present_share, share, ratio_code, table=None, present_code=0):
@@ -144,43 +252,69 @@ def table_miss(present_share, share, ratio_code, table=None, present_code=0):
     return ratios[1] / ratios[0] - 1 - expected
 
 
-def trim(readings, step_volts, units=NOMINAL_UNITS, present_ratio_code=0):
-    """Both trim codes from tester readings {0: V, 64: V, 128: V} taken at the present codes."""
-    try:
-        values = {int(code): readings[code] for code in readings}
-    except (TypeError, ValueError):
-        raise TrimError("readings are keyed by code 0, 64 and 128") from None
-    missing = [code for code in (0, 64, 128) if code not in values]
+# Both trims
+
+def solve(rows, table):
+    """Both trim codes and the residues they leave, from (code, offset code, volts) rows taken at ratio code 0."""
+    rows = list(rows)
+    means, counts = averages(rows)
+    missing = [code for code, offset in NEEDED if (code, offset) not in means]
     if missing:
-        raise TrimError(f"no reading at code {', '.join(map(str, missing))}")
-    share = share_ratio(values[0], values[64], values[128])
+        raise TrimError(f"no reading of code {', '.join(map(str, missing))} at offset code 0")
+    share = share_ratio(*(means[key] for key in NEEDED))
+    ratio = ratio_code(share, 0, table)
+    trimmed = trimmed_share(share, ratio, table)
+
+    # Carry the small move of code 0 under the ratio trim into the offset code
+    untrimmed_held, trimmed_held = outputs(share), outputs(trimmed)
+    offsets = offset_trim(rows, trimmed_held[0] - untrimmed_held[0])
+
+    used = sum(count for key, count in counts.items() if key in NEEDED or key[0] == 0)
     return {
-        "offset_code": offset_code(values[0], step_volts),
-        "ratio_code": ratio_code(share, present_ratio_code, step_table(units)),
+        "readings_averaged": used,
+        "offset_step_mv": offsets["offset_step_mv"],
+        "code0_untrimmed_lsb": offsets["code0_untrimmed_lsb"],
         "share_ratio": share,
+        "offset_code": offsets["offset_code"],
+        "ratio_code": ratio,
+        "code0_residue_lsb": offsets["code0_residue_lsb"],
+        "dnl_untrimmed_lsb": largest_dnl(untrimmed_held),
+        "dnl_residue_lsb": largest_dnl(trimmed_held),
     }
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Inistep trim codes from the readings at codes 0, 64 and 128")
-    parser.add_argument("readings", help="JSON object of volts by code, e.g. {\"0\": 0.401, \"64\": 0.65, \"128\": 0.9}")
-    parser.add_argument("--step", required=True, type=float, help="output change per offset code, in volts")
-    parser.add_argument("--units", help="ratio trim units in parts of C1, four values with commas")
+    parser = argparse.ArgumentParser(
+        description="Inistep trim codes from tester readings at ratio code 0.",
+        epilog=f"READINGS is a CSV file with the header {HEADER}, one reading a row in any order. "
+               "It needs codes 0, 64 and 128 at offset code 0 and code 0 at one more offset code, "
+               "and repeated readings are averaged. "
+               f"The exit status is 0 for a trimmed part, {FAILED} when the code-0 residue is beyond "
+               f"{CODE0_LIMIT_LSB:g} LSB, and {REFUSED} when the readings or the step table are refused.")
+    parser.add_argument("readings", help="CSV file of tester readings")
+    parser.add_argument("--steps", default=str(STEP_TABLE), help="ratio-trim step table (default: %(default)s)")
     args = parser.parse_args(argv)
+
     try:
-        try:
-            values = json.loads(args.readings)
-        except json.JSONDecodeError as error:
-            raise TrimError(f"readings: {error}") from None
-        if not isinstance(values, dict):
-            raise TrimError("readings must be a JSON object of volts by code")
-        units = args.units.split(",") if args.units else NOMINAL_UNITS
-        result = trim(values, args.step, units)
+        table = load_step_table(args.steps)
+        rows = read_readings(args.readings)
+        result = solve(rows, table)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
-        return 1
+        return REFUSED
+
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+    # Report codes set at the end of their range
+    step_lsb = result["offset_step_mv"] * 1e-3 / LSB
+    if result["offset_code"] in (OFFSET_CODES[0], OFFSET_CODES[-1]) and abs(result["code0_residue_lsb"]) > step_lsb / 2:
+        print(f"note: the offset lies beyond the trim range, so the end code {result['offset_code']} is set",
+              file=sys.stderr)
+    if abs(result["code0_residue_lsb"]) > CODE0_LIMIT_LSB:
+        print(f"error: the code-0 residue of {result['code0_residue_lsb']:+.3f} LSB is beyond "
+              f"{CODE0_LIMIT_LSB:g} LSB, so the part fails", file=sys.stderr)
+        return FAILED
     return 0
 
 
