@@ -5,8 +5,9 @@ PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := ota tgate caparray
+CORNERS := tt slow_cold fast_hot
 
-.PHONY: all clean demo test layout rules pictures crossings steps
+.PHONY: all clean demo test layout rules pictures crossings steps plots noise
 
 all: build/sequencer.vvp cells/caparray.spice
 
@@ -50,6 +51,14 @@ rules: layout $(VENV)/done
 # Pictures of the drawn cells for the datasheet
 pictures: layout $(VENV)/done
 	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+
+# Datasheet curves from the folders of a whole sign-off run
+plots: $(VENV)/done
+	$(PYTHON) benches/datasheet_plots.py build/signoff --out doc
+
+# Noise estimate at each corner, outside CI
+noise: all $(VENV)/done
+	for corner in $(CORNERS); do PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/inistep_schematic.toml noise --corner $$corner || exit 1; done
 
 # Block benches at the crossings of the operating ranges, outside CI
 crossings: all $(VENV)/done

@@ -11,11 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 PARAMS = ROOT / "model" / "ideal.params"
 TIMEOUT = 300
 
-# Ideal converter, used until the model's own file is committed
-IDEAL = ["vrefh 0 1.4", "vrefl 0 0.4", "vcm 0 0.9"] + [f"share {index} 0.5" for index in range(16)] + [
-    "vos0 0 0", "vos_step 0 0", "q 0 0", "gain 0 1e12", "vq 0 0.9", "b1 0 1", "b2 0 1",
-    "r 0 0", "r8 0 0", "p0 0 0", "p1 0 0", "p2 0 0", "vreset 0 0.4"]
-
 BENCHES = [
     ("sequencer_tb", ["rtl/sequencer.sv", "model/inistep_model.sv", "rtl/sequencer_tb.sv"], "failures"),
     ("sequencer_reset_tb", ["rtl/sequencer.sv", "rtl/sequencer_reset_tb.sv"], "unknown_outputs"),
@@ -58,13 +53,10 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # Choose the parameter file
+    # Use the ideal converter's parameters
     params = PARAMS
-    if not params.exists():
-        params = folder / "ideal.params"
-        params.write_text("\n".join(IDEAL) + "\n")
-        print(f"{PARAMS.relative_to(ROOT)} is missing, so the bench writes its own ideal set to {params}",
-              file=sys.stderr)
+    if not params.is_file():
+        raise BenchError(f"{params} is missing")
 
     figures = {figure: simulate(folder, name, sources, figure, params) for name, sources, figure in BENCHES}
     for figure, value in figures.items():

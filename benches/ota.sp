@@ -60,6 +60,9 @@ ac dec 40 10 10g
 let loop = -v(out) / v(inn)
 let loop_db = db(loop)
 let loop_deg = 180 / pi * cph(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.dat loop_db loop_deg
 meas ac gain_10hz find loop_db at=10
 meas ac ugf_hz when loop_db=0
 meas ac phase_deg find loop_deg when loop_db=0
