@@ -51,6 +51,27 @@ def per_conversion(value, count):
     return values
 
 
+def head(title, clock, codes, changes):
+    """Deck lines for the core with the sequencer and the bench circuit, its clock, reset and codes."""
+    lines = [
+        title,
+        f".include {environment('HEADER')}",
+        f".include {environment('NETLIST')}",
+        f".include {ROOT / 'cells' / 'cdac.spice'}",
+        ".include sequencer.inc",
+        f".include {ROOT / 'benches' / 'dac_bench.inc'}",
+        "",
+        f"VCLK clks 0 {clock}",
+        "RCLK clks clk 200",
+        "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
+        "RRSTN rstns rstn 200",
+    ]
+    for bit in range(8):
+        levels = [code >> bit & 1 for code in codes]
+        lines += [f"VDIN{bit} dins{bit} 0 {pwl(levels, changes, '{dvdd}')}", f"RDIN{bit} dins{bit} din{bit} 200"]
+    return lines
+
+
 def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
     """The deck text that converts codes in turn; a trim code may be one for each conversion."""
     offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, len(codes))]
@@ -60,22 +81,8 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
     # Trim bits move in the reset cycle, where OUT is reset anyway.
     trim_changes = [START + conversion * index + 0.1 * period for index in range(1, len(codes))]
     stop = START + conversion * len(codes) + 0.5 * period
-    lines = [
-        "Inistep conversions for a command bench",
-        f".include {environment('HEADER')}",
-        f".include {environment('NETLIST')}",
-        f".include {ROOT / 'cells' / 'cdac.spice'}",
-        ".include sequencer.inc",
-        f".include {ROOT / 'benches' / 'dac_bench.inc'}",
-        "",
-        f"VCLK clks 0 pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)",
-        "RCLK clks clk 200",
-        "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
-        "RRSTN rstns rstn 200",
-    ]
-    for bit in range(8):
-        levels = [code >> bit & 1 for code in codes]
-        lines += [f"VDIN{bit} dins{bit} 0 {pwl(levels, changes, '{dvdd}')}", f"RDIN{bit} dins{bit} din{bit} 200"]
+    clock = f"pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)"
+    lines = head("Inistep conversions for a command bench", clock, codes, changes)
     for name, settings in (("ost", offsets), ("rat", ratios)):
         for bit in range(len(settings[0])):
             levels = [setting[bit] for setting in settings]

@@ -277,22 +277,7 @@ def core_deck(codes, hold=HOLD, period=PERIOD):
     changes = [dac.START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
     clock, release = clock_pwl(len(codes), hold, period)
     names = measure.flatten(CORE_NAMES)
-    lines = [
-        "Inistep conversions with the clock held after the last one",
-        f".include {dac.environment('HEADER')}",
-        f".include {dac.environment('NETLIST')}",
-        f".include {ROOT / 'cells' / 'cdac.spice'}",
-        ".include sequencer.inc",
-        f".include {ROOT / 'benches' / 'dac_bench.inc'}",
-        "",
-        f"VCLK clks 0 {clock}",
-        "RCLK clks clk 200",
-        "VRSTN rstns 0 pwl(0 0 120n 0 120.3n {dvdd})",
-        "RRSTN rstns rstn 200",
-    ]
-    for bit in range(8):
-        levels = [code >> bit & 1 for code in codes]
-        lines += [f"VDIN{bit} dins{bit} 0 {dac.pwl(levels, changes, '{dvdd}')}", f"RDIN{bit} dins{bit} din{bit} 200"]
+    lines = dac.head("Inistep conversions with the clock held after the last one", clock, codes, changes)
 
     # trim inputs at code 0 through the trim register's drive
     lines += [f"R{name.upper()}{bit} {name}{bit} 0 1k" for name, width in (("ost", 5), ("rat", 4)) for bit in range(width)]
