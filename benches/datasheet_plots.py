@@ -20,6 +20,11 @@ class PlotError(Exception):
     """A run folder without the data a curve needs."""
 
 
+def draw_limits(axes, limit=0.5):
+    for level in (limit, -limit):
+        axes.axhline(level, linestyle=":", linewidth=0.6, color="0.3")
+
+
 def read_linearity(path):
     """Columns of a model run's linearity.csv as arrays, in code order."""
     try:
@@ -30,9 +35,16 @@ def read_linearity(path):
     wanted = ("code", "vout_untrimmed", "vout_trimmed", "inl_lsb", "dnl_lsb")
     if len(rows) != 256 or any(name not in rows[0] for name in wanted):
         raise PlotError(f"{path}: expected 256 rows with columns {', '.join(wanted)}")
-    columns = {name: np.array([float(row[name]) for row in rows]) for name in wanted}
+    # The DNL of code 0 is blank, since no step leads to it
+    try:
+        columns = {name: np.array([float(row[name]) if row[name] or name != "dnl_lsb" or index else np.nan
+                                   for index, row in enumerate(rows)]) for name in wanted}
+    except ValueError:
+        raise PlotError(f"{path}: a value is not a number") from None
     if list(columns["code"].astype(int)) != list(range(256)):
         raise PlotError(f"{path}: codes are not 0 to 255 in order")
+    if not all(np.all(np.isfinite(values[1:])) for values in columns.values()):
+        raise PlotError(f"{path}: a value is not finite")
     return columns
 
 
@@ -54,10 +66,9 @@ def plot_linearity(runs, picture, plt):
     for corner in CORNERS:
         data = read_linearity(runs / "inistep" / "spec" / "model" / corner / "linearity.csv")
         inl_axes.plot(data["code"], data["inl_lsb"], linewidth=0.9, color=COLOURS[corner], label=corner)
-        dnl_axes.plot(data["code"], data["dnl_lsb"], linewidth=0.9, color=COLOURS[corner], label=corner)
+        dnl_axes.plot(data["code"][1:], data["dnl_lsb"][1:], linewidth=0.9, color=COLOURS[corner], label=corner)
     for axes, name in ((inl_axes, "INL (LSB)"), (dnl_axes, "DNL (LSB)")):
-        axes.axhline(0.5, linestyle=":", linewidth=0.6, color="0.3")
-        axes.axhline(-0.5, linestyle=":", linewidth=0.6, color="0.3")
+        draw_limits(axes)
         axes.set_ylabel(name)
     inl_axes.set_title("INL and DNL after both trims, model with each corner's extracted-core parameters", fontsize=9)
     inl_axes.legend(fontsize=8, loc="upper right")
@@ -71,8 +82,7 @@ def plot_untrimmed(runs, picture, plt):
     for folder in sample_folders(runs / "inistep" / "spec" / "model"):
         data = read_linearity(folder / "linearity.csv")
         axes.plot(data["code"][1:], dnl_lsb(data["vout_untrimmed"]), linewidth=0.6, alpha=0.7)
-    axes.axhline(0.5, linestyle=":", linewidth=0.6, color="0.3")
-    axes.axhline(-0.5, linestyle=":", linewidth=0.6, color="0.3")
+    draw_limits(axes)
     axes.set_xlabel("code")
     axes.set_ylabel("DNL (LSB)")
     axes.set_title("DNL before the ratio trim, model, 16 mismatch samples at tt", fontsize=9)
@@ -91,8 +101,7 @@ def plot_settling(runs, picture, plt):
         values = [value / measure.LSB for conversion in grouped for cycle in conversion for value in cycle]
         axes.plot(range(len(values)), values, marker=".", markersize=3, linewidth=0.6, color=COLOURS[corner],
                   label=corner)
-    axes.axhline(0.5, linestyle=":", linewidth=0.6, color="0.3")
-    axes.axhline(-0.5, linestyle=":", linewidth=0.6, color="0.3")
+    draw_limits(axes)
     axes.set_xlabel("phase end, conversions of 255, 0 and 170 in turn")
     axes.set_ylabel("OUT at 10 MHz less 5 MHz (LSB)")
     axes.set_title("Settling at the end of every phase, extracted core", fontsize=9)

@@ -26,7 +26,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The one-shot ratio trim magnifies reading errors about four times. A settling residue of 1 mV on the MSB step in cycle 8 alone drives the ratio code to the rail.
      - Serious
      - Every cycle settles alike within 0.1 mV, the hold pedestal is linear, the trim program averages repeated readings, and the model carries a cycle-8 settling term and the pedestal.
-     - settle prints ``cycle8_diff_mv``. The model's block runs and a trim-program test with a known reading error come with the model and the whole trim program, which are not built yet.
+     - settle prints ``cycle8_diff_mv``. The model bench takes the residues of cycles 1 to 7 and of cycle 8 and the pedestal (p0, p1, p2) from its block runs at every corner and mismatch sample. The trim program's tests include a code-64 reading 0.13 LSB high, which leaves about 0.49 LSB of DNL as the case predicts, and cases with 16 repeated readings.
    * - D4
      - At 60 s a conversion the benches needed about 130 CPU-minutes, and CI could not close.
      - Serious
@@ -61,7 +61,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The rows that require the extracted core are judged on schematics, so layout parasitics that slow the OTA can pass the 0.5 LSB settling row while the extracted core misses it.
      - Serious
      - trim, settle and agree must build cdac from the extracted OTA, tgate and caparray netlists at every corner, fail if one is missing, and print the source of each figure.
-     - signoff/inistep.toml gives the drawn OTA, switch and array their layout key, so trim, offset, settle and settle20 simulate their extracted netlists, and signoff names the cells that stay schematic (nonoverlap, levelshift, trackhold) in every result. A missing GDS fails the run. agree comes with the model, which is not built yet.
+     - signoff/inistep.toml gives the drawn OTA, switch and array their layout key, so trim, offset, settle and settle20 simulate their extracted netlists, and signoff names the cells that stay schematic (nonoverlap, levelshift, trackhold) in every result. A missing GDS fails the run. model and agree simulate the same extracted cells.
    * - S3
      - The settling bench omitted the full-scale upward step, where the OTA must source the 1 pC kick of the hold load.
      - Serious
@@ -75,18 +75,18 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - E1
      - The offset code was computed with one committed step of 1.05 mV, while the built circuit's step is 0.945 to 1.155 mV over the corners, and the +5 mV of systematic injection used a third of the trim range on one side.
      - Serious
-     - The OTA's fixed trim source has nine units, which cancels the systematic offset, so the untrimmed code-0 error sits near zero and the 32 codes cover the random offset on both sides. The trim and offset benches measure each part's step from a second code-0 reading at offset code 8. The trim program's own step measurement and its end-code handling come with the production trim program, which is not built yet.
+     - The OTA's fixed trim source has nine units, which cancels the systematic offset, so the untrimmed code-0 error sits near zero and the 32 codes cover the random offset on both sides. The trim and offset benches measure each part's step from a second code-0 reading at offset code 8. The production trim program measures each part's step from its code-0 readings and sets the end code where the offset lies beyond the range. Its tests at steps of 0.86, 1.05 and 1.19 mV and at offsets beyond both ends give the codes of a brute-force search over all 512 code pairs.
      - The untrimmed code-0 error (conv on the schematic, the offset bench on the extracted core), the sigma over the offset bench's 8 samples and the spread over the corners from the trim bench, all in the README.
    * - E2
      - The model had no term for switch injection, so it would predict about +0.7 mV where the core shows about +5 mV.
      - Serious
      - A per-cycle injection term q, measured at each corner in the model's own core transient.
-     - Not built yet: the model and the agree bench are listed in the pending list.
+     - agree at every corner in CI. The CI run of c719ea0 printed model_error_lsb of 0.048, 0.016 and 0.074 LSB at tt, slow_cold and fast_hot. The net q was +0.04 to +0.19 mV a cycle, far less than the plan's estimate, because the closing edges return most of the opening step (see Design failures).
    * - E3
      - The offset bench could not run the trim program, because it converts only code 0.
      - Serious
      - The trim and offset benches call the program's own functions (the step from two code-0 readings, the offset code and the share ratio), never a copy of its arithmetic.
-     - The offset bench, 8 mismatch samples in CI. The test that the bench and the production program give the same code comes with that program, which is not built yet.
+     - The offset bench, 8 mismatch samples in CI. The trim and offset benches call trim.solve and trim.offset_trim, which the command line also calls, and tests/test_trim.py runs both benches on a stand-in for the transient and requires the codes that the command line gives for the same readings.
    * - E4
      - With the drawn cells in the one models configuration, the OTA rows and the supply current, which the specification states on the schematic, would be judged on the extracted view.
      - Serious
@@ -96,4 +96,4 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The model's runs, agree, the offset samples, the settling runs and a model fault came to 24 to 30 minutes on 8 perfectly packed cores before extraction, DRC, LVS and the flow, and a machine may have only 2 cores.
      - Serious
      - The plan counts the simulated core time of each run, the offset samples stay at typical, and the whole of .ci/run must stay within 160 CPU-minutes. .ci/run prints its CPU time at the end.
-     - The CPU time printed by CI, written in the README with the core time of each bench.
+     - The CPU time printed by CI, written in the README with the time of each bench. The CI run of c719ea0 took 115 CPU-minutes (18 min 21 s on 8 cores), after the settling benches moved their 5 MHz reference behind the fast conversions, which cut each of their runs from about 500 s to under 300 s.

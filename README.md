@@ -19,95 +19,77 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-The figures below were made by the CI run of commit 852dbbe (`.ci/run` on a fresh clone with an empty HOME), at the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, best-case passives). The worst corner is given. Each row names its view:
-- schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads (`signoff/inistep_schematic.toml`).
-- extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only), and nonoverlap, levelshift and trackhold, which are not drawn yet, from their SPICE netlists (`signoff/inistep.toml`). signoff's own tables call these runs schematic, because part of the core still is.
-- extracted cell: the drawn cell alone, in its configuration of kind analog.
+The figures below were made by the CI run of commit c719ea0 (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
 
 | Specification row | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| Output error at codes 85 and 170, both trims at code 0 (convert_tt) | 2 LSB or less | 0.599 LSB | tt | conv | schematic |
-| Supply current from VDD, bias included | 0.7 mA or less | 0.426 mA | tt | conv | schematic |
-| OTA DC gain at mid-scale | 66 dB or more | 73.1 dB | fast_hot | ota | schematic |
-| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.8 degrees | fast_hot | ota | schematic |
-| OTA phase margin, drawn OTA | 60 degrees or more | 65.0 degrees | fast_hot | ota | extracted cell |
-| Settling of C1 through two switches in a 40 ns phase | 0.5 LSB or less | 0 LSB as printed, since 40 ns is about 26 time constants | all | tgate | extracted cell |
-| DNL of the array after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.062 LSB | tt, sample 15 | caparray | extracted cell |
+| INL after both trims | 0.5 LSB or less | 0.212 LSB | slow_cold | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.136 LSB | slow_cold | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.188 LSB | tt, sample 2 | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.164 LSB | tt, sample 2 | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.132 LSB | tt, sample 7 | model | model |
+| Model against transistors at codes 85 and 170 | 1 LSB or less | 0.074 LSB | fast_hot | agree | extracted core |
 | Code-0 error after the offset trim | within 1 LSB | 0.134 LSB | slow_cold | trim | extracted core |
 | Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.207 LSB | tt, sample 7 | offset | extracted core |
 | Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.329 LSB | tt | trim | extracted core |
 | Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.483 LSB | tt | trim | extracted core |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.034 LSB | tt | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.297 LSB | slow_cold | settle20 | extracted core |
-| INL and DNL after both trims | 0.5 LSB or less | not built yet | | model | model |
-| Model against the extracted core at codes 85 and 170 | 1 LSB or less | not built yet | | agree | |
-| Sequencer bench, reset test, slack and routing | | not built yet | | logic, flow | |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.058 LSB | tt | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.307 LSB | slow_cold | settle20 | extracted core |
+| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.599 LSB | tt | conv | schematic |
+| Supply current from VDD, bias included | 0.7 mA or less | 0.426 mA | tt | conv | schematic |
+| OTA DC gain | 66 dB or more | 73.1 dB | fast_hot | ota | schematic |
+| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.8 degrees | fast_hot | ota | schematic |
+| OTA phase margin, drawn OTA | 60 degrees or more | 65.0 degrees | fast_hot | ota | extracted cell |
+| Settling of C1 through two switches | 0.5 LSB or less | 0 LSB as printed | all | tgate | extracted cell |
+| Array DNL after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.062 LSB | tt, sample 15 | caparray | extracted cell |
+| Sequencer testbench failures | 0 | 0 | | logic | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | logic | RTL in Icarus |
+| Sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 29.68 ns | | flow | routed netlist |
+| Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | flow | routed netlist |
+| Sequencer routing violations | 0 | 0 | | flow | routed netlist |
 
-The drawn cells, from the same run:
+The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
 
-| Cell | Size | Area | Wiring capacitance | DRC, LVS | Farthest N+ from a substrate tie | Spacing beside wide metal |
-| --- | --- | --- | --- | --- | --- | --- |
-| ota | 37.7 x 109.4 um | 4118 um2 | 528 fF | clean, match | 17.8 um | no violation |
-| tgate | 6.4 x 9.3 um | 60 um2 | 7.8 fF | clean, match | 2.6 um | no violation |
-| caparray | 91.0 x 68.5 um | 6235 um2 | 344 fF | clean, match | no N+ | no violation |
+The four planted faults were caught in the same run: the OTA's compensation resistor drawn 1 um long fails the phase margin on the schematic, an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.03 LSB), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
 
-The three drawn cells with the core's 20 switches take about 11,600 um2, so the core will exceed the plan's 0.012 mm2 target once nonoverlap, the level shifters and the track-and-hold are drawn. Most of the OTA's height is wiring channels between its rows, which is the first place to win area back.
-
-The planted faults were both caught: the OTA's compensation resistor drawn 1 um long fails the phase margin row on the schematic, and an EN line drawn into the ENB bar of the switch fails LVS.
-
-The same run printed these figures, which no row judges:
-
-| Figure | tt | slow_cold | fast_hot | Bench | View |
-| --- | --- | --- | --- | --- | --- |
-| Untrimmed code-0 error | +0.322 LSB | | | conv | schematic |
-| Untrimmed code-0 error | -0.124 LSB | -0.192 LSB | +0.031 LSB | trim | extracted core |
-| Output change per offset trim code | 1.149 mV | 1.022 mV | 1.266 mV | trim | extracted core |
-| Inferred C1/(C1+C2) at ratio code 0, and the ratio code picked | 0.50015, +1 | 0.50038, +2 | 0.49996, 0 | trim | extracted core |
-| Worst miss of the inferred C2 change at ratio codes -6 and +5 against the extracted step table | -0.004% | -0.010% | +0.006% | trim | extracted core |
-| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | 0.07 mV | 0.09 mV | 0.10 mV | settle | extracted core |
-| OTA input offset at trim code 0, set by the fixed trim source | -4.38 mV | -4.04 mV | -4.70 mV | ota | schematic |
-| OTA unity-gain frequency | 70.7 MHz | 80.1 MHz | 66.6 MHz | ota | schematic |
-| OTA unity-gain frequency, drawn OTA | 67.5 MHz | 76.6 MHz | 63.4 MHz | ota | extracted cell |
-| Time constant of C1 through two switches | 1.36 ns | 1.53 ns | 1.20 ns | tgate | extracted cell |
-| Smallest latch margin to the phase edges (1 ns or more) | 2.54 ns | | | conv | schematic |
-
-Over the 8 mismatch samples of the offset bench, the untrimmed code-0 error on the extracted core ran from -0.95 to +0.68 LSB, with a mean of -0.15 LSB and a sigma of 0.51 LSB (2.0 mV). Four sigma and the spread over the corners need about -2.2 to +2.1 LSB of trim, while the 32 offset codes reach -4.2 to +3.9 LSB even at the smallest step (slow_cold).
-
-The ratio trim is centred on the extracted core. The array's couplings from C1A to X and from C1B to OUT (7.5 fF together) weigh like C2 in the charge share, so the replica on C1 carries that much more than the 0.8% unit, and the array bench and the step table count them with C2. On the schematic, which has no such couplings, C1 is therefore about 0.7% larger than C2, and code 170 reads 0.49 LSB above code 85 in conv. After the offset trim, codes 85 and 170 of the extracted core read 0.07 to 0.48 LSB low, because the span is about 0.2% short. That is a gain error, which moves each code in proportion to its value, so it changes the DNL very little.
-
-The block benches were also run at the crossings of the operating ranges outside CI (`make crossings`); their figures are in [the crossings record](doc/crossings.md).
+No row is open, and `signoff/pending` lists nothing.
 
 ![Conversion at tt](doc/conversion.png)
 
 ### CPU time
 
-The whole `.ci/run` took 24 min 47 s on 8 cores and 135 CPU-minutes (134.4 user, 0.9 system), within the 160 allowed. Almost all of it is whole-core transients. The extracted core simulates at about 45 to 65 CPU-seconds a microsecond, against about 40 on the schematic.
+The whole `.ci/run` took 18 min 21 s on 8 cores and 115 CPU-minutes (114.0 user, 1.0 system), within the 160 allowed. Almost all of it is whole-core transients on the extracted core.
 
-| Bench | Runs | Core time a run | CPU time a run |
+| Bench | Runs | Core time a run | Time a run |
 | --- | --- | --- | --- |
-| conv (schematic) | 1 | 4.7 us, 5 conversions | 220 s |
-| trim | 3 corners | 16 conversions in three transients, 15 us | 920 to 970 s |
-| offset | 8 samples | 4 conversions in two transients, 4 us | 240 to 265 s |
-| settle | 3 corners | 11.1 us | 470 to 530 s |
-| settle20 | 3 corners | 9.3 us | 470 to 500 s |
-| ota, tgate, caparray | 3 corners or 16 samples | AC and short transients | under 10 s |
+| trim | 3 corners | 15 conversions in two transients | 550 to 570 s |
+| offset | 8 samples | 4 conversions in two transients | 155 to 170 s |
+| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and two short switch runs | 60 to 90 s |
+| agree | 3 corners | codes 85 and 170 with the clock held | 115 to 125 s |
+| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 265 to 290 s |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 140 s |
+| flow, logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | the stock flow, Icarus, AC and short transients | under 90 s |
 
-The CPU time of a run is the span of its own files, since each run is one ngspice process on one thread.
-
-The figures that are not met, and every part of the specification that is not built yet, are listed in `signoff/pending` with their reasons.
+The time of a run is the span from its deck to its last output file, on a machine running eight of them at once, so it is close to that run's CPU time.
 
 ## Running it
 
-You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog, KLayout's Python module in `PYTHON_EXE`, `signoff`) and the IHP SG13G2 kit under `PDK_ROOT`. The first command builds the sequencer, sets up the Python packages in `build/venv`, converts codes 255, 85, 0, 170 and 0 at the typical corner on the schematic (about 2.5 minutes), prints the figures, and writes `build/conversion.png`:
+You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog, OpenROAD and Yosys with the OpenROAD flow scripts in `FLOW_HOME`, KLayout's Python module in `PYTHON_EXE`, `signoff`) and the IHP SG13G2 kit under `PDK_ROOT`. The first command builds the sequencer, sets up the Python packages in `build/venv`, converts codes 255, 85, 0, 170 and 0 at the typical corner on the schematic (about 2.5 minutes), prints the figures, and writes `build/conversion.png`:
 
 ```
 make demo
 ```
 
-The second command runs the tests of the measurement code, the rule script, the array bench and the trim arithmetic:
+The second command runs the tests of the measurement code, the model's bench code, the noise estimate, the rule script, the array bench and the trim program:
 
 ```
 make test
+```
+
+On the tester, the trim program turns the readings of a part into its two trim codes (see the datasheet's section on trimming):
+
+```
+python3 trim/trim.py readings.csv
 ```
 
 Other targets:
@@ -118,6 +100,8 @@ Other targets:
 | `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on each drawn cell, and fails on a violation |
 | `make steps` | extracts the array, writes its ratio-trim step table to `build/steps/` and copies it to `trim/ratio_steps.csv` |
 | `make pictures` | draws `doc/ota.png`, `doc/tgate.png` and `doc/caparray.png` from the GDS |
+| `make plots` | draws the datasheet's curves from the folders of a whole sign-off run in `build/signoff/` |
+| `make noise` | runs the noise estimate at the three corners (schematic OTA) |
 | `make crossings` | runs the block benches at the crossings of the operating ranges (about 10 minutes on 4 cores) and writes `build/crossings/table.md` |
 
 ## Sign-off
@@ -140,9 +124,11 @@ To run one bench at one corner while you work, use for example `signoff sim sign
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and `cdac`, the core that wires them |
 | `layout/` | one drawing script a drawn cell, the drawing helpers, the rule script and the picture script |
-| `benches/` | ngspice decks, the command benches and their measurement code |
-| `rtl/` | the sequencer in SystemVerilog |
-| `trim/` | the trim computation and the step table of the extracted array, with its generator |
+| `benches/` | ngspice decks, the command benches, their measurement code and the datasheet plots |
+| `model/` | the real-number SystemVerilog model and the parameters of an ideal converter |
+| `rtl/` | the sequencer, its self-checking testbench and its reset test |
+| `flow/` | the script and settings that take the sequencer through the stock OpenROAD flow |
+| `trim/` | the production trim program and the step table of the extracted array, with its generator |
 | `signoff/` | the five configurations, the locked limits and the pending list |
-| `tests/` | unit tests, and the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the crossings and the plots |
+| `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | the datasheet, the design review, the design failures, the crossings and the plots |

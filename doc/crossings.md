@@ -62,4 +62,4 @@ The settle deck converts 0, 255, 0 and 170 at 10 MHz against the same codes at 5
 | --- | --- | --- |
 | ss_hot_3v0 | 0.073 LSB | 0.27 mV |
 
-The settling row (0.5 LSB) holds. The cycle-8 difference of 0.27 mV is above the plan's 0.1 mV target for the trim inference, and is kept here for the model's cycle-8 settling term, which is not built yet.
+The settling row (0.5 LSB) holds. The cycle-8 difference of 0.27 mV is above the plan's 0.1 mV target for the trim inference, and is kept here beside the model's cycle-8 settling term, which the model bench measures at the three CI corners only.

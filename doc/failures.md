@@ -38,6 +38,14 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **One conversion took 83 s of CPU.** The deck's time step of 50 ps also set ngspice's largest step, and ngspice cuts its truncation tolerance (trtol) from 7 to 1 whenever XSPICE devices such as the sequencer's bridges are present. With a 1 ns step the outputs moved by less than 0.001 LSB and a conversion took 47 s. Setting `xtrtol=7` keeps the analog tolerance, moved the outputs by 0.009 LSB at most, and brought a conversion to 28 s. A looser reltol of 1e-3 instead moved the outputs by 0.016 LSB, which the trim inference would magnify four times, so it was not used. These figures come from the conv deck at tt, converting 255, 85, 0, 170 and 0 in 4.72 us.
 
+## Model
+
+**Injection term read from the opening edge alone.** The first model took q as the step in OUT when the X-side switch opens, about -0.42 mV at tt, and missed the extracted core by about +0.5 mV a cycle. Most of that step is the coupling of the switch's enable lines into X (0.21 fF from EN and 0.51 fF from ENB in the extracted tgate), and the same charge returns when the switch closes again after C1 has joined. The model bench now adds the opening step to the charge from closing the X-side switch and from opening the VCM switch of plate B, taken from a short run of those two switches with the core's own edges. The net q is +0.04 to +0.19 mV a cycle over the corners.
+
+**C2 short by the open reset switch.** The reset switch between X and OUT adds about 0.96 fF across C2 while it is open. C2 and the capacitance on X are now taken from an AC run of the phase-2 wiring of the extracted array and switches, not from the array alone.
+
+**Span 0.2% short against the model.** With the pedestal of a lone track-and-hold, the model put code 85 0.215 LSB above the extracted core at tt. The lone track-and-hold gave a pedestal slope of +0.4 mV/V, while in the core the pedestal falls by about 2 mV/V with level, because plate A's switch opens on the same edge as the hold switch and the X-side switch kicks OUT 2 ns before. p1 and p2 now come from a run of the core's switches and track-and-hold without the phase generator, driven at their gates by the phases copied from the main transient, which holds four levels. Code 85 then agreed within 0.048 LSB at tt.
+
 ## Drawn cells
 
 **Switch: gaps in the thick oxide and the p+ implant (TGO.b, TGO.e, pSD.b).** Each PCell draws its own ThickGateOx and pSD, which left gaps between the devices of a row and put the tap's active area too close to the oxide edge. One ThickGateOx rectangle now covers both rows and the substrate tap, and one pSD rectangle covers the PMOS row.
@@ -65,3 +73,7 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 ## Benches
 
 **Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run by hand that way, the two transients held the same output to 1 uV.
+
+**Step-table check from code-128 spans missed by 0.05%.** To save two conversions, the trim bench inferred the ratio at the toggled codes from the span of code 128 over code 0 alone, scaled by the inferred ratio at code 0. At tt the C2 change at ratio code +5 then read 0.050% short of the step table, where the inference from codes 0, 64 and 128 had read 0.004%, so the span also moves a little with the ratio code. The bench reads codes 0, 64 and 128 at each toggled code again.
+
+**Settling bench counted a reset cycle during reset.** After the 5 MHz reference was moved behind the fast conversions, the fast clock had a second rising edge while RSTN was still low. The sequencer was already driving RST, so a reset phase appeared 100 ns before the first conversion, and the post script stopped with "the conversion from 205.5 ns has 2 phase ends". RSTN is now released before the first rising edge after the sequencer has taken its reset values (190 ns at 10 MHz, 140 ns at 20 MHz).
