@@ -116,24 +116,40 @@ def wrapper_text():
     return text.replace("$ROOT/build/sequencer.vvp", "./sequencer.vvp")
 
 
-def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
-    """Run one transient in folder/name and return [(code, held volts)] of every conversion."""
+def simulate(folder, deck_name, text, log_name=None):
+    """Run one ngspice deck in folder and return its standard output; any error fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / (log_name or Path(deck_name).stem + ".log")).write_text(log)
+    failed = SIM_ERRORS.search(log)
+    if done.returncode or failed:
+        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
+        raise BenchError(f"ngspice failed in {folder} on {deck_name}: {reason}")
+    return done.stdout
+
+
+def link_sequencer(folder):
+    """Give a run folder the sequencer wrapper and a link to the Icarus build."""
     built = ROOT / "build" / "sequencer.vvp"
     if not built.is_file():
         raise BenchError(f"{built} is missing: run make first")
-    run = Path(folder) / name
-    run.mkdir(parents=True, exist_ok=True)
-    link = run / "sequencer.vvp"
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    link = folder / "sequencer.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(built)
-    (run / "sequencer.inc").write_text(wrapper_text())
-    (run / "deck.sp").write_text(deck(codes, offset_code, ratio_code, period))
+    (folder / "sequencer.inc").write_text(wrapper_text())
+
+
+def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
+    """Run one transient in folder/name and return [(code, held volts)] of every conversion."""
+    run = Path(folder) / name
+    link_sequencer(run)
     print(f"{name}: converting {codes} at offset codes {offset_code}, ratio codes {ratio_code}", file=sys.stderr, flush=True)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    found = SIM_ERRORS.search(done.stdout + done.stderr)
-    if done.returncode or found:
-        raise BenchError(f"ngspice failed in {run}: {found.group(0) if found else 'exit ' + str(done.returncode)}")
+    simulate(run, "deck.sp", deck(codes, offset_code, ratio_code, period), "run.log")
     table = measure.read_table(run / "run.dat", flat_names())
     vdd, dvdd = float(environment("VDD")), float(environment("DVDD"))
     found = measure.conversions(table, NAMES, vdd, dvdd, period)

@@ -37,21 +37,6 @@ PARAMETERS = ("vrefh", "vrefl", "vcm", "share", "vos0", "vos_step", "q", "gain",
 SHARE_COUNT = 16
 
 
-def ngspice(folder, deck_name, text):
-    """Run one ngspice deck in folder and return its standard output; any error fails."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck_name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (Path(deck_name).stem + ".log")).write_text(log)
-    failed = dac.SIM_ERRORS.search(log)
-    if done.returncode or failed:
-        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
-        raise dac.BenchError(f"ngspice failed in {folder} on {deck_name}: {reason}")
-    return done.stdout
-
-
 def printed(text, names):
     """{name: value} of lines 'name = value' in text; every name exactly once and finite."""
     found = {}
@@ -156,10 +141,10 @@ def array_parameters(folder):
     folder = Path(folder)
     header, netlist = dac.environment("HEADER"), dac.environment("NETLIST")
     print(f"array: AC in {folder}", file=sys.stderr, flush=True)
-    measured = caparray_bench.read_capacitances(ngspice(folder, "array.sp", caparray_bench.deck(header, netlist)))
+    measured = caparray_bench.read_capacitances(dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist)))
     caps = {"c1": measured["c1a"], "cross": measured["c1a_x"] + measured["out_c1b"],
             **{port: measured[port] for port in ("out", "t0", "t1", "t2", "t3")}}
-    network = printed(ngspice(folder, "network.sp", network_deck(header, netlist)), ["cap_x", "cap_share"])
+    network = printed(dac.simulate(folder, "network.sp", network_deck(header, netlist)), ["cap_x", "cap_share"])
 
     # split the phase-2 capacitances
     c1 = caps["c1"]
@@ -247,7 +232,7 @@ def ota_deck(header, netlist):
 def ota_parameters(folder):
     """Offset at offset code 0 and per code, DC gain, and the output at which the OTA is balanced."""
     print(f"ota: operating points and loop gain in {folder}", file=sys.stderr, flush=True)
-    text = ngspice(folder, "ota.sp", ota_deck(dac.environment("HEADER"), dac.environment("NETLIST")))
+    text = dac.simulate(folder, "ota.sp", ota_deck(dac.environment("HEADER"), dac.environment("NETLIST")))
     found = printed(text, ["vq", "vos0", "gain", "vos_high", "vos_low"])
     if found["gain"] <= 1:
         raise dac.BenchError(f"the OTA's DC gain reads {found['gain']:.4g}")
@@ -298,18 +283,11 @@ def core_deck(codes, hold=HOLD, period=PERIOD):
 
 def run_core(folder, codes, hold=HOLD):
     """Run the held-clock transient in folder and return its table."""
-    built = ROOT / "build" / "sequencer.vvp"
-    if not built.is_file():
-        raise dac.BenchError(f"{built} is missing: run make first")
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    link = folder / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(built)
-    (folder / "sequencer.inc").write_text(dac.wrapper_text())
+    dac.link_sequencer(folder)
     print(f"core: converting {list(codes)} and holding the clock {hold * 1e9:.0f} ns after cycle 8",
           file=sys.stderr, flush=True)
-    ngspice(folder, "core.sp", core_deck(codes, hold))
+    dac.simulate(folder, "core.sp", core_deck(codes, hold))
     return measure.read_table(folder / "core.dat", measure.flatten(CORE_NAMES))
 
 
@@ -485,7 +463,7 @@ def pair_charge(table, array, start, stop):
 def switch_charges(folder, array, shapes):
     """Charge that the opening of plate B's VCM switch and the closing of the X-side switch put into the share."""
     print(f"switches: plate-B and X-side switch edges in {folder}", file=sys.stderr, flush=True)
-    ngspice(folder, "switch.sp", switch_deck(dac.environment("HEADER"), dac.environment("NETLIST"), array, shapes))
+    dac.simulate(folder, "switch.sp", switch_deck(dac.environment("HEADER"), dac.environment("NETLIST"), array, shapes))
     table = measure.read_table(Path(folder) / "switch.dat", list(SWITCH_NAMES.values()))
     before = SAMPLE_AT - 2e-9
     between = CLOSE_AT - 2e-9
@@ -624,7 +602,7 @@ def pedestal_fit(steps):
 def pedestal_parameters(folder, template):
     """p0, p1 and p2 of the hold pedestal, from reset cycles of the core at several levels."""
     print(f"hold: {len(HOLD_REFERENCES)} levels in {folder}", file=sys.stderr, flush=True)
-    ngspice(folder, "hold.sp", hold_deck(dac.environment("HEADER"), dac.environment("NETLIST"), template,
+    dac.simulate(folder, "hold.sp", hold_deck(dac.environment("HEADER"), dac.environment("NETLIST"), template,
                                          HOLD_REFERENCES))
     table = measure.read_table(Path(folder) / "hold.dat", list(HOLD_NAMES.values()))
     steps = hold_steps(table, float(dac.environment("VDD")), len(HOLD_REFERENCES))
