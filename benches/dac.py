@@ -72,6 +72,22 @@ def head(title, clock, codes, changes):
     return lines
 
 
+def transient_control(names, step, stop, data_file):
+    """Deck lines that run one transient on one thread and write the named vectors to data_file."""
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save " + " ".join(names),
+        f"tran {step} {stop}",
+        f"wrdata {data_file} " + " ".join(names),
+        ".endc",
+        ".end",
+    ]
+
+
 def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
     """The deck text that converts codes in turn; a trim code may be one for each conversion."""
     offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, len(codes))]
@@ -88,18 +104,7 @@ def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
             levels = [setting[bit] for setting in settings]
             lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, trim_changes, '{vdd}')}")
             lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(flat_names()),
-        f"tran 1n {stop * 1e9:.3f}n",
-        "wrdata run.dat " + " ".join(flat_names()),
-        ".endc",
-        ".end",
-    ]
+    lines += transient_control(flat_names(), "1n", f"{stop * 1e9:.3f}n", "run.dat")
     return "\n".join(lines) + "\n"
 
 

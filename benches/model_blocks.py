@@ -266,18 +266,7 @@ def core_deck(codes, hold=HOLD, period=PERIOD):
 
     # trim inputs at code 0 through the trim register's drive
     lines += [f"R{name.upper()}{bit} {name}{bit} 0 1k" for name, width in (("ost", 5), ("rat", 4)) for bit in range(width)]
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(names),
-        f"tran 1n {ns(release + 12e-9)}",
-        "wrdata core.dat " + " ".join(names),
-        ".endc",
-        ".end",
-    ]
+    lines += dac.transient_control(names, "1n", ns(release + 12e-9), "core.dat")
     return "\n".join(lines) + "\n"
 
 
@@ -438,16 +427,7 @@ def switch_deck(header, netlist, array, shapes):
         source("p2e", "0", CLOSE_AT, shapes["p2e"], "{vdd}"),
         source("p2eb", "{vdd}", CLOSE_AT, shapes["p2eb"], "0"),
         *wire_loads({"p1e", "p1eb", "p2e", "p2eb"}),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(SWITCH_NAMES.values()),
-        f"tran 0.05n {ns(CLOSE_AT + SWITCH_READ + 1e-9)}",
-        "wrdata switch.dat " + " ".join(SWITCH_NAMES.values()),
-        ".endc",
-        ".end",
+        *dac.transient_control(SWITCH_NAMES.values(), "0.05n", ns(CLOSE_AT + SWITCH_READ + 1e-9), "switch.dat"),
     ]
     return "\n".join(lines) + "\n"
 
@@ -557,16 +537,8 @@ def hold_deck(header, netlist, template, references, period=PERIOD):
     lines += [
         "XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefh vrefl vcm ibias vout 0 vdd 0 " + " ".join(PHASES) + " trkl core_analog",
         "CLOAD vout 0 1p",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "save " + " ".join(HOLD_NAMES.values()),
-        f"tran 1n {ns(HOLD_START + len(references) * period + 2 * HOLD_READ)}",
-        "wrdata hold.dat " + " ".join(HOLD_NAMES.values()),
-        ".endc",
-        ".end",
+        *dac.transient_control(HOLD_NAMES.values(), "1n", ns(HOLD_START + len(references) * period + 2 * HOLD_READ),
+                               "hold.dat"),
     ]
     return "\n".join(lines) + "\n"
 
