@@ -32,5 +32,7 @@ print idd_ma
 wrdata conv.dat v(vout) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 + v(xdut.p1e) v(xdut.p1h) v(xdut.p1l) v(xdut.pr) v(xdut.p2e) v(xdut.p2) v(xdut.trkl)
 + v(xdut.xnov.bitl) v(xdut.xnov.rstl) v(xdut.out) v(xdut.x)
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 .end

@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,7 +18,8 @@ PERIOD = 100e-9
 START = 150e-9
 # Inputs rise from zero with the supplies of dac_bench.inc, so that the operating point is the unpowered circuit
 RAMP = 20e-9
-SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector")
+SIM_ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector"
+                        r"|vector \S+ is not available")
 
 
 class BenchError(Exception):
@@ -88,24 +90,43 @@ def transient_control(names, step, stop, data_file):
     ]
 
 
-def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
-    """The deck text that converts codes in turn; a trim code may be one for each conversion."""
-    offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, len(codes))]
-    ratios = [bits(trim.twos_complement(code, 4), 4) for code in per_conversion(ratio_code, len(codes))]
-    conversion = 9 * period
-    changes = [START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
+def trim_sources(offset_code, ratio_code, count, period=PERIOD):
+    """Deck lines that drive OST and RAT through the trim register's 1 kOhm, one setting for each conversion."""
+    offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, count)]
+    ratios = [bits(trim.twos_complement(code, 4), 4) for code in per_conversion(ratio_code, count)]
     # Trim bits move in the reset cycle, where OUT is reset anyway.
-    trim_changes = [START + conversion * index + 0.1 * period for index in range(1, len(codes))]
-    stop = START + conversion * len(codes) + 0.5 * period
-    clock = f"pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)"
-    lines = head("Inistep conversions for a command bench", clock, codes, changes)
+    changes = [START + 9 * period * index + 0.1 * period for index in range(1, count)]
+    lines = []
     for name, settings in (("ost", offsets), ("rat", ratios)):
         for bit in range(len(settings[0])):
             levels = [setting[bit] for setting in settings]
-            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, trim_changes, '{vdd}')}")
+            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, changes, '{vdd}')}")
             lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
-    lines += transient_control(flat_names(), "1n", f"{stop * 1e9:.3f}n", "run.dat")
-    return "\n".join(lines) + "\n"
+    return lines
+
+
+def trim_levels(offset_code, ratio_code):
+    """{source name: bit} of the OST and RAT sources for one pair of trim codes."""
+    levels = {}
+    for name, code, width in (("ost", offset_code, 5), ("rat", ratio_code, 4)):
+        for bit, level in enumerate(bits(trim.twos_complement(code, width), width)):
+            levels[f"V{name.upper()}{bit}"] = level
+    return levels
+
+
+def deck(codes, offset_code=0, ratio_code=0, period=PERIOD):
+    """The deck text that converts codes in turn, with its trim sources at the first conversion's codes.
+
+    The deck has no control block: convert() runs it through a Session and alters the trim sources
+    between conversions."""
+    conversion = 9 * period
+    changes = [START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
+    clock = f"pulse(0 {{dvdd}} 50n 0.3n 0.3n {period * 5e8 - 0.3:.3f}n {period * 1e9:.3f}n)"
+    lines = head("Inistep conversions for a command bench", clock, codes, changes)
+    for source, level in trim_levels(offset_code, ratio_code).items():
+        node = source[1:].lower()
+        lines += [f"{source} {node}s 0 dc {'{vdd}' if level else 0}", f"R{source[1:]} {node}s {node} 1k"]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 NAMES = {key: measure.CONV_NAMES[key] for key in ("vout", "p2", "trkl", "din")}
@@ -149,25 +170,124 @@ def link_sequencer(folder):
     (folder / "sequencer.inc").write_text(wrapper_text())
 
 
+class Session:
+    """ngspice reading its commands from a pipe, so that a transient can pause while the bench decides."""
+
+    def __init__(self, folder, deck_name):
+        self.folder = Path(folder)
+        self.deck_name = deck_name
+        self.process = subprocess.Popen(["ngspice", "-p", deck_name], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.log = []
+        self.count = 0
+
+    def run(self, *commands):
+        """Send the commands, wait until ngspice has carried them out, and fail on any simulator error."""
+        self.count += 1
+        mark = f"@@ done {self.count}"
+        self.process.stdin.write("\n".join([*commands, f"echo {mark}"]) + "\n")
+        self.process.stdin.flush()
+        start = len(self.log)
+        for line in self.process.stdout:
+            if line.strip() == mark:
+                self.check(start)
+                return
+            self.log.append(line)
+        self.close()
+        raise BenchError(f"ngspice ended in {self.folder} on {self.deck_name} before it answered: "
+                         f"{''.join(self.log[-3:]).strip()[-300:]}")
+
+    def check(self, start=0):
+        failed = SIM_ERRORS.search("".join(self.log[start:]))
+        if failed:
+            self.close()
+            raise BenchError(f"ngspice failed in {self.folder} on {self.deck_name}: {failed.group(0).strip()}")
+
+    def close(self, log_name="run.log"):
+        if self.process.poll() is None:
+            self.process.communicate("quit\n")
+        (self.folder / log_name).write_text("".join(self.log))
+
+
+# The run pauses this long into a reset cycle, after the held output of the conversion before can be
+# read. Trims set there move only the reset level, which reaches the output weighted by (1 - a)^8.
+TRIM_CHANGE = 44e-9
+
+
 def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
-    """Run one transient in folder/name and return [(code, held volts)] of every conversion."""
+    """Run one transient in folder/name and return [(code, held volts)] of every conversion.
+
+    A trim code may be one for each conversion. An entry may also be a function, called once with the
+    readings [(code, volts)] of the conversions before its first use, so that a trim found from earlier
+    readings is set within the same transient."""
     run = Path(folder) / name
     link_sequencer(run)
-    print(f"{name}: converting {codes} at offset codes {offset_code}, ratio codes {ratio_code}", file=sys.stderr, flush=True)
-    simulate(run, "deck.sp", deck(codes, offset_code, ratio_code, period), "run.log")
-    table = measure.read_table(run / "run.dat", flat_names())
+    count = len(codes)
+    offsets, ratios = per_conversion(offset_code, count), per_conversion(ratio_code, count)
+    found = {}
+
+    def settings(index, readings=None):
+        """The trim codes of a conversion, or None where a function must first see the readings."""
+        pair = []
+        for entry in (offsets[index], ratios[index]):
+            if callable(entry) and entry not in found:
+                if readings is None:
+                    return None
+                found[entry] = entry(readings)
+            pair.append(found[entry] if callable(entry) else entry)
+        return tuple(pair)
+
+    current = settings(0, [])
     vdd, dvdd = float(environment("VDD")), float(environment("DVDD"))
-    found = measure.conversions(table, NAMES, vdd, dvdd, period)
+    print(f"{name}: converting {list(codes)}", file=sys.stderr, flush=True)
+    (run / "deck.sp").write_text(deck(codes, *current, period))
+    session = Session(run, "deck.sp")
+    names = " ".join(flat_names())
+    stop = START + 9 * period * count + 0.5 * period
+    session.run("set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {names}")
+
+    # Pause in the reset cycle of each conversion whose trims change or wait for readings
+    started = False
+    for index in range(1, count):
+        if settings(index) == current:
+            continue
+        pause = START + 9 * period * index + TRIM_CHANGE
+        session.run("delete all", f"stop when time > {pause * 1e9:.3f}n", "resume" if started else f"tran 1n {stop * 1e9:.3f}n")
+        started = True
+        session.run(f"wrdata part.dat {names}")
+        readings = held_outputs(run / "part.dat", codes[:index], vdd, dvdd, period)
+        current = settings(index, readings)
+        levels = trim_levels(*current)
+        print(f"{name}: offset code {current[0]}, ratio code {current[1]} from conversion {index}", file=sys.stderr, flush=True)
+        session.run(*[f"alter {source} dc={vdd if level else 0}" for source, level in levels.items()])
+
+    # Run to the end
+    session.run("delete all", "resume" if started else f"tran 1n {stop * 1e9:.3f}n", f"wrdata run.dat {names}")
+    session.close()
+    return held_outputs(run / "run.dat", codes, vdd, dvdd, period)
+
+
+def held_outputs(path, codes, vdd, dvdd, period=PERIOD):
+    """[(code, held volts)] of every conversion in a run's table, checked against the codes asked for."""
+    found = measure.conversions(measure.read_table(path, flat_names()), NAMES, vdd, dvdd, period)
     got = [code for _, code, _ in found]
     if got != list(codes):
-        raise BenchError(f"{name} converted {got}, not {list(codes)}")
+        raise BenchError(f"{path} holds conversions of {got}, not {list(codes)}")
     return [(code, volts) for _, code, volts in found]
 
 
+def cpu_seconds():
+    """CPU time of this bench and of every simulation that it has run."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_bench(main):
-    """Exit with main's status, and with 1 and the reason when a run or a figure fails."""
+    """Exit with main's status, and with 1 and the reason when a run or a figure fails; print the CPU time either way."""
     try:
-        sys.exit(main())
+        status = main()
     except (BenchError, measure.MeasureError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    sys.exit(status)

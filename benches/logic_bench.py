@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -61,6 +62,8 @@ def main():
     figures = {figure: simulate(folder, name, sources, figure, params) for name, sources, figure in BENCHES}
     for figure, value in figures.items():
         print(f"{figure} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Linearity of the Inistep model after both trims"""
+"""Linearity of the Inistep model after both trims, set from noisy tester readings"""
 
 import sys
 from pathlib import Path
@@ -7,11 +7,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac  # noqa: E402
 import model_blocks  # noqa: E402
+import tester  # noqa: E402
 
-# Code converted in the core run: alternating bits give a full step in every cycle
-CORE_CODE = 170
-# Second offset code of the tester's code-0 reading, for the offset step
-MOVED_OFFSET = 8
+# Code converted in the core run, the same as the agreement bench's fitted code, so that the model's
+# rows stand on parameters fitted the way the agreement bench judges them
+FIT_CODE = 213
 CODES = range(256)
 
 
@@ -19,21 +19,26 @@ def main():
     folder = Path(dac.environment("DIR"))
 
     # Measure the blocks and write the parameters
-    params, _, others = model_blocks.block_parameters(folder / "blocks", [CORE_CODE])
+    params, _, others = model_blocks.block_parameters(folder / "blocks", [FIT_CODE])
     model_blocks.write_params(folder / "model.params", params)
     print(f"model: parameters in {folder / 'model.params'}", file=sys.stderr, flush=True)
 
-    # Convert every code untrimmed, and code 0 once more at the moved offset code
+    # Output noise of one conversion at this corner, as the datasheet estimates it
+    sigma = tester.conversion_noise(folder / "noise")
+    print(f"model: {sigma * 1e6:.1f} uV rms on each tester reading", file=sys.stderr, flush=True)
+
+    # Convert every code untrimmed, and code 0 once more at the tester's second offset code
     model_blocks.compile_model(folder / "icarus")
-    conversions = [(code, 0, 0) for code in CODES] + [(0, MOVED_OFFSET, 0)]
+    conversions = [(code, 0, 0) for code in CODES] + [(0, tester.MOVED_OFFSET, 0)]
     volts = model_blocks.run_model(folder / "icarus", folder / "model.params", conversions, "untrimmed")
     untrimmed = volts[:256]
     print(f"model: code 0 at {untrimmed[0]:.6f} V, code 255 at {untrimmed[255]:.6f} V before the trims",
           file=sys.stderr, flush=True)
 
-    # Trim as the tester does, from codes 0, 64 and 128 and the moved code 0
-    readings = [(code, 0, untrimmed[code]) for code in (0, 64, 128)] + [(0, MOVED_OFFSET, volts[256])]
-    offset_code, ratio_code = model_blocks.run_trim(folder, readings)
+    # Trim as the tester does, from repeated noisy readings of the procedure's codes
+    outputs = {(code, 0): untrimmed[code] for code in CODES}
+    outputs[0, tester.MOVED_OFFSET] = volts[256]
+    offset_code, ratio_code, readings, _ = tester.trim_part(folder / "tester", outputs, sigma)
 
     # Convert every code at both trim codes
     trimmed = model_blocks.run_model(folder / "icarus", folder / "model.params",
@@ -48,15 +53,19 @@ def main():
         rows.append(f"{code},{untrimmed[code]:.9f},{trimmed[code]:.9f},{inl[code]:.6f},{step}")
     (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
 
+    vos = params["vos"]
     print(f"inl_lsb = {model_blocks.worst(inl):.6g}")
     print(f"dnl_lsb = {model_blocks.worst(dnl):.6g}")
     print(f"dnl_untrimmed_lsb = {model_blocks.worst(dnl_untrimmed):.6g}")
     print(f"offset_code = {offset_code}")
     print(f"ratio_code = {ratio_code}")
+    print(f"noise_uv = {sigma * 1e6:.6g}")
+    print(f"readings_per_code = {readings}")
     print(f"share_ratio = {params['share'][8]:.6g}")
     print(f"q_mv = {params['q'] * 1e3:.6g}")
-    print(f"vos0_mv = {params['vos0'] * 1e3:.6g}")
-    print(f"vos_step_mv = {params['vos_step'] * 1e3:.6g}")
+    print(f"vos0_mv = {vos[16] * 1e3:.6g}")
+    print(f"vos_step_mv = {(vos[16 + tester.MOVED_OFFSET] - vos[16]) / tester.MOVED_OFFSET * 1e3:.6g}")
+    print(f"offset_weight = {(params['share'][8] + params['cb']) / params['share'][8]:.6g}")
     print(f"gain_db = {model_blocks.decibels(params['gain']):.6g}")
     print(f"r = {params['r']:.6g}")
     print(f"r8 = {params['r8']:.6g}")

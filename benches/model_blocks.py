@@ -28,13 +28,15 @@ CORE_NAMES = {
     "vout": "v(vout)",
     "out": "v(xdut.out)",
     "trkl": "v(xdut.trkl)",
+    "x": "v(xdut.x)",
     **{name: f"v(xdut.{name})" for name in PHASES},
     "din": [f"v(din{bit})" for bit in range(7, -1, -1)],
 }
-# Every parameter of the model, each with one value but share, which has one for each ratio switch code
-PARAMETERS = ("vrefh", "vrefl", "vcm", "share", "vos0", "vos_step", "q", "gain", "vq", "b1", "b2",
+# Every parameter of the model, each with one value but the tables: share has one for each ratio switch
+# code and vos one for each offset code, each indexed from the lowest code
+PARAMETERS = ("vrefh", "vrefl", "vcm", "share", "vos", "cb", "q", "gain", "vq", "b1", "b2",
               "r", "r8", "p0", "p1", "p2", "vreset")
-SHARE_COUNT = 16
+TABLES = {"share": len(trim.RATIO_CODES), "vos": len(trim.OFFSET_CODES)}
 
 
 def printed(text, names):
@@ -70,71 +72,55 @@ def ns(seconds):
     return f"{seconds * 1e9:.3f}n"
 
 
+# Decks and their generated includes
+
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.M | re.I)
+
+
+def deck_text(path, includes):
+    """The text of a deck, which must include exactly the generated files named in includes."""
+    path = Path(path)
+    if not path.is_file():
+        raise dac.BenchError(f"{path}: no such deck")
+    text = path.read_text()
+    named = INCLUDE.findall(text)
+    faults = [f"does not include {name}" for name in includes if name not in named]
+    faults += [f"includes {name}, which the bench does not write" for name in named if name not in includes]
+    if faults:
+        raise dac.BenchError(f"{path.name} " + "; ".join(faults))
+    return text
+
+
+def check_wire_loads(name, text):
+    """Fail unless the CW lines of a deck are the wire loads that cdac puts on the same nets, in its order."""
+    found = [" ".join(line.split()) for line in text.splitlines() if line[:2].upper() == "CW"]
+    if not found:
+        raise dac.BenchError(f"{name} has no wire loads")
+    wanted = wire_loads({line.split()[1].lower() for line in found})
+    if found != wanted:
+        raise dac.BenchError(f"the wire loads of {name} ({'; '.join(found)}) are not those of cdac "
+                             f"({'; '.join(wanted)})")
+
+
+def run_deck(folder, name, includes, wires=False):
+    """Run benches/model_NAME.sp in folder as NAME.sp, beside its generated includes {file name: lines}."""
+    path = ROOT / "benches" / f"model_{name}.sp"
+    text = deck_text(path, includes)
+    if wires:
+        check_wire_loads(path.name, text)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for file_name, lines in includes.items():
+        (folder / file_name).write_text("\n".join(lines) + "\n")
+    return dac.simulate(folder, f"{name}.sp", text)
+
+
+def run_include():
+    """Include lines for the header and the netlist of the corner and sample in force."""
+    return [f".include {dac.environment('HEADER')}", f".include {dac.environment('NETLIST')}"]
+
+
 # Capacitor array in its phase-2 wiring
-
-def network_deck(header, netlist):
-    """AC drives of X and of OUT with the switches set as in phase 2 at ratio code 0.
-
-    The open reset switch across C2 adds capacitance from X to OUT that the array alone does not show,
-    so C2 is taken from the current into X when OUT is driven. The OTA's output is held apart from OUT:
-    driven from OUT, its Miller capacitor would swing the first stage and couple through the input pair
-    into X, which never happens while the loop is closed. That leaves out 0.2 fF of its wiring from INN
-    to OUT."""
-    frequency = caparray_bench.FREQUENCY
-    lines = [
-        "Inistep X and OUT in phase 2",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        f"VX x 0 dc {VCM} ac 0",
-        f"VOUT out 0 dc {VCM} ac 0",
-        f"VVCM vcm 0 {VCM}",
-        f"VREFH vrefh 0 {trim.VREFH}",
-        f"VREFL vrefl 0 {trim.VREFL}",
-        "VVDD vdd 0 {vdd}",
-        "IBIAS ibias 0 10u",
-        "XCAP x out c1a c1b t0 t1 t2 t3 m0 0 caparray",
-        "XOTA vcm x outota ibias 0 0 0 0 0 vdd 0 ota",
-        f"VOTA outota 0 {VCM}",
-        "",
-        "* C1 between OUT and X, the sampling and reset switches open",
-        "XSO c1a out vdd 0 vdd 0 tgate",
-        "XSX c1b x vdd 0 vdd 0 tgate",
-        "XSH c1a vrefh 0 vdd vdd 0 tgate",
-        "XSL c1a vrefl 0 vdd vdd 0 tgate",
-        "XSC c1b vcm 0 vdd vdd 0 tgate",
-        "XSR x out 0 vdd vdd 0 tgate",
-        "XSM m0 vcm 0 vdd vdd 0 tgate",
-        "",
-        "* Ratio code 0: T3 on OUT, the others on VCM",
-        "XST0C t0 vcm vdd 0 vdd 0 tgate",
-        "XST0O t0 out 0 vdd vdd 0 tgate",
-        "XST1C t1 vcm vdd 0 vdd 0 tgate",
-        "XST1O t1 out 0 vdd vdd 0 tgate",
-        "XST2C t2 vcm vdd 0 vdd 0 tgate",
-        "XST2O t2 out 0 vdd vdd 0 tgate",
-        "XST3O t3 out vdd 0 vdd 0 tgate",
-        "XST3C t3 vcm 0 vdd vdd 0 tgate",
-        *wire_loads({"x", "out", "c1a", "c1b", "m0"}),
-        ".option rshunt=1e12",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        "alter @vx[acmag]=1",
-        f"ac lin 1 {frequency:g} {frequency:g}",
-        f"let cap_x = -imag(i(vx)) / (2 * pi * {frequency:g})",
-        "print cap_x",
-        "alter @vx[acmag]=0",
-        "alter @vout[acmag]=1",
-        f"ac lin 1 {frequency:g} {frequency:g}",
-        f"let cap_share = imag(i(vx)) / (2 * pi * {frequency:g})",
-        "print cap_share",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
 
 def array_parameters(folder):
     """C1/(C1+C2) at every ratio switch code, Cx and the feedback factors, from AC runs of the extracted cells."""
@@ -144,7 +130,7 @@ def array_parameters(folder):
     measured = caparray_bench.read_capacitances(dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist)))
     caps = {"c1": measured["c1a"], "cross": measured["c1a_x"] + measured["out_c1b"],
             **{port: measured[port] for port in ("out", "t0", "t1", "t2", "t3")}}
-    network = printed(dac.simulate(folder, "network.sp", network_deck(header, netlist)), ["cap_x", "cap_share"])
+    network = printed(run_deck(folder, "network", {"run.inc": run_include()}, wires=True), ["cap_x", "cap_share"])
 
     # split the phase-2 capacitances
     c1 = caps["c1"]
@@ -161,83 +147,47 @@ def array_parameters(folder):
         "c1": c1,
         "c2": c2,
         "cx": cx,
-        "c1a_x": measured["c1a_x"],
         "outside": extra,
-        # C2 in phase 1, when plate B and the couplings of C1 are off X
-        "c2_phase1": c2 - caps["cross"],
         "b1": (c2 + cx) / (c1 + c2),
         "b2": (c1 + c2) / (c1 + c2 + cx),
     }
 
 
+# Plate B of C1
+
+def plate_parameters(folder):
+    """Capacitance of plate B to everything but OUT, from AC runs in folder.
+
+    In phase 1 plate B sits on VCM and X at VCM plus the OTA offset; when they join in phase 2, this
+    capacitance, with the part that couples plate B to X, carries the offset into the share. So the
+    converter moves cb = C_B/(C1+C2) more per volt of offset than the share of C1 alone gives."""
+    print(f"plate: AC of plate B in {folder}", file=sys.stderr, flush=True)
+    found = printed(run_deck(folder, "plate", {"run.inc": run_include()}, wires=True), ["cap_b", "cap_bo"])
+    c_b = found["cap_b"] - found["cap_bo"]
+    if not 0 < c_b < found["cap_bo"]:
+        raise dac.BenchError(f"plate B reads {found['cap_b'] * 1e15:.2f} fF in all and {found['cap_bo'] * 1e15:.2f} fF "
+                             "to OUT, which leave no capacitance of its own")
+    print(f"plate: {c_b * 1e15:.2f} fF besides OUT", file=sys.stderr)
+    return {"c_b": c_b}
+
+
 # OTA
 
-def ota_deck(header, netlist):
-    """Operating point, loop gain at 10 Hz and trim step of the OTA in unity feedback, with the share and hold loads."""
-    lines = [
-        "Inistep OTA for the model",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "VVDD vdd 0 {vdd}",
-        f"VCM cm 0 {VCM}",
-        "RINP cm inp 100",
-        "IBIAS ibias 0 10u",
-        "RBIAS ibias 0 10meg",
-        *[f"VOST{bit} bit{bit} 0 0\nROST{bit} bit{bit} ost{bit} 1k" for bit in range(4, -1, -1)],
-        "XDUT inp inn out ibias ost4 ost3 ost2 ost1 ost0 vdd 0 ota",
-        "RHOLD out hold 300",
-        "CHOLD hold 0 1p",
-        "CSHARE out 0 0.55p",
-        "CWIRE out 0 50f",
-        "CX inn 0 0.25p",
-        "CXCOPY out 0 0.25p",
-        "LBREAK out inn 1G",
-        "CINJECT inject inn 1",
-        "VINJECT inject 0 dc 0 ac 1",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set numdgt=10",
-        "op",
-        "let vq = v(out)",
-        "let vos0 = v(inn) - v(inp)",
-        "print vq vos0",
-        "let supply = v(vdd)",
-        "set supply = $&supply",
-        "ac lin 1 10 10",
-        "let gain = mag(v(out) / v(inn))",
-        "print gain",
-        "alter VOST3 dc=$supply",
-        "alter VOST2 dc=$supply",
-        "alter VOST1 dc=$supply",
-        "alter VOST0 dc=$supply",
-        "op",
-        "let vos_high = v(inn) - v(inp)",
-        "print vos_high",
-        "alter VOST4 dc=$supply",
-        "alter VOST3 dc=0",
-        "alter VOST2 dc=0",
-        "alter VOST1 dc=0",
-        "alter VOST0 dc=0",
-        "op",
-        "let vos_low = v(inn) - v(inp)",
-        "print vos_low",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def offset_table(printed_offsets):
+    """Offsets [code -16 .. 15] from {k: volts}, where k is the code's 5-bit pattern, as the OTA deck counts."""
+    return [printed_offsets[code & 31] for code in trim.OFFSET_CODES]
 
 
 def ota_parameters(folder):
-    """Offset at offset code 0 and per code, DC gain, and the output at which the OTA is balanced."""
-    print(f"ota: operating points and loop gain in {folder}", file=sys.stderr, flush=True)
-    text = dac.simulate(folder, "ota.sp", ota_deck(dac.environment("HEADER"), dac.environment("NETLIST")))
-    found = printed(text, ["vq", "vos0", "gain", "vos_high", "vos_low"])
+    """Offset at every offset code, DC gain, and the output at which the OTA is balanced."""
+    print(f"ota: operating points, loop gain and offsets in {folder}", file=sys.stderr, flush=True)
+    text = run_deck(folder, "ota", {"run.inc": run_include()})
+    names = [f"vos_{k}" for k in range(32)]
+    found = printed(text, ["vq", "gain", *names])
     if found["gain"] <= 1:
         raise dac.BenchError(f"the OTA's DC gain reads {found['gain']:.4g}")
-    return {"vq": found["vq"], "vos0": found["vos0"], "gain": found["gain"],
-            "vos_step": (found["vos_high"] - found["vos_low"]) / 31}
+    return {"vq": found["vq"], "gain": found["gain"],
+            "vos": offset_table({k: found[name] for k, name in enumerate(names)})}
 
 
 # Core transient with the clock held after the last conversion
@@ -256,27 +206,56 @@ def clock_pwl(count, hold, period=PERIOD):
     return "pwl(" + " ".join(points) + ")", release
 
 
-def core_deck(codes, hold=HOLD, period=PERIOD):
-    """Deck text that converts codes in turn at both trim codes 0 and holds the clock low after the last cycle 8."""
+def source_levels(line):
+    """The levels of a PWL source line, as written."""
+    match = re.search(r"\bpwl\(([^()]*)\)", line, re.I)
+    words = match.group(1).split() if match else []
+    if len(words) < 2 or len(words) % 2:
+        raise dac.BenchError(f"{line!r} is not a PWL source of time and level pairs")
+    return words[1::2]
+
+
+def trim_lines(offset_code, ratio_code, count, period=PERIOD):
+    """Deck lines for the trim inputs of count conversions; a trim code may be one for each conversion.
+
+    A bit that stays low in every conversion keeps its 1 kOhm to ground instead of a source at 0 V.
+    The source's extra node and branch move the time steps of the transient, and with them the fitted
+    parameters, by about the simulator's tolerance."""
+    lines = dac.trim_sources(offset_code, ratio_code, count, period)
+    if len(lines) % 2:
+        raise dac.BenchError(f"{len(lines)} trim lines do not pair a source with each resistor")
+    kept = []
+    for source, resistor in zip(lines[::2], lines[1::2]):
+        words = resistor.split()
+        if len(words) != 4 or source.split()[0] != "V" + words[0][1:]:
+            raise dac.BenchError(f"{source!r} and {resistor!r} are not a trim source and its resistor")
+        if any(level != "0" for level in source_levels(source)):
+            kept += [source, resistor]
+        else:
+            kept.append(f"{words[0]} {words[2]} 0 {words[3]}")
+    return kept
+
+
+def core_includes(codes, hold=HOLD, offset_code=0, ratio_code=0, period=PERIOD):
+    """{file name: lines} of the core deck: its head with the release time of the clock, and the trim inputs.
+
+    The head comes from dac.head, which the conversion benches share, so that the core, the sequencer,
+    the bench circuit and the code sources are written in one place."""
     conversion = 9 * period
     changes = [dac.START + conversion * index + conversion / 2 for index in range(len(codes) - 1)]
     clock, release = clock_pwl(len(codes), hold, period)
-    names = measure.flatten(CORE_NAMES)
-    lines = dac.head("Inistep conversions with the clock held after the last one", clock, codes, changes)
-
-    # trim inputs at code 0 through the trim register's drive
-    lines += [f"R{name.upper()}{bit} {name}{bit} 0 1k" for name, width in (("ost", 5), ("rat", 4)) for bit in range(width)]
-    lines += dac.transient_control(names, "1n", ns(release + 12e-9), "core.dat")
-    return "\n".join(lines) + "\n"
+    head = dac.head("* Held-clock run of the core", clock, codes, changes)
+    return {"head.inc": head + [f".param release={ns(release)}"],
+            "trims.inc": trim_lines(offset_code, ratio_code, len(codes), period)}
 
 
-def run_core(folder, codes, hold=HOLD):
-    """Run the held-clock transient in folder and return its table."""
+def run_core(folder, codes, hold=HOLD, offset_code=0, ratio_code=0):
+    """Run the held-clock transient in folder and return its table; a trim code may be one for each conversion."""
     folder = Path(folder)
     dac.link_sequencer(folder)
-    print(f"core: converting {list(codes)} and holding the clock {hold * 1e9:.0f} ns after cycle 8",
-          file=sys.stderr, flush=True)
-    dac.simulate(folder, "core.sp", core_deck(codes, hold))
+    print(f"core: converting {list(codes)} at offset codes {offset_code}, ratio codes {ratio_code}, "
+          f"and holding the clock {hold * 1e9:.0f} ns after cycle 8", file=sys.stderr, flush=True)
+    run_deck(folder, "core", core_includes(codes, hold, offset_code, ratio_code))
     return measure.read_table(folder / "core.dat", measure.flatten(CORE_NAMES))
 
 
@@ -307,18 +286,27 @@ def phase_end(table, when):
     return measure.value_at(table["time"], table[CORE_NAMES["out"]], when - BEFORE_EDGE)
 
 
-def opening_steps(table, edges, code, array):
-    """Step in OUT from the end of each phase 2 to the end of the next phase 1, less the coupling of C1A into X.
+def settled_share(params, a, vbit, v, offset, q):
+    """OUT that a share settles to from v, as the model computes it: C1 at share a sampled vbit, plate B's
+    offset charge, the step q, and the OTA's finite gain."""
+    return ((a * vbit + (1 - a) * v + (a + params["cb"]) * offset + q
+             + (v - params["vq"]) * params["b1"] / params["gain"] + params["vq"] / (params["gain"] * params["b2"]))
+            / (1 + 1 / (params["gain"] * params["b2"])))
 
-    In phase 1 plate A of C1 moves from OUT to the bit's reference, and its coupling to X moves OUT the
-    other way by c1a_x/C2 of that swing, so that part is added back. What is left is the charge that
-    the X-side switch leaves on X as it opens. Cycles 0 (reset) to 7."""
-    phase1, phase2 = edges
+
+def share_steps(ends, code, params):
+    """The step q that each share of a conversion at both trim codes 0 holds beyond the model's share, cycles 1 to 8.
+
+    ends are OUT at the end of each phase 2 from the reset cycle on. A share of cycles 1 to 7 settles to
+    (end - r*previous end)/(1 - r); the held cycle 8 has settled at its end. What the share holds beyond
+    settled_share with q = 0 is the net charge that the switches leave in it, over C1+C2."""
     steps = []
-    for cycle in range(8):
-        before = phase_end(table, phase2[cycle])
-        swing = reference(code, cycle + 1) - before
-        steps.append(phase_end(table, phase1[cycle + 1]) - before + array["c1a_x"] / array["c2_phase1"] * swing)
+    loop = 1 + 1 / (params["gain"] * params["b2"])
+    for cycle in range(1, 9):
+        residue = 0.0 if cycle == 8 else params["r"]
+        settled = (ends[cycle] - residue * ends[cycle - 1]) / (1 - residue)
+        steps.append(loop * (settled - settled_share(params, params["share"][8], reference(code, cycle),
+                                                     ends[cycle - 1], params["vos"][16], 0.0)))
     return steps
 
 
@@ -375,87 +363,11 @@ def held_outputs(table, vdd, dvdd, codes, period=PERIOD):
     return found
 
 
-def edge_shape(time, values, vdd, near, direction):
-    """Start and end of the straight edge through the 10% and 90% points of the edge nearest near, relative to near."""
-    points = []
-    for fraction in (0.1, 0.9):
-        edges = [edge for edge in measure.crossings(time, values, fraction * vdd, direction) if abs(edge - near) < 3e-9]
-        if not edges:
-            raise measure.MeasureError(f"no {direction} through {fraction:.0%} of VDD near {near * 1e9:.1f} ns")
-        points.append(min(edges, key=lambda edge: abs(edge - near)))
-    low, high = points
-    width = abs(high - low) / 0.8
-    middle = (low + high) / 2
-    return middle - width / 2 - near, middle + width / 2 - near
-
-
-# Charge of the X-side switches
-
-SWITCH_NAMES = {"c1b": "v(c1b)", "x": "v(x)"}
-SAMPLE_AT = 20e-9
-CLOSE_AT = 30e-9
-SWITCH_READ = 8e-9
-
-
-def switch_deck(header, netlist, array, shapes):
-    """Plate B's VCM switch opening, then the X-side switch closing, with the edges that the core shows.
-
-    C1 and the X side of phase 2 are loaded as capacitors of their measured values to AC ground, and
-    both nodes are biased through 1 GOhm, so that they float for the few ns of the run."""
-    def source(name, start, event, shape, end):
-        begin, finish = shape
-        return (f"V{name.upper()} {name}s 0 pwl(0 {start} {ns(event + begin)} {start} {ns(event + finish)} {end})\n"
-                f"R{name.upper()} {name}s {name} 50")
-
-    lines = [
-        "Inistep charge of the X-side switches",
-        f".include {header}",
-        f".include {netlist}",
-        "",
-        "VVDD vdd 0 {vdd}",
-        f"VVCM cm 0 {VCM}",
-        "RVCM cm vcm 50",
-        "CVCM vcm 0 20p",
-        "XSC c1b vcm p1e p1eb vdd 0 tgate",
-        "XSX c1b x p2e p2eb vdd 0 tgate",
-        f"CC1 c1b 0 {array['c1']:.6e}",
-        f"CX x 0 {array['c2'] + array['cx']:.6e}",
-        "RC1B c1b vcm 1G",
-        "RX x vcm 1G",
-        source("p1e", "{vdd}", SAMPLE_AT, shapes["p1e"], "0"),
-        source("p1eb", "0", SAMPLE_AT, shapes["p1eb"], "{vdd}"),
-        source("p2e", "0", CLOSE_AT, shapes["p2e"], "{vdd}"),
-        source("p2eb", "{vdd}", CLOSE_AT, shapes["p2eb"], "0"),
-        *wire_loads({"p1e", "p1eb", "p2e", "p2eb"}),
-        *dac.transient_control(SWITCH_NAMES.values(), "0.05n", ns(CLOSE_AT + SWITCH_READ + 1e-9), "switch.dat"),
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def pair_charge(table, array, start, stop):
-    """Charge that enters plate B of C1 and the X side together between start and stop."""
-    time = table["time"]
-    change = {node: measure.value_at(time, table[name], stop) - measure.value_at(time, table[name], start)
-              for node, name in SWITCH_NAMES.items()}
-    return array["c1"] * change["c1b"] + (array["c2"] + array["cx"]) * change["x"]
-
-
-def switch_charges(folder, array, shapes):
-    """Charge that the opening of plate B's VCM switch and the closing of the X-side switch put into the share."""
-    print(f"switches: plate-B and X-side switch edges in {folder}", file=sys.stderr, flush=True)
-    dac.simulate(folder, "switch.sp", switch_deck(dac.environment("HEADER"), dac.environment("NETLIST"), array, shapes))
-    table = measure.read_table(Path(folder) / "switch.dat", list(SWITCH_NAMES.values()))
-    before = SAMPLE_AT - 2e-9
-    between = CLOSE_AT - 2e-9
-    return {"sample": pair_charge(table, array, before, between),
-            "close": pair_charge(table, array, between, CLOSE_AT + SWITCH_READ)}
-
-
 # Hold pedestal
 
 HOLD_NAMES = {"out": "v(xdut.out)", "vout": "v(vout)", "p2": "v(p2)", "p2e": "v(p2e)"}
-# Output levels of the hold runs are about (VREFL + VCM)/2, so these VREFL levels span the output range
-HOLD_REFERENCES = (-0.05, 0.6, 1.25, 1.9)
+# Reset cycles of the hold deck, one for each VREFL level, from 40 ns on
+HOLD_LEVELS = 4
 HOLD_START = 40e-9
 
 
@@ -492,55 +404,19 @@ def phase_template(table, start, vdd, period=PERIOD, resolution=0.05):
     return template
 
 
-def hold_deck(header, netlist, template, references, period=PERIOD):
-    """Reset cycles of the core with the output tracking in every phase 2, VREFL stepping from cycle to cycle.
-
-    The reset cycle shorts X to OUT and samples VREFL on C1, so phase 2 shares it into OUT and the
-    track-and-hold opens at the end of it, as in cycle 8, with every switch and load of the core around it.
-    The phases are the core's own from the held-clock run, replayed at the switch gates."""
-    lines = [
-        "Inistep hold pedestal in the core",
-        f".include {header}",
-        f".include {netlist}",
-        analog_core(),
-        "",
-        f"VVDD vdd 0 pwl(0 0 {ns(dac.RAMP)} {{vdd}})",
-        f"VREFH refh 0 pwl(0 0 {ns(dac.RAMP)} {trim.VREFH})",
-        "RREFH refh vrefh 50",
-        "CREFH vrefh 0 20p",
-        "RREFL refl vrefl 50",
-        "CREFL vrefl 0 20p",
-        f"VVCM cm 0 pwl(0 0 {ns(dac.RAMP)} {VCM})",
-        "RVCM cm vcm 50",
-        "CVCM vcm 0 20p",
-        f"IBIAS ibias 0 pwl(0 0 {ns(dac.RAMP)} 10u)",
-        "RBIAS ibias 0 10Meg",
-        f"VTRKL trkls 0 pwl(0 0 {ns(dac.RAMP)} {{vdd}})",
-        "RTRKL trkls trkl 10",
-    ]
-
-    # VREFL moves in phase 2 of the cycle before, while its switch is open
-    points = [f"0 0 {ns(dac.RAMP)} {references[0]}"]
-    for index in range(1, len(references)):
-        change = HOLD_START + (index - 0.4) * period
-        points.append(f"{ns(change)} {references[index - 1]} {ns(change + 1e-9)} {references[index]}")
-    lines.append(f"VREFL refl 0 pwl({' '.join(points)})")
-
-    # phases, the core's own cycle once for each level
+def phase_sources(template, count=HOLD_LEVELS, period=PERIOD):
+    """PWL sources through 10 Ohm that replay each phase's template once in each of count cycles."""
+    lines = []
     for name in PHASES:
+        if not template.get(name):
+            raise dac.BenchError(f"the phase template has no points for {name}")
         first = template[name][0][1]
         points = ["0 0", f"{ns(dac.RAMP)} {first:.4f}"]
-        for index in range(len(references)):
+        for index in range(count):
             offset = HOLD_START + index * period
             points += [f"{ns(offset + when)} {volts:.4f}" for when, volts in template[name][1 if index else 0:]]
         lines += [f"V{name.upper()} {name}s 0 pwl({' '.join(points)})", f"R{name.upper()} {name}s {name} 10"]
-    lines += [
-        "XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefh vrefl vcm ibias vout 0 vdd 0 " + " ".join(PHASES) + " trkl core_analog",
-        "CLOAD vout 0 1p",
-        *dac.transient_control(HOLD_NAMES.values(), "1n", ns(HOLD_START + len(references) * period + 2 * HOLD_READ),
-                               "hold.dat"),
-    ]
-    return "\n".join(lines) + "\n"
+    return lines
 
 
 def hold_steps(table, vdd, count):
@@ -573,11 +449,12 @@ def pedestal_fit(steps):
 
 def pedestal_parameters(folder, template):
     """p0, p1 and p2 of the hold pedestal, from reset cycles of the core at several levels."""
-    print(f"hold: {len(HOLD_REFERENCES)} levels in {folder}", file=sys.stderr, flush=True)
-    dac.simulate(folder, "hold.sp", hold_deck(dac.environment("HEADER"), dac.environment("NETLIST"), template,
-                                         HOLD_REFERENCES))
+    print(f"hold: {HOLD_LEVELS} levels in {folder}", file=sys.stderr, flush=True)
+    includes = {"run.inc": run_include(), "core_analog.inc": analog_core().splitlines(),
+                "phases.inc": phase_sources(template)}
+    run_deck(folder, "hold", includes)
     table = measure.read_table(Path(folder) / "hold.dat", list(HOLD_NAMES.values()))
-    steps = hold_steps(table, float(dac.environment("VDD")), len(HOLD_REFERENCES))
+    steps = hold_steps(table, float(dac.environment("VDD")), HOLD_LEVELS)
     print("hold: " + ", ".join(f"{step * 1e3:+.4f} mV at {level:.3f} V" for level, step in steps), file=sys.stderr)
     p0, p1, p2 = pedestal_fit(steps)
     return {"p0": p0, "p1": p1, "p2": p2}
@@ -585,15 +462,26 @@ def pedestal_parameters(folder, template):
 
 # All the parameters at the corner and sample in force
 
-def core_figures(table, codes, array):
-    """Parameters and outputs that the held-clock run gives, and the edges that the switch and pedestal runs copy."""
+def phase1_offset(table, edges, vq):
+    """OTA input offset in the core at OUT = vq, from X and OUT at the end of phase 1 in cycles 1 to 8.
+
+    In phase 1 the OTA holds OUT through C2 alone, so X sits at VCM plus the offset, less OUT's distance
+    from vq over the DC gain. A straight line through the eight (OUT, X) pairs gives the offset at vq."""
+    time = table["time"]
+    ends = [end - BEFORE_EDGE for end in edges[0][1:]]
+    outs = np.array([measure.value_at(time, table[CORE_NAMES["out"]], end) for end in ends]) - vq
+    offsets = np.array([measure.value_at(time, table[CORE_NAMES["x"]], end) for end in ends]) - VCM
+    if np.ptp(outs) < 0.1:
+        raise measure.MeasureError("OUT spans less than 0.1 V at the ends of phase 1, too little to fit the offset")
+    slope, offset = np.polyfit(outs, offsets, 1)
+    return float(offset), float(slope)
+
+
+def core_figures(table, codes, vq):
+    """Parameters and outputs that the held-clock run gives, and the phases that the pedestal run copies."""
     vdd, dvdd = float(dac.environment("VDD")), float(dac.environment("DVDD"))
     edges = conversion_edges(table, vdd, len(codes))[-1]
     time = table["time"]
-
-    # X-side step at each opening
-    steps = opening_steps(table, edges, codes[-1], array)
-    print("core: X-side steps " + " ".join(f"{step * 1e3:+.3f}" for step in steps) + " mV", file=sys.stderr)
 
     # residues and the held cycle 8
     found = settling(table, edges)
@@ -604,18 +492,15 @@ def core_figures(table, codes, array):
     outputs = held_outputs(table, vdd, dvdd, codes)
     hold, held = outputs[-1]
 
-    # edges of the switches in cycle 4
-    opening, closing = edges[0][4], edges[1][3] + PERIOD / 2
-    closing = min(measure.crossings(time, table[CORE_NAMES["p2e"]], vdd / 2, "rise"), key=lambda edge: abs(edge - closing))
-    shapes = {
-        "p1e": edge_shape(time, table[CORE_NAMES["p1e"]], vdd, opening, "fall"),
-        "p1eb": edge_shape(time, table[CORE_NAMES["p1eb"]], vdd, opening, "rise"),
-        "p2e": edge_shape(time, table[CORE_NAMES["p2e"]], vdd, closing, "rise"),
-        "p2eb": edge_shape(time, table[CORE_NAMES["p2eb"]], vdd, closing, "fall"),
-    }
     reset = measure.crossings(time, table[CORE_NAMES["pr"]], vdd / 2, "rise")[-2]
+
+    # offset of the OTA in the core
+    offset, slope = phase1_offset(table, edges, vq)
+    print(f"core: X sits {offset * 1e3:+.4f} mV from VCM at OUT = {vq:.4f} V in phase 1, and moves "
+          f"{slope * 1e3:+.4f} mV per volt of OUT", file=sys.stderr)
     return {
-        "step": float(np.mean(steps[1:])),
+        "offset": offset,
+        "ends": found["ends"],
         "vreset": found["ends"][0],
         "r": found["r"],
         "r8": found["r8"],
@@ -623,32 +508,31 @@ def core_figures(table, codes, array):
         "level": found["ends"][8],
         "pedestal": held - found["ends"][8],
         "outputs": [volts for _, volts in outputs],
-        "shapes": shapes,
         "template": phase_template(table, reset - 1.5e-9, vdd),
     }
 
 
-def block_parameters(folder, codes):
+def block_parameters(folder, codes, offset_code=0, ratio_code=0):
     """Run every block simulation in folder and return (model parameters, core figures, other figures).
 
-    Under mismatch each deck draws its own devices from the sample's seed, so the parameters describe
-    one sample of each block rather than one die. The array comes first in both of its AC decks, so
-    that those two draw the same array."""
+    The core run converts the codes in turn, each trim code one for all or one for each conversion.
+    The parameters come from its last conversion, which must be at both trim codes 0, so that a bench
+    that judges the other conversions judges none that the model was fitted on. Under mismatch each
+    deck draws its own devices from the sample's seed, so the parameters describe one sample of each
+    block rather than one die: the shares, b1 and b2 come from the array decks, cb from the plate
+    deck, the offsets' change with the offset code, the gain and vq from the OTA deck, p1 and p2 from
+    the hold deck, and the offset at code 0, q, r, r8, p0 and vreset from the core run. The array
+    comes first in both of its AC decks, so that those two draw the same array."""
+    offsets, ratios = dac.per_conversion(offset_code, len(codes)), dac.per_conversion(ratio_code, len(codes))
+    if (offsets[-1], ratios[-1]) != (0, 0):
+        raise dac.BenchError(f"the held conversion of code {codes[-1]} is at offset code {offsets[-1]} and "
+                             f"ratio code {ratios[-1]}, and the parameters need both at 0")
     folder = Path(folder)
     array = array_parameters(folder / "array")
+    plate = plate_parameters(folder / "plate")
     ota = ota_parameters(folder / "ota")
-    core = core_figures(run_core(folder / "core", codes), codes, array)
-    charges = switch_charges(folder / "switch", array, core["shapes"])
+    core = core_figures(run_core(folder / "core", codes, HOLD, offset_code, ratio_code), codes, ota["vq"])
     pedestal = pedestal_parameters(folder / "hold", core["template"])
-
-    # Count the net charge of the X-side switches in each share. The step that OUT shows when the switch
-    # opens includes coupling from its enable lines, which the next closing takes back once C1 has joined,
-    # so the closing and the opening of plate B's VCM switch come from the switch run.
-    total = array["c1"] + array["c2"]
-    opening = core["step"] * array["c2_phase1"] / total
-    closing = -(charges["sample"] + charges["close"]) / total
-    print(f"q: {opening * 1e3:+.4f} mV from the opening, {-charges['sample'] / total * 1e3:+.4f} mV from plate B's "
-          f"VCM switch, {-charges['close'] / total * 1e3:+.4f} mV from the closing", file=sys.stderr)
 
     # pedestal offset at the held level
     x = core["level"] - VCM
@@ -656,34 +540,44 @@ def block_parameters(folder, codes):
     print(f"hold: pedestal {core['pedestal'] * 1e3:+.4f} mV at {core['level']:.3f} V in the conversion, "
           f"{(pedestal['p0'] - p0) * 1e3:+.4f} mV more in the hold run", file=sys.stderr)
 
+    total = array["c1"] + array["c2"]
     params = {
         "vrefh": trim.VREFH, "vrefl": trim.VREFL, "vcm": VCM,
         "share": array["share"],
-        "vos0": ota["vos0"], "vos_step": ota["vos_step"],
-        "q": opening + closing,
+        # the core's offset at code 0, moved by the OTA deck's change from code 0 at each code
+        "vos": [core["offset"] + vos - ota["vos"][16] for vos in ota["vos"]],
+        "cb": plate["c_b"] / total,
         "gain": ota["gain"], "vq": ota["vq"],
         "b1": array["b1"], "b2": array["b2"],
         "r": core["r"], "r8": core["r8"],
         "p0": p0, "p1": pedestal["p1"], "p2": pedestal["p2"],
         "vreset": core["vreset"],
     }
+
+    # The switches' net charge in each share of the fitted conversion, with every other term in place
+    steps = share_steps(core["ends"], codes[-1], params)
+    params["q"] = float(np.mean(steps))
+    print("q: " + " ".join(f"{step * 1e3:+.4f}" for step in steps) + " mV in cycles 1 to 8", file=sys.stderr)
+
     others = {"cx_ff": array["cx"] * 1e15, "c2_outside_ff": array["outside"] * 1e15,
-              "q_opening_mv": opening * 1e3, "q_closing_mv": closing * 1e3, "tail_ns": core["tau"] * 1e9}
+              "plate_b_ff": plate["c_b"] * 1e15, "q_spread_mv": (max(steps) - min(steps)) * 1e3,
+              "tail_ns": core["tau"] * 1e9}
     return params, core, others
 
 
 # Parameter files, lines of 'name index value'
 
 def write_params(path, params):
+    """Write every parameter, the tables at each index from 0, the others at index 0."""
     missing = [name for name in PARAMETERS if name not in params]
     extra = [name for name in params if name not in PARAMETERS]
     if missing or extra:
         raise dac.BenchError(f"parameters missing: {', '.join(missing) or 'none'}; unknown: {', '.join(extra) or 'none'}")
     lines = []
     for name in PARAMETERS:
-        values = params[name] if name == "share" else [params[name]]
-        if name == "share" and len(values) != SHARE_COUNT:
-            raise dac.BenchError(f"share has {len(values)} values, not {SHARE_COUNT}")
+        values = params[name] if name in TABLES else [params[name]]
+        if name in TABLES and len(values) != TABLES[name]:
+            raise dac.BenchError(f"{name} has {len(values)} values, not {TABLES[name]}")
         for index, value in enumerate(values):
             if not math.isfinite(value):
                 raise dac.BenchError(f"{name} {index} is not finite")
@@ -692,11 +586,11 @@ def write_params(path, params):
 
 
 def read_params(path):
-    """The parameters of a file written by write_params; every name once, share at all 16 indices."""
+    """The parameters of a file written by write_params; every name once, each table at all its indices."""
     path = Path(path)
     if not path.is_file():
         raise dac.BenchError(f"{path}: no such file")
-    params = {"share": [None] * SHARE_COUNT}
+    params = {name: [None] * count for name, count in TABLES.items()}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if len(words) != 3:
@@ -708,17 +602,19 @@ def read_params(path):
             raise dac.BenchError(f"{path}:{number}: {line!r} has no whole index or no number") from None
         if name not in PARAMETERS or not math.isfinite(value):
             raise dac.BenchError(f"{path}:{number}: {line!r} names no parameter or is not finite")
-        if name == "share":
-            if not 0 <= index < SHARE_COUNT or params["share"][index] is not None:
-                raise dac.BenchError(f"{path}:{number}: share index {index} is outside 0 to 15 or repeated")
-            params["share"][index] = value
+        if name in TABLES:
+            if not 0 <= index < TABLES[name] or params[name][index] is not None:
+                raise dac.BenchError(f"{path}:{number}: {name} index {index} is outside 0 to "
+                                     f"{TABLES[name] - 1} or repeated")
+            params[name][index] = value
         elif index != 0 or name in params:
             raise dac.BenchError(f"{path}:{number}: {name} is repeated or has index {index}, not 0")
         else:
             params[name] = value
     missing = [name for name in PARAMETERS if name not in params]
-    if missing or None in params["share"]:
-        raise dac.BenchError(f"{path}: no value for {', '.join(missing) or 'every share index'}")
+    missing += [f"every {name} index" for name in TABLES if None in params[name]]
+    if missing:
+        raise dac.BenchError(f"{path}: no value for {', '.join(missing)}")
     return params
 
 
@@ -873,52 +769,6 @@ def worst(values):
     if not present:
         raise measure.MeasureError("no value to judge")
     return max(present)
-
-
-# Trim program
-
-TRIM_PROGRAM = ROOT / "trim" / "trim.py"
-TRIM_LINE = re.compile(r"^(offset_code|ratio_code)\s*=\s*(-?\d+)\s*$", re.M)
-
-
-def write_readings(path, readings):
-    """The tester's CSV: code, offset code and volts of each reading."""
-    lines = ["code,offset_code,volts"] + [f"{code},{offset},{volts:.9f}" for code, offset, volts in readings]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
-def trim_codes(text):
-    """(offset code, ratio code) from the trim program's output; each exactly once."""
-    found = {}
-    for name, value in TRIM_LINE.findall(text):
-        if name in found:
-            raise dac.BenchError(f"the trim program printed {name} twice")
-        found[name] = int(value)
-    if set(found) != {"offset_code", "ratio_code"}:
-        raise dac.BenchError(f"the trim program printed no {' or '.join(sorted({'offset_code', 'ratio_code'} - set(found)))}")
-    if found["offset_code"] not in trim.OFFSET_CODES or found["ratio_code"] not in trim.RATIO_CODES:
-        raise dac.BenchError(f"the trim program gave codes {found['offset_code']} and {found['ratio_code']}, out of range")
-    return found["offset_code"], found["ratio_code"]
-
-
-def run_trim(folder, readings):
-    """Run the production trim program on the readings and return its offset and ratio codes."""
-    path = Path(folder) / "readings.csv"
-    write_readings(path, readings)
-    done = subprocess.run([sys.executable, str(TRIM_PROGRAM), str(path)], cwd=folder, capture_output=True, text=True)
-    (Path(folder) / "trim.log").write_text(done.stdout + done.stderr)
-    print("trim program: " + "; ".join(done.stdout.strip().splitlines()), file=sys.stderr)
-
-    # A part that the program rejects still gets the codes it printed, so that its linearity shows why.
-    try:
-        codes = trim_codes(done.stdout)
-    except dac.BenchError:
-        if done.returncode:
-            raise dac.BenchError(f"the trim program exited with {done.returncode}: {done.stderr.strip()[-300:]}") from None
-        raise
-    if done.returncode:
-        print(f"trim program: rejected the part (exit {done.returncode}): {done.stderr.strip()[-300:]}", file=sys.stderr)
-    return codes
 
 
 def decibels(gain):

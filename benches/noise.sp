@@ -35,5 +35,7 @@ setplot noise2
 let total_uv = 1e6 * onoise_total
 set ota_uv = $&total_uv
 echo "ota_noise_uv = $ota_uv"
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 .end

@@ -9,32 +9,28 @@ import dac  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
-# Same sample in both runs, within this many LSB at offset code 0
-SAME_SAMPLE_LSB = 0.01
+# Second offset code of the tester's code-0 reading, for the offset step
+MOVED_OFFSET = 8
 
 
 def main():
     folder = Path(dac.environment("DIR"))
+    found = {}
 
-    # Read code 0 at offset codes 0 and 8
-    offsets = [0, 8]
-    first = dac.convert(folder, "untrimmed", [0, 0], offset_code=offsets)
-    found = trim.offset_trim([(code, offset, volts) for (code, volts), offset in zip(first, offsets)])
-    code = found["offset_code"]
-    print(f"code-0 error {found['code0_untrimmed_lsb']:+.3f} LSB, step {found['offset_step_mv']:.4f} mV, "
-          f"offset code {code}", file=sys.stderr)
+    def trimmed(readings):
+        rows = [(code, offset, volts) for (code, volts), offset in zip(readings, (0, MOVED_OFFSET))]
+        found.update(trim.offset_trim(rows))
+        print(f"code-0 error {found['code0_untrimmed_lsb']:+.3f} LSB, step {found['offset_step_mv']:.4f} mV, "
+              f"offset code {found['offset_code']}", file=sys.stderr)
+        return found["offset_code"]
 
-    # Read code 0 again at offset code 0, then at the trim code
-    second = dac.convert(folder, "trimmed", [0, 0], offset_code=[0, code])
-    drift = measure.error_lsb(second[0][1], 0) - found["code0_untrimmed_lsb"]
-    if abs(drift) > SAME_SAMPLE_LSB:
-        print(f"error: the two runs differ by {drift:.4f} LSB at offset code 0, so they are not one sample",
-              file=sys.stderr)
-        return 1
+    # Read code 0 at offset codes 0 and 8, then convert it at the trim code in the same run
+    held = dac.convert(folder, "conversions", [0, 0, 0], offset_code=[0, MOVED_OFFSET, trimmed])
 
     print(f"code0_untrimmed_lsb = {found['code0_untrimmed_lsb']:.6g}")
-    print(f"offset_code = {code}")
-    print(f"code0_error_lsb = {measure.error_lsb(second[1][1], 0):.6g}")
+    print(f"offset_step_mv = {found['offset_step_mv']:.6g}")
+    print(f"offset_code = {found['offset_code']}")
+    print(f"code0_error_lsb = {measure.error_lsb(held[2][1], 0):.6g}")
     return 0
 
 

@@ -96,5 +96,7 @@ echo "ugf_mhz = $ugf_mhz"
 echo "offset_mv = $offset_mv"
 echo "trim_step_mv = $trim_step_mv"
 echo "idd_ma = $idd_ma"
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 .end

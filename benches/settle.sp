@@ -29,5 +29,7 @@ set wr_vecnames
 save v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 tran 1n 9220n
 wrdata settle.dat v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 .end

@@ -93,5 +93,7 @@ set settled_offset_mv = $&residue
 echo "settle_error_lsb = $settle_error_lsb"
 echo "tau_ns = $tau_ns"
 echo "settled_offset_mv = $settled_offset_mv"
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 .end

@@ -80,6 +80,8 @@ tran 0.1n 400n
 wrdata timing.dat v(p1e) v(p1eb) v(p1h) v(p1hb) v(p1l) v(p1lb) v(pr) v(prb)
 + v(p2e) v(p2eb) v(p2) v(p2b) v(xth.en) v(xth.enb) v(trkl) v(xnov.bitl) v(xnov.rstl)
 + v(clkin) v(bitin) v(rstin) v(trkin) v(clkhv) v(bithv) v(rsthv) v(trkhv) v(out) v(vout)
+* CPU time of the analyses, for the CI log
+rusage time
 .endc
 
 .end

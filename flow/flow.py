@@ -74,7 +74,7 @@ def main():
         print(f"running {stage}", file=sys.stderr)
         make(flow_home, folder, stage, environment)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"flow CPU time {usage.ru_utime + usage.ru_stime:.0f} s", file=sys.stderr)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
 
     # Read the figures
     route = read_metrics(folder, "5_2_route")

@@ -15,8 +15,9 @@ module inistep_model (
     // Block parameters, from the file named by +params=PATH
     real vrefh, vrefl, vcm;
     real share [0:15];      // C1/(C1+C2) at each ratio switch code (ratio code + 8)
-    real vos0, vos_step;    // OTA input offset at offset code 0, and per offset code
-    real q;                 // net step that the X-side switches add to each share
+    real vos [0:31];        // OTA input offset in the core at each offset code (offset code + 16)
+    real cb;                // capacitance of plate B of C1 besides OUT, over C1+C2
+    real q;                 // net step that the switches leave in each share
     real gain, vq;          // OTA DC gain, and the output at which it is balanced
     real b1, b2;            // (C2+Cx)/(C1+C2) and (C1+C2)/(C1+C2+Cx)
     real r, r8;             // settling residue of a phase, cycles 1 to 7 and cycle 8
@@ -25,7 +26,7 @@ module inistep_model (
 
     // State
     real v;                 // OUT at the end of the last share, before its X-side switch opens
-    real a, vos, vbit, t;
+    real a, offset, vbit, t;
     logic bit_sampled, reset_sampled, tracking;
 
     // Read the parameters
@@ -42,6 +43,8 @@ module inistep_model (
             $fatal(1, "inistep_model: cannot open %s", path);
         for (index = 0; index < 16; index = index + 1)
             share[index] = -1.0;
+        for (index = 0; index < 32; index = index + 1)
+            vos[index] = 1.0e9;
         seen = 0;
         while (!$feof(file)) begin
             count = $fscanf(file, "%s %d %f\n", name, index, value);
@@ -54,8 +57,9 @@ module inistep_model (
                 "vcm":      vcm = value;
                 "share":    if (index >= 0 && index < 16) share[index] = value;
                             else $fatal(1, "inistep_model: share index %0d is outside 0 to 15", index);
-                "vos0":     vos0 = value;
-                "vos_step": vos_step = value;
+                "vos":      if (index >= 0 && index < 32) vos[index] = value;
+                            else $fatal(1, "inistep_model: vos index %0d is outside 0 to 31", index);
+                "cb":       cb = value;
                 "q":        q = value;
                 "gain":     gain = value;
                 "vq":       vq = value;
@@ -71,11 +75,14 @@ module inistep_model (
             endcase
         end
         $fclose(file);
-        if (seen != 32)
-            $fatal(1, "inistep_model: %s has %0d lines, not the 32 expected", path, seen);
+        if (seen != 63)
+            $fatal(1, "inistep_model: %s has %0d lines, not the 63 expected", path, seen);
         for (index = 0; index < 16; index = index + 1)
             if (!(share[index] > 0.0 && share[index] < 1.0))
                 $fatal(1, "inistep_model: share %0d is missing or outside 0 to 1", index);
+        for (index = 0; index < 32; index = index + 1)
+            if (!(vos[index] > -1.0 && vos[index] < 1.0))
+                $fatal(1, "inistep_model: vos %0d is missing or outside -1 to 1 V", index);
         if (!(gain > 0.0 && b2 > 0.0))
             $fatal(1, "inistep_model: gain and b2 must be positive");
         v = vcm;
@@ -95,16 +102,18 @@ module inistep_model (
     always @(negedge CLK) begin
         tracking = TRK;
         a = share[RAT ^ 4'b1000];
-        vos = vos0 + $signed(OST)*vos_step;
+        offset = vos[OST ^ 5'b10000];
         vbit = bit_sampled ? vrefh : vrefl;
 
+        // The reset level was measured at both trim codes 0; it reaches the output 1/256 as strong.
+        // In a share, plate B brings its own charge of the offset as well as C1's (cb).
         if (reset_sampled) begin
             v = vreset
                 + (a - share[8])*(vrefl - vcm)
-                + (vos - vos0);
+                + (offset - vos[16]);
         end else begin
             t = (a*vbit + (1.0 - a)*v
-                 + a*vos
+                 + (a + cb)*offset
                  + q
                  + (v - vq)*b1/gain
                  + vq/(gain*b2))

@@ -1,5 +1,6 @@
 """Tests of the whole-DAC deck writer"""
 
+import math
 import re
 import sys
 from pathlib import Path
@@ -29,11 +30,16 @@ def test_codes_reach_the_bits_least_significant_first():
     assert levels(text, "VDIN7") == ["{dvdd}", "0"]
 
 
+def dc_level(text, source):
+    return re.search(rf"(?m)^{source} \S+ 0 dc (\S+)$", text)[1]
+
+
 def test_trim_codes_are_twos_complement():
-    text = dac.deck([0, 0], offset_code=[0, -6], ratio_code=[-8, 7])
-    offset = [levels(text, f"VOST{bit}")[1] != "0" for bit in range(5)]
-    assert offset == [False, True, False, True, True]
-    assert [levels(text, f"VRAT{bit}") for bit in range(4)] == [["0", "{vdd}"]] * 3 + [["{vdd}", "0"]]
+    text = dac.deck([0, 0], offset_code=-6, ratio_code=7)
+    assert [dc_level(text, f"VOST{bit}") != "0" for bit in range(5)] == [False, True, False, True, True]
+    assert [dc_level(text, f"VRAT{bit}") for bit in range(4)] == ["{vdd}"] * 3 + ["0"]
+    assert dac.trim_levels(-8, -8) == {**{f"VOST{bit}": 0 for bit in range(3)}, "VOST3": 1, "VOST4": 1,
+                                       **{f"VRAT{bit}": 0 for bit in range(3)}, "VRAT3": 1}
 
 
 def test_changes_fall_between_captures():
@@ -48,11 +54,52 @@ def test_changes_fall_between_captures():
 def test_trim_codes_out_of_range_fail():
     with pytest.raises(dac.trim.TrimError):
         dac.deck([0], offset_code=16)
+    with pytest.raises(dac.trim.TrimError):
+        dac.trim_levels(0, -9)
     with pytest.raises(dac.BenchError):
-        dac.deck([0, 0], offset_code=[0, 1, 2])
+        dac.per_conversion([0, 1, 2], 2)
 
 
 def test_bench_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(dac.BenchError):
         dac.deck([0])
+
+
+RC_DECK = """RC step for the pipe session
+V1 in 0 dc 1
+R1 in out 1k
+C1 out 0 1n
+.ic v(out)=0
+.end
+"""
+
+
+def test_session_pauses_and_resumes(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    session = dac.Session(tmp_path, "rc.sp")
+    session.run("set num_threads=1", "stop when time > 2u", "tran 10n 4u uic")
+    session.run("wrdata part.dat v(out)")
+    session.run("alter V1 dc=0", "delete all", "resume", "wrdata run.dat v(out)")
+    session.close()
+    part = [line.split() for line in (tmp_path / "part.dat").read_text().splitlines()]
+    whole = [line.split() for line in (tmp_path / "run.dat").read_text().splitlines()]
+    assert float(part[-1][0]) == pytest.approx(2e-6, rel=0.01)
+    assert float(part[-1][1]) == pytest.approx(1 - math.exp(-2), rel=0.01)
+    assert float(whole[-1][0]) == pytest.approx(4e-6, rel=1e-6)
+    assert float(whole[-1][1]) == pytest.approx((1 - math.exp(-2)) * math.exp(-2), rel=0.02)
+    assert (tmp_path / "run.log").is_file()
+
+
+def test_session_fails_on_a_simulator_error(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    session = dac.Session(tmp_path, "rc.sp")
+    with pytest.raises(dac.BenchError, match="ngspice failed"):
+        session.run("print v(nowhere)")
+
+
+def test_session_fails_when_ngspice_ends(tmp_path):
+    (tmp_path / "rc.sp").write_text(RC_DECK)
+    session = dac.Session(tmp_path, "rc.sp")
+    with pytest.raises(dac.BenchError, match="ended"):
+        session.run("quit")

@@ -88,6 +88,8 @@ def test_worst_of_nothing_fails():
 def sample_params():
     params = model_blocks.read_params(IDEAL)
     params["share"] = [0.5 + 0.0001 * index for index in range(16)]
+    params["vos"] = [-4e-3 + 1.1e-3 * index for index in range(32)]
+    params["cb"] = 0.064
     params["q"] = 1.25e-4
     return params
 
@@ -97,6 +99,7 @@ def test_parameters_survive_a_round_trip(tmp_path):
     model_blocks.write_params(tmp_path / "model.params", params)
     read = model_blocks.read_params(tmp_path / "model.params")
     assert read.pop("share") == pytest.approx(params.pop("share"), rel=1e-12)
+    assert read.pop("vos") == pytest.approx(params.pop("vos"), rel=1e-12)
     assert read == pytest.approx(params, rel=1e-12)
 
 
@@ -104,10 +107,12 @@ def test_ideal_parameters_list_every_name_once():
     params = model_blocks.read_params(IDEAL)
     assert set(params) == set(model_blocks.PARAMETERS)
     assert params["share"] == [0.5] * 16
-    assert len(IDEAL.read_text().splitlines()) == 32
+    assert params["vos"] == [0.0] * 32
+    assert len(IDEAL.read_text().splitlines()) == 63
 
 
-@pytest.mark.parametrize("case", ["garbled.params", "repeated.params", "short.params", "missing.params"])
+@pytest.mark.parametrize("case", ["garbled.params", "repeated.params", "short.params", "vos_index.params",
+                                  "missing.params"])
 def test_bad_parameter_files_fail(case):
     with pytest.raises(dac.BenchError):
         model_blocks.read_params(CASES / case)
@@ -116,6 +121,10 @@ def test_bad_parameter_files_fail(case):
 def test_writing_refuses_missing_or_unknown_parameters(tmp_path):
     params = sample_params()
     del params["r8"]
+    with pytest.raises(dac.BenchError):
+        model_blocks.write_params(tmp_path / "model.params", params)
+    params = sample_params()
+    params["vos"] = params["vos"][:31]
     with pytest.raises(dac.BenchError):
         model_blocks.write_params(tmp_path / "model.params", params)
     params = {**sample_params(), "extra": 1.0}
@@ -132,22 +141,13 @@ def test_printed_figures_are_read_once():
             model_blocks.printed(text, ["vq"])
 
 
-def test_trim_codes_come_from_the_program_output():
-    text = (CASES / "trim_output.txt").read_text()
-    assert model_blocks.trim_codes(text) == (-3, 5)
-
-
-@pytest.mark.parametrize("text", ["offset_code = 2\n", "offset_code = 2\nratio_code = 9\n",
-                                  "offset_code = 2\noffset_code = 3\nratio_code = 0\n", ""])
-def test_trim_output_without_both_codes_fails(text):
-    with pytest.raises(dac.BenchError):
-        model_blocks.trim_codes(text)
-
-
-def test_readings_file_has_the_tester_header(tmp_path):
-    model_blocks.write_readings(tmp_path / "readings.csv", [(0, 0, 0.4), (0, 8, 0.408)])
-    assert (tmp_path / "readings.csv").read_text().splitlines() == ["code,offset_code,volts", "0,0,0.400000000",
-                                                                   "0,8,0.408000000"]
+def test_offset_table_runs_from_code_minus_16_to_15():
+    # the OTA deck counts its loops by the code's 5-bit pattern: 0 to 15, then -16 to -1
+    printed = {k: float(k) for k in range(32)}
+    table = model_blocks.offset_table(printed)
+    assert table[0] == 16.0 and table[15] == 31.0
+    assert table[16] == 0.0 and table[31] == 15.0
+    assert model_blocks.offset_table({k: float(31 - k) for k in range(32)})[16] == 31.0
 
 
 def test_readings_must_answer_the_conversions(tmp_path):
@@ -190,35 +190,57 @@ def test_settling_reads_the_residues_and_the_tail():
     assert found["r"] == pytest.approx(3e-4, rel=1e-3)
 
 
-def test_opening_steps_add_back_the_coupling_of_plate_a():
-    array = {"c1a_x": 4e-15, "c2_phase1": 1e-12}
-    phase2 = [100 * NS * cycle + 95 * NS for cycle in range(9)]
+def shares(params, code, q, residue, start=0.4):
+    """Phase-2 ends of a conversion that follows the model's recursion: residue in cycles 1 to 7, settled in 8."""
+    ends = [start]
+    for cycle in range(1, 9):
+        settled = model_blocks.settled_share(params, params["share"][8], model_blocks.reference(code, cycle),
+                                             ends[-1], params["vos"][16], q)
+        ends.append(settled - (0.0 if cycle == 8 else residue) * (settled - ends[-1]))
+    return ends
+
+
+def test_share_steps_recover_the_step_of_every_share():
+    params = sample_params()
+    params.update(gain=5000.0, vq=0.896, b1=1.1, b2=0.9, r=3e-4)
+    params["share"][8] = 0.4998
+    ends = shares(params, 213, 0.4e-3, 3e-4)
+    assert model_blocks.share_steps(ends, 213, params) == pytest.approx([0.4e-3] * 8, abs=1e-9)
+    # each term on its own: twice the step, or the offset of plate B left out, reads as a wrong step
+    assert model_blocks.share_steps(shares(params, 213, 0.8e-3, 3e-4), 213, params) == \
+        pytest.approx([0.8e-3] * 8, abs=1e-9)
+    moved = model_blocks.share_steps(ends, 213, {**params, "cb": 0.0})
+    assert moved == pytest.approx([0.4e-3 + 0.064 * params["vos"][16]] * 8, abs=1e-9)
+
+
+def test_phase1_offset_reads_x_at_the_balanced_output():
     phase1 = [100 * NS * cycle + 45 * NS for cycle in range(9)]
     time = np.arange(0, 1000 * NS, 0.1 * NS)
-    out = np.zeros(len(time))
-    code, step = 170, -0.8e-3
-    for cycle in range(8):
-        level = 0.5 + 0.05 * cycle
-        swing = model_blocks.reference(code, cycle + 1) - level
-        out[(time >= phase1[cycle]) & (time < phase2[cycle])] = level
-        out[(time >= phase2[cycle]) & (time < phase1[cycle + 1])] = level + step - 4e-3 * swing
-    table = {"time": time, model_blocks.CORE_NAMES["out"]: out}
-    assert model_blocks.opening_steps(table, (phase1, phase2), code, array) == pytest.approx([step] * 8, abs=1e-9)
+    out = np.full(len(time), 0.9)
+    x = np.full(len(time), 0.9)
+    for cycle in range(1, 9):
+        inside = (time > phase1[cycle] - 20 * NS) & (time < phase1[cycle] + 5 * NS)
+        level = 0.4 + 0.12 * cycle
+        out[inside] = level
+        x[inside] = 0.9 - 4.38e-3 - (level - 0.8956) / 5000
+    table = {"time": time, model_blocks.CORE_NAMES["out"]: out, model_blocks.CORE_NAMES["x"]: x}
+    offset, slope = model_blocks.phase1_offset(table, (phase1, []), 0.8956)
+    assert offset == pytest.approx(-4.38e-3, abs=1e-9)
+    assert slope == pytest.approx(-1 / 5000, rel=1e-6)
+    flat = {**table, model_blocks.CORE_NAMES["out"]: np.full(len(time), 0.9)}
+    with pytest.raises(measure.MeasureError):
+        model_blocks.phase1_offset(flat, (phase1, []), 0.8956)
+
+
+def test_settled_share_of_the_ideal_parameters_averages_its_inputs():
+    params = model_blocks.read_params(IDEAL)
+    assert model_blocks.settled_share(params, 0.5, 1.4, 0.4, 0.0, 0.0) == pytest.approx(0.9, abs=1e-9)
+    assert model_blocks.settled_share(params, 0.5, 1.4, 0.4, 2e-3, 1e-4) == pytest.approx(0.9011, abs=1e-9)
 
 
 def test_reference_follows_the_bits_least_significant_first():
     assert [model_blocks.reference(170, cycle) for cycle in range(1, 9)] == [0.4, 1.4] * 4
     assert model_blocks.reference(1, 1) == 1.4 and model_blocks.reference(1, 8) == 0.4
-
-
-def test_edge_shape_extends_the_10_to_90_slope():
-    time = np.arange(0, 20 * NS, 0.01 * NS)
-    values = np.clip((time - 10 * NS) / (2 * NS), 0, 1) * 3.3
-    start, end = model_blocks.edge_shape(time, values, 3.3, 11 * NS, "rise")
-    assert start == pytest.approx(-1 * NS, abs=0.02 * NS)
-    assert end == pytest.approx(1 * NS, abs=0.02 * NS)
-    with pytest.raises(measure.MeasureError):
-        model_blocks.edge_shape(time, values, 3.3, 11 * NS, "fall")
 
 
 def test_hold_steps_read_vout_against_the_end_of_phase_2():
@@ -246,13 +268,6 @@ def test_pedestal_fit_returns_a_known_quadratic():
     assert model_blocks.pedestal_fit(steps) == pytest.approx((1e-3, -2e-3, 1.5e-3), abs=1e-12)
     with pytest.raises(measure.MeasureError):
         model_blocks.pedestal_fit(steps[:2])
-
-
-def test_pair_charge_counts_both_nodes():
-    time = np.array([0.0, 1e-9, 2e-9])
-    table = {"time": time, "v(c1b)": np.array([0.9, 0.9, 0.901]), "v(x)": np.array([0.9, 0.9, 0.899])}
-    array = {"c1": 1e-12, "c2": 1e-12, "cx": 0.5e-12}
-    assert model_blocks.pair_charge(table, array, 0.0, 2e-9) == pytest.approx(1e-12 * 1e-3 - 1.5e-12 * 1e-3)
 
 
 def test_clock_is_held_low_after_the_last_cycle_8():
@@ -283,13 +298,26 @@ def test_ideal_model_ignores_the_trim_codes(tmp_path):
 
 def test_offset_and_injection_reach_the_output_with_their_known_weights(tmp_path):
     params = model_blocks.read_params(IDEAL)
-    params.update(vos0=1e-3, vos_step=0.5e-3, q=0.2e-3)
+    params.update(vos=[1e-3 + 0.5e-3 * (index - 16) for index in range(32)], q=0.2e-3)
     model_blocks.write_params(tmp_path / "model.params", params)
     volts = run(tmp_path, tmp_path / "model.params", [(85, 0, 0), (85, 4, 0)])
     weight = 1 - 2 ** -8
     expected = ideal_volts(85) + 1e-3 * weight + 2 * 0.2e-3 * weight
     assert volts[0] == pytest.approx(expected, abs=1e-9)
+    # the offset of code 4 reaches the reset level at weight 1 and each share at 1/2: 2 mV in all
     assert volts[1] - volts[0] == pytest.approx(2e-3, abs=1e-9)
+
+
+def test_plate_b_adds_its_own_share_of_the_offset(tmp_path):
+    params = model_blocks.read_params(IDEAL)
+    params.update(vos=[1e-3 + 0.5e-3 * (index - 16) for index in range(32)], cb=0.0625)
+    model_blocks.write_params(tmp_path / "model.params", params)
+    volts = run(tmp_path, tmp_path / "model.params", [(85, 0, 0), (85, 4, 0), (85, -4, 0)])
+    # each share carries (1/2 + cb) of the offset, which adds up to (1 + 2 cb) over eight shares
+    weight = (1 - 2 ** -8) * (1 + 2 * 0.0625)
+    assert volts[0] == pytest.approx(ideal_volts(85) + 1e-3 * weight, abs=1e-9)
+    assert volts[1] - volts[0] == pytest.approx(2e-3 * weight + 2e-3 * 2 ** -8, abs=1e-9)
+    assert volts[2] - volts[0] == pytest.approx(-2e-3 * weight - 2e-3 * 2 ** -8, abs=1e-9)
 
 
 def test_ratio_code_picks_its_share(tmp_path):
@@ -307,16 +335,147 @@ def test_a_garbled_parameter_file_stops_the_model(tmp_path):
         run(tmp_path, CASES / "garbled.params", [(0, 0, 0)])
 
 
-# Deck writers
+# Decks and their generated includes
 
-def test_core_deck_holds_the_clock_after_the_last_conversion(monkeypatch):
+DECK_INCLUDES = {
+    "network": ["run.inc"],
+    "plate": ["run.inc"],
+    "ota": ["run.inc"],
+    "core": ["head.inc", "trims.inc"],
+    "hold": ["run.inc", "core_analog.inc", "phases.inc"],
+}
+TIED_TRIMS = ["ROST0 ost0 0 1k", "ROST1 ost1 0 1k", "ROST2 ost2 0 1k", "ROST3 ost3 0 1k", "ROST4 ost4 0 1k",
+              "RRAT0 rat0 0 1k", "RRAT1 rat1 0 1k", "RRAT2 rat2 0 1k", "RRAT3 rat3 0 1k"]
+
+
+def deck_path(name):
+    return ROOT / "benches" / f"model_{name}.sp"
+
+
+def written_vectors(text, command):
+    """The vectors of the first control line that starts with command, continuation lines joined."""
+    joined = text.replace("\n+", " ")
+    line = next(line for line in joined.splitlines() if line.startswith(command + " "))
+    return line.split()[1:]
+
+
+@pytest.mark.parametrize("name", sorted(DECK_INCLUDES))
+def test_each_deck_includes_exactly_its_generated_files(name):
+    files = DECK_INCLUDES[name]
+    text = model_blocks.deck_text(deck_path(name), dict.fromkeys(files))
+    print(f"{name}: {text.splitlines()[0]!r} includes {', '.join(files)}")
+    assert text.splitlines()[0].startswith("Inistep ")
+    with pytest.raises(dac.BenchError):
+        model_blocks.deck_text(deck_path(name), dict.fromkeys(files[1:]))
+    with pytest.raises(dac.BenchError):
+        model_blocks.deck_text(deck_path(name), dict.fromkeys(files + ["extra.inc"]))
+
+
+def test_a_missing_or_garbled_deck_fails():
+    with pytest.raises(dac.BenchError):
+        model_blocks.deck_text(ROOT / "benches" / "model_nokit.sp", {"run.inc": None})
+    with pytest.raises(dac.BenchError):
+        model_blocks.deck_text(CASES / "plate_without_models.sp", dict.fromkeys(DECK_INCLUDES["plate"]))
+
+
+def test_decks_write_the_columns_that_the_bench_reads():
+    for name, data, names in (("core", "core.dat", measure.flatten(model_blocks.CORE_NAMES)),
+                              ("hold", "hold.dat", list(model_blocks.HOLD_NAMES.values()))):
+        text = deck_path(name).read_text()
+        assert written_vectors(text, "save") == names
+        assert written_vectors(text, "wrdata") == [data, *names]
+
+
+def test_decks_carry_the_wire_loads_of_cdac():
+    for name in ("network", "plate"):
+        model_blocks.check_wire_loads(name, deck_path(name).read_text())
+    with pytest.raises(dac.BenchError):
+        model_blocks.check_wire_loads("plate", (CASES / "plate_wrong_wire_load.sp").read_text())
+    with pytest.raises(dac.BenchError):
+        model_blocks.check_wire_loads("hold", deck_path("hold").read_text())
+
+
+def test_run_deck_writes_the_includes_beside_the_committed_deck(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(dac, "simulate", lambda folder, name, text: runs.append((folder, name, text)) or "")
+    model_blocks.run_deck(tmp_path, "ota", {"run.inc": [".include /run/header.spice", ".include /run/cells.spice"]})
+    assert (tmp_path / "run.inc").read_text() == ".include /run/header.spice\n.include /run/cells.spice\n"
+    assert runs == [(tmp_path, "ota.sp", deck_path("ota").read_text())]
+    with pytest.raises(dac.BenchError):
+        model_blocks.run_deck(tmp_path / "none", "ota", {})
+    assert not (tmp_path / "none").exists() and len(runs) == 1
+
+
+def test_run_include_names_the_header_and_netlist(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
-    text = model_blocks.core_deck([85, 170], hold=100 * NS)
+    assert model_blocks.run_include() == [".include /run/header.spice", ".include /run/cells.spice"]
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(dac.BenchError):
+        model_blocks.run_include()
+
+
+def test_core_includes_hold_the_clock_after_the_last_conversion(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    includes = model_blocks.core_includes([85, 170], hold=100 * NS)
+    head = includes["head.inc"]
     _, release = model_blocks.clock_pwl(2, 100 * NS)
     assert release == pytest.approx(dac.START + 1800 * NS + 100 * NS)
-    assert f"tran 1n {model_blocks.ns(release + 12 * NS)}" in text
-    assert "VDIN0 dins0 0 pwl(0 0 20n {dvdd} 600.000n {dvdd} 600.300n 0)" in text
+    assert head[0].startswith("* ") and ".include /run/header.spice" in head
+    assert head[-1] == ".param release=2050.000n"
+    assert "VDIN0 dins0 0 pwl(0 0 20n {dvdd} 600.000n {dvdd} 600.300n 0)" in head
+    assert includes["trims.inc"] == TIED_TRIMS
+    assert ".tran 1n {release + 12n}" in deck_path("core").read_text()
+
+
+def test_block_parameters_refuse_a_trimmed_held_conversion(tmp_path):
+    for offsets, ratios in (([0, 3], 0), (0, [2, -1]), ([0, 0, 0], 0)):
+        with pytest.raises(dac.BenchError):
+            model_blocks.block_parameters(tmp_path / "blocks", [85, 170], offsets, ratios)
+    assert not (tmp_path / "blocks").exists()
+
+
+def test_trim_code_0_ties_every_trim_bit_to_ground():
+    assert model_blocks.trim_lines(0, 0, 1) == TIED_TRIMS
+    assert model_blocks.trim_lines([0, 0, 0], [0, 0, 0], 3) == TIED_TRIMS
+
+
+def test_trim_codes_of_each_conversion_drive_the_bits_that_rise():
+    lines = model_blocks.trim_lines([0, 5], [0, -1], 2)
+    print("\n".join(lines))
+    driven = "pwl(0 0 20n 0 1060.000n 0 1060.300n {vdd})"
+    assert lines[:4] == [f"VOST0 ost0s 0 {driven}", "ROST0 ost0s ost0 1k", "ROST1 ost1 0 1k", f"VOST2 ost2s 0 {driven}"]
+    assert lines[5:7] == ["ROST3 ost3 0 1k", "ROST4 ost4 0 1k"]
+    assert [line.split()[0] for line in lines[7:]] == ["VRAT0", "RRAT0", "VRAT1", "RRAT1", "VRAT2", "RRAT2",
+                                                       "VRAT3", "RRAT3"]
+    assert all(line.endswith(driven) for line in lines[7::2])
+
+
+def test_trim_lines_refuse_a_wrong_count_or_code():
+    with pytest.raises(dac.BenchError):
+        model_blocks.trim_lines([0, 1], 0, 3)
+    with pytest.raises(Exception, match="does not fit"):
+        model_blocks.trim_lines(16, 0, 1)
+
+
+def test_source_levels_read_a_pwl_source():
+    assert model_blocks.source_levels("VOST0 ost0s 0 pwl(0 0 20n 0 1060.000n 0 1060.300n {vdd})") == \
+        ["0", "0", "0", "{vdd}"]
+    for line in ("VOST0 ost0s 0 dc 0", "VOST0 ost0s 0 pwl(0 0 20n)", "VOST0 ost0s 0 pwl()"):
+        with pytest.raises(dac.BenchError):
+            model_blocks.source_levels(line)
+
+
+def test_phase_sources_replay_the_template_once_a_cycle():
+    template = {name: [(0.0, 0.0), (50 * NS, 3.3)] for name in model_blocks.PHASES}
+    lines = model_blocks.phase_sources(template, 2)
+    assert len(lines) == 2 * len(model_blocks.PHASES)
+    assert lines[:2] == ["VPR prs 0 pwl(0 0 20.000n 0.0000 40.000n 0.0000 90.000n 3.3000 190.000n 3.3000)",
+                         "RPR prs pr 10"]
+    del template["p2b"]
+    with pytest.raises(dac.BenchError):
+        model_blocks.phase_sources(template, 2)
 
 
 def test_analog_core_drops_the_phase_generator_and_brings_the_phases_out():

@@ -1,8 +1,10 @@
 """Tests of the production trim program"""
 
+import math
+import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -14,6 +16,7 @@ sys.path.insert(0, str(ROOT / "trim"))
 sys.path.insert(0, str(ROOT / "benches"))
 import dac  # noqa: E402
 import offset_bench  # noqa: E402
+import tester  # noqa: E402
 import trim  # noqa: E402
 import trim_bench  # noqa: E402
 
@@ -25,6 +28,9 @@ LSB = (VREFH - VREFL) / 256
 OFFSET_CODES = range(-16, 16)
 RATIO_CODES = range(-8, 8)
 CODES = np.arange(256)
+READING_NOISE = 0.33e-3
+# Pedestal of the track-and-hold at the top of its range
+SLOPE, CURVATURE = -1.6e-3, 2.3e-3
 
 
 @dataclass(frozen=True)
@@ -40,6 +46,10 @@ class Part:
     seed: int = 0
     moved_codes: tuple = (8,)
     swapped: bool = False
+    slope: float = 0.0
+    curvature: float = 0.0
+    carry: bool = False
+    centred: bool = False
 
     def share(self, ratio_code):
         """C1/(C1+C2) where C1/C2 = 1 + ratio_error at ratio code 0, and C2 follows the step table."""
@@ -49,18 +59,24 @@ class Part:
         return 1 / (1 + c2_over_c1)
 
     def held(self, offset_code, ratio_code):
-        """Every code of the recursion, with the level that the reset cycle leaves moved by reset."""
+        """Every code of the recursion, with the level that the reset cycle leaves moved by reset, and the pedestal."""
         share = self.share(ratio_code)
         offset = self.offset + offset_code * self.step
         volts = np.full(256, share * VREFL + (1 - share) * (VCM + offset) + share * offset + self.reset)
         for cycle in range(8):
             bits = np.where(CODES >> cycle & 1, VREFH, VREFL)
             volts = share * bits + (1 - share) * volts + share * offset
-        return volts
+        return volts + self.slope * (volts - VCM) + self.curvature * (volts - VCM) ** 2
+
+    def taken(self):
+        carry = [(127, 0)] if self.carry else []
+        return [(0, 0), (64, 0), (128, 0)] + carry + [(0, code) for code in self.moved_codes]
 
     def rows(self):
         """Tester rows, each key read repeats times, with the code-64 errors in turn and seeded noise."""
-        taken = [(0, 0), (64, 0), (128, 0)] + [(0, code) for code in self.moved_codes]
+        if self.centred:
+            return centred_rows(self, {key: self.repeats for key in self.taken()})
+        taken = self.taken()
         noise = np.random.default_rng(self.seed).normal(0.0, self.noise, (self.repeats, len(taken)))
         rows = []
         for repeat in range(self.repeats):
@@ -70,6 +86,17 @@ class Part:
                     volts += self.code64_errors[repeat % len(self.code64_errors)]
                 rows.append((code, offset_code, float(volts)))
         return rows
+
+
+def centred_rows(part, counts):
+    """Readings whose mean at each key is exact and whose spread is exactly the part's noise."""
+    random = np.random.default_rng(part.seed)
+    rows = []
+    for (code, offset_code), count in counts.items():
+        noise = random.normal(0.0, 1.0, count)
+        noise = (noise - noise.mean()) / noise.std(ddof=1) * part.noise
+        rows += [(code, offset_code, float(part.held(offset_code, 0)[code] + value)) for value in noise]
+    return rows
 
 
 def dnl_lsb(volts):
@@ -105,7 +132,12 @@ def figures(text):
     found = {}
     for line in text.splitlines():
         name, _, value = line.partition(" = ")
-        found[name] = int(value) if value.lstrip("-").isdigit() else float(value)
+        if name == "more_readings":
+            found.setdefault(name, []).append(tuple(int(word) for word in value.split(",")))
+        elif name == "ratio_method":
+            found[name] = value
+        else:
+            found[name] = int(value) if value.lstrip("-").isdigit() else float(value)
     return found
 
 
@@ -155,7 +187,15 @@ def test_codes_match_a_brute_force_search(tmp_path, capsys, part, order):
     assert dnl <= 0.1
     assert found["code0_residue_lsb"] == pytest.approx(error, abs=0.02)
     assert found["dnl_residue_lsb"] == pytest.approx(dnl, abs=0.05)
-    assert status == (1 if abs(found["code0_residue_lsb"]) > 1 else 0)
+    assert found["ratio_method"] == "d64"
+    # A failed part exits 1 before any request; a code read once always asks for more
+    if abs(found["code0_residue_lsb"]) > 1:
+        assert status == trim.FAILED
+    elif part.repeats < 2:
+        assert status == trim.READ_AGAIN and math.isnan(found["ratio_margin_sigma"])
+    else:
+        assert status == (trim.READ_AGAIN if found["ratio_margin_sigma"] < 2 else 0)
+    assert ("more_readings" in found) == (part.repeats < 2 or found["ratio_margin_sigma"] < 2)
 
 
 def test_beyond_the_range_sets_the_end_code_and_fails_only_beyond_one_lsb(tmp_path, capsys):
@@ -166,12 +206,14 @@ def test_beyond_the_range_sets_the_end_code_and_fails_only_beyond_one_lsb(tmp_pa
             status, found, err = run_main(write_rows(tmp_path / f"{name}.csv", part.rows()), capsys)
             assert found["offset_code"] == code
             assert "beyond the trim range" in err
+            assert "more_readings" in found
             outcomes[name, step] = status, found["code0_residue_lsb"]
     for (name, step), (status, residue) in outcomes.items():
         print(f"{name} at {step * 1e3:.2f} mV a code: residue {residue:+.3f} LSB, status {status}")
     outcomes = {key: status for key, (status, _) in outcomes.items()}
-    assert outcomes["low", 0.86e-3] == 1 and outcomes["low", 1.19e-3] == 0
-    assert outcomes["high", 0.86e-3] == 1 and outcomes["high", 1.05e-3] == 0
+    # Each code is read once, so a part that does not fail asks for more, and a failure wins over the request
+    assert outcomes["low", 0.86e-3] == 1 and outcomes["low", 1.19e-3] == trim.READ_AGAIN
+    assert outcomes["high", 0.86e-3] == 1 and outcomes["high", 1.05e-3] == trim.READ_AGAIN
 
 
 def test_single_reading_error_at_code_64_is_magnified_four_times(tmp_path, capsys):
@@ -181,7 +223,7 @@ def test_single_reading_error_at_code_64_is_magnified_four_times(tmp_path, capsy
     best = brute_force(part)
     dnl = best["dnl"][found["offset_code"], found["ratio_code"]]
     print(f"ratio code {found['ratio_code']} against {best['ratio_code']}, trimmed DNL {dnl:.3f} LSB")
-    assert status == 0
+    assert status == trim.READ_AGAIN
     assert dnl == pytest.approx(4 * 0.13, abs=0.1)
 
 
@@ -200,6 +242,10 @@ def test_single_reading_error_at_code_64_is_magnified_four_times(tmp_path, capsy
     ("negative_step.csv", "is not positive"),
     ("short_row.csv", "does not have three values"),
     ("offset_code_out_of_range.csv", "offset code: 20 is outside -16 to 15"),
+    ("garbled_carry.csv", "'0.896l2' is not a number"),
+    ("nan_carry.csv", "'nan' is not finite"),
+    ("inf_carry.csv", "'-inf' is not finite"),
+    ("carry_no_ratio.csv", "give no ratio"),
 ])
 def test_refused_readings(capsys, name, message):
     status, found, err = run_main(CASES / name, capsys)
@@ -223,6 +269,8 @@ def test_missing_file_and_bad_step_table_are_refused(tmp_path, capsys):
     ([(0, 0, 0.4012), (64, 0, 0.4012), (128, 0, 0.9014), (0, 8, 0.4096)], "give no ratio"),
     ([(0, 0, 0.4012), (64, 0, 0.6511), (128, 0, 0.9014), (0, 8, 0.4012)], "is not positive"),
     ([(0, 0, 0.4012), (64, 0, 0.6511), (128, 0, 0.9014), (0, 8)], "is not a code, an offset code and volts"),
+    ([(0, 0, 0.4012), (64, 0, 0.6511), (127, 0, float("inf")), (128, 0, 0.9014), (0, 8, 0.4096)], "is not finite"),
+    ([(0, 0, 0.4012), (64, 0, 0.6511), (127, 0, 0.3900), (128, 0, 0.9014), (0, 8, 0.4096)], "give no ratio"),
 ])
 def test_library_refuses_what_the_command_refuses(rows, message):
     with pytest.raises(trim.TrimError, match=message):
@@ -248,42 +296,81 @@ def test_help_explains_the_file():
     assert done.returncode == 0
     assert "code,offset_code,volts" in done.stdout
     assert "averaged" in done.stdout
+    assert "code 127" in done.stdout and "more_readings" in done.stdout and "--ceiling" in done.stdout
 
 
 # Bench calls against the command line
 
-def command_line(path):
+def command_line(path, status=0):
     done = subprocess.run([sys.executable, str(PROGRAM), str(path)], capture_output=True, text=True)
     print(done.stdout.strip())
-    assert done.returncode in (0, 1), done.stderr
+    assert done.returncode == status, done.stderr
     return figures(done.stdout)
 
 
-def test_library_and_command_line_agree(tmp_path):
-    part = Part(0.0063, 10.6e-3, 0.945e-3, reset=0.01)
-    rows = part.rows()
-    found = command_line(write_rows(tmp_path / "readings.csv", rows))
-    solved = trim.solve(rows, TABLE)
-    assert list(found) == list(solved)
+def same_figures(found, solved):
+    assert list(found) == [name for name, value in solved.items() if value != []]
     for name, value in solved.items():
-        assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-9)
+        if isinstance(value, float):
+            assert found[name] == pytest.approx(value, rel=1e-5, abs=1e-9, nan_ok=True)
+        elif value != []:
+            assert found[name] == value
+
+
+@pytest.mark.parametrize("part, status", [
+    (Part(0.0063, 10.6e-3, 0.945e-3, reset=0.01), trim.READ_AGAIN),
+    (Part(0.0063, 10.6e-3, 0.945e-3, reset=0.01, carry=True, repeats=16, noise=READING_NOISE, centred=True), 0),
+], ids=["read once", "code 127 read 16 times"])
+def test_library_and_command_line_agree(tmp_path, part, status):
+    rows = part.rows()
+    found = command_line(write_rows(tmp_path / "readings.csv", rows), status)
+    solved = trim.solve(rows, TABLE)
+    same_figures(found, solved)
 
 
 def test_committed_part_is_trimmed():
-    found = command_line(CASES / "part.csv")
+    # Its share sits 6e-6 below a boundary, so the program asks for more
+    found = command_line(CASES / "part.csv", trim.READ_AGAIN)
     assert found["readings_averaged"] == 8
     assert found["offset_step_mv"] == pytest.approx(1.05)
     assert found["share_ratio"] == pytest.approx(1 - 0.2499 / 0.5002)
     assert found["offset_code"] == -1
+    assert found["ratio_margin_sigma"] < 2
+
+
+def test_committed_carry_part_is_trimmed_to_the_brute_force_codes():
+    part = Part(-0.0031, 4.1e-3, 1.05e-3, repeats=16, noise=READING_NOISE, seed=11, slope=SLOPE, curvature=1.5e-3,
+                carry=True)
+    rows = trim.read_readings(CASES / "carry_part.csv")
+    assert [row[:2] for row in rows] == [row[:2] for row in part.rows()]
+    assert [row[2] for row in rows] == pytest.approx([row[2] for row in part.rows()], abs=5e-6)
+    found = command_line(CASES / "carry_part.csv")
+    best = brute_force(part)
+    assert found["readings_averaged"] == 80 and found["ratio_method"] == "carry"
+    assert (found["offset_code"], found["ratio_code"]) == (best["offset_code"], best["ratio_code"])
+    assert found["ratio_margin_sigma"] >= 2 and "more_readings" not in found
 
 
 def fake_convert(part, conversions):
-    """A stand-in for dac.convert that reads the part's recursion and keeps every run."""
+    """A stand-in for dac.convert that reads the part's recursion and keeps every run.
+
+    A trim entry may be a function, called once with the readings before its first use, as dac.convert allows.
+    """
     def convert(folder, name, codes, offset_code=0, ratio_code=0, period=dac.PERIOD):
         offsets = dac.per_conversion(offset_code, len(codes))
         ratios = dac.per_conversion(ratio_code, len(codes))
-        held = [(code, float(part.held(offset, ratio)[code])) for code, offset, ratio in zip(codes, offsets, ratios)]
-        conversions[name] = list(zip(codes, offsets, ratios, (volts for _, volts in held)))
+        found, held, settings = {}, [], []
+        for code, *entries in zip(codes, offsets, ratios):
+            pair = []
+            for entry in entries:
+                if callable(entry):
+                    if entry not in found:
+                        found[entry] = entry(list(held))
+                    entry = found[entry]
+                pair.append(entry)
+            settings.append(pair)
+            held.append((code, float(part.held(*pair)[code])))
+        conversions[name] = [(code, *pair, volts) for (code, volts), pair in zip(held, settings)]
         return held
     return convert
 
@@ -299,17 +386,19 @@ def run_bench(module, part, monkeypatch, tmp_path, capsys):
 
 
 def full_readings(part, tmp_path):
-    return command_line(write_rows(tmp_path / "readings.csv", part.rows()))
+    return command_line(write_rows(tmp_path / "readings.csv", part.rows()), trim.READ_AGAIN)
 
 
 def test_trim_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
     part = Part(0.0063, 10.6e-3, 1.149e-3, reset=0.01)
     status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
-    rows = [(code, offset, volts) for code, offset, _, volts in conversions["readings"][1:5]]
-    program = command_line(write_rows(tmp_path / "bench.csv", rows))
+    rows = [(code, offset, volts) for code, offset, _, volts in conversions["conversions"][:4]]
+    program = command_line(write_rows(tmp_path / "bench.csv", rows), trim.READ_AGAIN)
     assert status == 0
     assert set(found) == {"code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code",
                           "ratio_table_error_pct", "code0_error_lsb", "code85_error_lsb", "code170_error_lsb"}
+    assert [row[0] for row in conversions["conversions"][7:]] == [0, 85, 170]
+    assert {row[1] for row in conversions["conversions"][7:]} == {program["offset_code"]}
     for name in ("code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code"):
         assert found[name] == pytest.approx(program[name], rel=1e-5)
     assert found["code0_error_lsb"] == pytest.approx(program["code0_residue_lsb"], abs=0.02)
@@ -317,14 +406,15 @@ def test_trim_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
 
 @pytest.mark.parametrize("swapped, expected", [(False, 0), (True, 1)])
 def test_trim_bench_holds_c2_to_the_step_table(monkeypatch, tmp_path, capsys, swapped, expected):
-    # Swapped OUT and VCM switches act as switch code 15 - s, so t acts as -1 - t.
+    # Swapped OUT and VCM switches act as switch code 15 - s, so t acts as -1 - t. Ratio code 0 then
+    # reads as -1 and -1 as 0, so C2 moves by +0.1% where the table says -0.1%.
     part = Part(0.002, 1e-3, 1.05e-3, swapped=swapped)
     status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
-    assert [row[2] for row in conversions["readings"]] == [0] * 5 + [-6] * 3 + [5] * 3
-    assert [row[0] for row in conversions["readings"][5:]] == [0, 64, 128, 0, 64, 128]
+    assert [row[2] for row in conversions["conversions"]] == [0] * 4 + [-1] * 3 + [0] * 3
+    assert [row[0] for row in conversions["conversions"][4:7]] == [0, 64, 128]
     assert status == expected
     if swapped:
-        assert abs(found["ratio_table_error_pct"]) > 1
+        assert abs(found["ratio_table_error_pct"]) > 0.1
     else:
         assert found["ratio_table_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
@@ -334,14 +424,238 @@ def test_offset_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
     status, found, conversions = run_bench(offset_bench, part, monkeypatch, tmp_path, capsys)
     program = full_readings(part, tmp_path)
     assert status == 0
-    assert set(found) == {"code0_untrimmed_lsb", "offset_code", "code0_error_lsb"}
-    assert [row[:3] for row in conversions["untrimmed"]] == [(0, 0, 0), (0, 8, 0)]
+    assert set(found) == {"code0_untrimmed_lsb", "offset_step_mv", "offset_code", "code0_error_lsb"}
+    assert [row[:3] for row in conversions["conversions"]] == [(0, 0, 0), (0, 8, 0), (0, program["offset_code"], 0)]
     assert found["offset_code"] == program["offset_code"]
     assert found["code0_untrimmed_lsb"] == pytest.approx(program["code0_untrimmed_lsb"], rel=1e-5)
     assert found["code0_error_lsb"] == pytest.approx(program["code0_residue_lsb"], abs=0.02)
 
 
+def test_model_bench_reads_the_codes_of_a_read_again_answer(tmp_path):
+    done = subprocess.run([sys.executable, str(PROGRAM), str(CASES / "part.csv")], capture_output=True, text=True)
+    assert done.returncode == trim.READ_AGAIN
+    assert tester.trim_codes(done.stdout) == (-1, 1)
+
+
+# Confidence of the ratio code
+
+def boundary_share(low_code):
+    """Share at ratio code 0 where low_code and the next code leave C1/(C1+C2) equally far from one half."""
+    def gap(share):
+        return (abs(trim.trimmed_share(share, low_code, TABLE) - 0.5)
+                - abs(trim.trimmed_share(share, low_code + 1, TABLE) - 0.5))
+    low, high = 0.49, 0.51
+    for _ in range(80):
+        middle = (low + high) / 2
+        if gap(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def part_at(share, **fields):
+    """A part whose C1/(C1+C2) at ratio code 0 is share."""
+    return Part((2 * share - 1) / (1 - share), 2e-3, 1.05e-3, **fields)
+
+
+def ratio_keys(part):
+    return [(0, 0), (127, 0), (128, 0)] if part.carry else [(0, 0), (64, 0), (128, 0)]
+
+
+def expected_sigma(part, counts):
+    """Standard deviation of the inferred share, from numerical slopes of the program's estimate."""
+    keys = ratio_keys(part)
+    levels = [float(part.held(offset, 0)[code]) for code, offset in keys]
+    estimate = trim.carry_share if part.carry else trim.share_ratio
+    total = 0.0
+    for index, key in enumerate(keys):
+        nudge = [1e-6 if place == index else 0.0 for place in range(3)]
+        up = estimate(*(level + step for level, step in zip(levels, nudge)))
+        down = estimate(*(level - step for level, step in zip(levels, nudge)))
+        total += ((up - down) / 2e-6) ** 2 / counts[key]
+    return part.noise * math.sqrt(total)
+
+
+def request(found):
+    return {(code, offset): count for code, offset, count in found.get("more_readings", [])}
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
+@pytest.mark.parametrize("carry", [False, True], ids=["d64", "carry"])
+def test_margin_near_a_boundary(tmp_path, capsys, carry, side, order):
+    fields = {"carry": carry, "repeats": 16, "noise": READING_NOISE, "centred": True}
+    boundary = boundary_share(2)
+    sigma = expected_sigma(part_at(boundary, **fields), dict.fromkeys(ratio_keys(part_at(boundary, carry=carry)), 16))
+    part = part_at(boundary + side * 0.3 * sigma, **fields)
+    rows = part.rows()
+    if order == "reversed":
+        rows = rows[::-1]
+    status, found, err = run_main(write_rows(tmp_path / "readings.csv", rows), capsys)
+    best = brute_force(part)
+    asked = request(found)
+    print(f"ratio code {found['ratio_code']}, sigma {found['share_sigma']:.3g}, "
+          f"margin {found['ratio_margin_sigma']:.3f}, asked {asked}")
+
+    assert status == trim.READ_AGAIN and "read again" in err
+    assert found["ratio_method"] == ("carry" if carry else "d64")
+    assert found["ratio_code"] == (2 if side < 0 else 3) == best["ratio_code"]
+    assert found["offset_code"] == best["offset_code"]
+    assert found["share_sigma"] == pytest.approx(sigma, rel=1e-3)
+    assert found["ratio_margin_sigma"] == pytest.approx(0.3, rel=1e-3)
+    # No total count of 64 or less reaches 2 sigma, so every code is asked up to the ceiling
+    assert asked == dict.fromkeys(ratio_keys(part), trim.READINGS_CEILING - 16)
+
+
+@pytest.mark.parametrize("carry, noise", [(False, 0.1e-3), (True, READING_NOISE)], ids=["d64", "carry"])
+def test_requested_readings_settle_the_margin(tmp_path, capsys, carry, noise):
+    # The readings added keep the mean and the spread, so only the count moves the margin
+    fields = {"carry": carry, "noise": noise, "centred": True}
+    keys = ratio_keys(part_at(0.5, carry=carry))
+    boundary = boundary_share(1)
+    sigma = expected_sigma(part_at(boundary, **fields), dict.fromkeys(keys, 16))
+    part = part_at(boundary + 1.3 * sigma, **fields)
+    counts = dict.fromkeys(part.taken(), 16)
+    status, found, _ = run_main(write_rows(tmp_path / "first.csv", centred_rows(part, counts)), capsys)
+    asked = request(found)
+    total = math.ceil(16 * (2 / 1.3) ** 2)
+    print(f"margin {found['ratio_margin_sigma']:.3f}, asked {asked}, {total} readings a code expected", file=sys.stderr)
+    assert status == trim.READ_AGAIN and found["ratio_code"] == 2
+    assert found["ratio_margin_sigma"] == pytest.approx(1.3, rel=1e-3)
+    assert asked == dict.fromkeys(keys, total - 16)
+
+    # Supply what was asked, then one reading less of each
+    for missing, expected in ((0, 0), (1, trim.READ_AGAIN)):
+        supplied = {key: count + asked.get(key, 0) - (missing if key in asked else 0) for key, count in counts.items()}
+        status, found, _ = run_main(write_rows(tmp_path / "again.csv", centred_rows(part, supplied)), capsys)
+        print(f"{supplied}: status {status}, margin {found['ratio_margin_sigma']:.3f}", file=sys.stderr)
+        assert status == expected and found["ratio_code"] == 2
+        assert (found["ratio_margin_sigma"] >= 2) == (expected == 0)
+        assert ("more_readings" in found) == (expected != 0)
+
+
+def test_a_part_on_a_boundary_stops_at_the_ceiling(tmp_path, capsys):
+    part = part_at(boundary_share(-3) + 1e-7, carry=True, repeats=16, noise=READING_NOISE, centred=True)
+    first = write_rows(tmp_path / "first.csv", part.rows())
+    status, found, _ = run_main(first, capsys)
+    assert status == trim.READ_AGAIN
+    assert request(found) == dict.fromkeys(ratio_keys(part), trim.READINGS_CEILING - 16)
+
+    # At the ceiling the program keeps its code and exits 0
+    counts = dict.fromkeys(part.taken(), 16) | dict.fromkeys(ratio_keys(part), trim.READINGS_CEILING)
+    status, found, err = run_main(write_rows(tmp_path / "full.csv", centred_rows(part, counts)), capsys)
+    print(err.strip(), file=sys.stderr)
+    assert status == 0 and "more_readings" not in found
+    assert found["ratio_margin_sigma"] < 0.05
+    assert f"ceiling of {trim.READINGS_CEILING}" in err
+    neighbour, kept = map(float, re.search(r"leave ([\d.]+) LSB of DNL against ([\d.]+) LSB", err).groups())
+    assert abs(neighbour - kept) < 0.005
+
+    # Another ceiling by option, and none below two readings
+    status, found, _ = run_main(first, capsys, "--ceiling", "24")
+    assert status == trim.READ_AGAIN and request(found) == dict.fromkeys(ratio_keys(part), 8)
+    status, found, err = run_main(first, capsys, "--ceiling", "1")
+    assert status == trim.REFUSED and not found and "ceiling" in err
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_reading_again_ends_within_the_ceiling(seed):
+    # A tester loop with fresh noise from one reading a code, on a part 0.1 sigma from a boundary
+    part = part_at(boundary_share(seed - 3) + 6e-6, carry=seed % 2 == 1, noise=READING_NOISE)
+    random = np.random.default_rng(seed)
+    levels = {key: float(part.held(key[1], 0)[key[0]]) for key in part.taken()}
+    counts = dict.fromkeys(part.taken(), 0)
+
+    def read(key, count):
+        counts[key] += count
+        return [(*key, float(volts)) for volts in levels[key] + random.normal(0.0, part.noise, count)]
+
+    rows = [row for key in part.taken() for row in read(key, 1)]
+    for rounds in range(1, trim.READINGS_CEILING + 1):
+        found = trim.solve(rows, TABLE)
+        if not found["more_readings"]:
+            break
+        for code, offset, count in found["more_readings"]:
+            rows += read((code, offset), count)
+        assert max(counts.values()) <= trim.READINGS_CEILING
+    best = brute_force(part)
+    dnl = best["dnl"][found["offset_code"], found["ratio_code"]]
+    print(f"{rounds} rounds, counts {counts}, margin {found['ratio_margin_sigma']:.2f}, "
+          f"DNL {dnl:.3f} LSB against {best['dnl'][best['offset_code'], best['ratio_code']]:.3f} LSB")
+    assert not found["more_readings"]
+    assert dnl <= best["dnl"][best["offset_code"], best["ratio_code"]] + 0.05
+
+
+@pytest.mark.parametrize("carry", [False, True], ids=["d64", "carry"])
+def test_one_reading_a_code_asks_for_more(tmp_path, capsys, carry):
+    part = Part(0.0021, 3e-3, 1.05e-3, noise=READING_NOISE, seed=3, carry=carry)
+    status, found, err = run_main(write_rows(tmp_path / "readings.csv", part.rows()), capsys)
+    asked = request(found)
+    print(f"asked {asked}")
+    assert status == trim.READ_AGAIN and "read again" in err
+    assert math.isnan(found["share_sigma"]) and math.isnan(found["ratio_margin_sigma"])
+    assert sorted(asked) == ratio_keys(part)
+    assert len(set(asked.values())) == 1 and 1 <= min(asked.values()) <= trim.READINGS_CEILING - 1
+    assert found["offset_code"] in OFFSET_CODES and found["ratio_code"] in RATIO_CODES
+
+
+def test_one_reading_of_code_127_among_many_asks_for_one_more():
+    part = Part(0.0021, 3e-3, 1.05e-3, carry=True)
+    rows = [row for row in Part(0.0021, 3e-3, 1.05e-3, repeats=16).rows()] + [(127, 0, float(part.held(0, 0)[127]))]
+    found = trim.solve(rows, TABLE)
+    assert found["ratio_method"] == "carry" and found["share_sigma"] < 1e-12
+    assert found["more_readings"] == [(127, 0, 1)]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("ratio_error", [-0.0055, -0.0015, 0.0005, 0.0035])
+def test_carry_method_finds_the_brute_force_codes_under_a_pedestal(tmp_path, capsys, ratio_error, order):
+    carry = Part(ratio_error, 4e-3, 1.05e-3, repeats=2, slope=SLOPE, curvature=CURVATURE, carry=True)
+    best = brute_force(carry)
+    found = {}
+    for method, part in (("carry", carry), ("d64", replace(carry, carry=False))):
+        rows = part.rows()
+        if order == "reversed":
+            rows = rows[::-1]
+        status, found[method], _ = run_main(write_rows(tmp_path / f"{method}.csv", rows), capsys)
+        assert status == 0 and found[method]["ratio_method"] == method
+    pairs = {method: (figures["offset_code"], figures["ratio_code"]) for method, figures in found.items()}
+    dnl = {method: best["dnl"][pair] for method, pair in pairs.items()}
+    print(f"brute force ({best['offset_code']}, {best['ratio_code']}), carry {pairs['carry']} at {dnl['carry']:.3f} LSB, "
+          f"d64 {pairs['d64']} at {dnl['d64']:.3f} LSB")
+
+    assert pairs["carry"] == (best["offset_code"], best["ratio_code"])
+    assert dnl["carry"] <= 0.1
+    # The curvature reads D64 short against D128, which biases a high by about 2.9e-4
+    assert found["d64"]["share_ratio"] - carry.share(0) == pytest.approx(2.9e-4, rel=0.05)
+    assert pairs["d64"][1] - best["ratio_code"] in (1, 2)
+    assert dnl["d64"] > dnl["carry"]
+
+
 # Arithmetic shared with the benches
+
+def test_carry_share_is_recovered_whatever_the_offset_and_reset():
+    for offset in (0.0, 10.6e-3, -7e-3):
+        for error in (0.0063, -0.0072, -0.012):
+            part = Part(error, offset, 1e-3, reset=0.05)
+            volts = part.held(0, 0)
+            assert trim.carry_share(volts[0], volts[127], volts[128]) == pytest.approx(part.share(0), abs=1e-12)
+
+
+def test_carry_share_is_nearly_blind_to_the_pedestal():
+    part = Part(0.002, 1e-3, 1e-3, slope=SLOPE, curvature=CURVATURE)
+    volts = part.held(0, 0)
+    assert abs(trim.carry_share(volts[0], volts[127], volts[128]) - part.share(0)) < 1e-5
+    assert abs(trim.share_ratio(volts[0], volts[64], volts[128]) - part.share(0)) > 2.5e-4
+
+
+def test_boundaries_lie_between_neighbouring_codes():
+    for code in (-8, 0, 6, 7):
+        found = trim.ratio_boundaries(code, TABLE)
+        assert set(found) == {neighbour for neighbour in (code - 1, code + 1) if neighbour in RATIO_CODES}
+        for neighbour, share in found.items():
+            assert share == pytest.approx(boundary_share(min(code, neighbour)), abs=1e-12)
 
 def test_share_ratio_is_recovered_whatever_the_offset_and_reset():
     for offset in (0.0, 10.6e-3, -7e-3):

@@ -19,9 +19,19 @@ STEP_TABLE = Path(__file__).with_name("ratio_steps.csv")
 HEADER = "code,offset_code,volts"
 # Readings that the program needs, as (code, offset code)
 NEEDED = ((0, 0), (64, 0), (128, 0))
+# Optional reading just below the major carry
+CARRY = (127, 0)
+# Readings that each method infers the ratio from
+METHOD_KEYS = {"d64": NEEDED, "carry": ((0, 0), (127, 0), (128, 0))}
 CODE0_LIMIT_LSB = 1.0
+# Noise of one reading, the largest corner of the datasheet's estimate. It sizes a request only
+# while the readings show no spread of their own.
+READING_NOISE = 0.33e-3
+MARGIN_SIGMA = 2.0
+READINGS_CEILING = 64
 REFUSED = 2
 FAILED = 1
+READ_AGAIN = 3
 
 
 class TrimError(Exception):
@@ -166,13 +176,11 @@ def outputs(share, offset=0.0):
     """Held output at every code, LSB first after a reset cycle that leaves VREFL on C1 and VCM + offset on OUT."""
     if not 0 < share < 1:
         raise TrimError(f"C1/(C1+C2) = {share} is not between 0 and 1")
-    held = []
-    for code in range(256):
-        volts = share * VREFL + (1 - share) * (VCM + offset) + share * offset
-        for cycle in range(8):
-            bit = VREFH if code >> cycle & 1 else VREFL
-            volts = share * bit + (1 - share) * volts + share * offset
-        held.append(volts)
+    held = [share * VREFL + (1 - share) * (VCM + offset) + share * offset]
+
+    # Codes that share their low bits share the cycles so far, so each cycle doubles the list
+    for _ in range(8):
+        held = [share * bit + (1 - share) * volts + share * offset for bit in (VREFL, VREFH) for volts in held]
     return held
 
 
@@ -228,6 +236,52 @@ def share_ratio(code0_volts, code64_volts, code128_volts):
     return 1 - d64 / d128
 
 
+def carry_share(code0_volts, code127_volts, code128_volts):
+    """a = C1/(C1+C2) from the major-carry step D = V128 - V127 and D128 = V128 - V0.
+
+    The recursion gives D/D128 = (2a - 1 + (1 - a)^8)/a, which rises from -6 to 1 over 0 < a < 1.
+    """
+    low = reading(code0_volts, "code-0 reading")
+    below = reading(code127_volts, "code-127 reading")
+    high = reading(code128_volts, "code-128 reading")
+    d128, carry = high - low, high - below
+    if not d128 > 0 or not -6 < carry / d128 < 1:
+        raise TrimError(f"the readings give D = {carry * 1e3:.2f} mV across the major carry and D128 = "
+                        f"{d128 * 1e3:.2f} mV, which give no ratio unless D128 > 0 and -6 < D/D128 < 1")
+    ratio = carry / d128
+
+    # Bisect, because the relation has no closed inverse
+    low_share, high_share = 0.0, 1.0
+    for _ in range(80):
+        share = (low_share + high_share) / 2
+        if carry_relation(share) < ratio:
+            low_share = share
+        else:
+            high_share = share
+    return (low_share + high_share) / 2
+
+
+def carry_relation(share):
+    return (2 * share - 1 + (1 - share) ** 8) / share
+
+
+def carry_slope(share):
+    return (1 - (1 - share) ** 7 * (1 + 7 * share)) / share**2
+
+
+def share_gradient(means, share, method):
+    """Change of the inferred share a per volt at each reading it uses, as {(code, offset code): da/dV}."""
+    low, high = means[0, 0], means[128, 0]
+    d128 = high - low
+    if method == "d64":
+        d64 = means[64, 0] - low
+        return {(0, 0): 1 / d128 - d64 / d128**2, (64, 0): -1 / d128, (128, 0): d64 / d128**2}
+    carry = high - means[CARRY]
+    slope = carry_slope(share)
+    return {(0, 0): carry / d128**2 / slope, (127, 0): -1 / d128 / slope,
+            (128, 0): (1 / d128 - carry / d128**2) / slope}
+
+
 def trimmed_share(share, ratio_code, table, present_code=0):
     """C1/(C1+C2) at ratio_code, for a part whose share is known at present_code."""
     if not 0 < share < 1:
@@ -252,16 +306,72 @@ def table_miss(present_share, share, ratio_code, table=None, present_code=0):
     return ratios[1] / ratios[0] - 1 - expected
 
 
+def ratio_boundaries(ratio_code, table, present_code=0):
+    """The present shares at which ratio_code gives way to a neighbouring code, as {neighbour: share}.
+
+    Codes whose trimmed shares lie either side of one half tie where C2/C1 at the present code is
+    1/sqrt(k1 k2), with k the factor that each code applies to C2.
+    """
+    base = 1 + table[switch_code(present_code) - 8]
+    order = sorted(RATIO_CODES, key=lambda code: table[code])
+    place = order.index(ratio_code)
+    found = {}
+    for neighbour in order[max(place - 1, 0):place + 2]:
+        if neighbour != ratio_code:
+            factor = (1 + table[ratio_code]) * (1 + table[neighbour]) / base**2
+            found[neighbour] = 1 / (1 + 1 / math.sqrt(factor))
+    return found
+
+
+# Reading noise and the read-again request
+
+def pooled_noise(rows, means):
+    """Standard deviation of one reading pooled over every (code, offset code) read, and its degrees of freedom."""
+    squares, counts = 0.0, {}
+    for code, offset, volts in rows:
+        key = (int(code), int(offset))
+        squares += (float(volts) - means[key]) ** 2
+        counts[key] = counts.get(key, 0) + 1
+    freedom = sum(count - 1 for count in counts.values())
+    return (math.sqrt(squares / freedom) if freedom else math.nan), freedom
+
+
+def share_sigma(gradient, counts, noise):
+    return noise * math.sqrt(sum(slope**2 / counts[key] for key, slope in gradient.items()))
+
+
+def readings_to_settle(gradient, counts, noise, distance, ceiling=READINGS_CEILING):
+    """Readings to add at each key so that every key used holds the same count and the margin reaches MARGIN_SIGMA.
+
+    The count stops at the ceiling, so a part whose share sits on a boundary is never read without end.
+    """
+    total = 2
+    while total < ceiling:
+        spread = math.sqrt(sum(slope**2 / max(counts[key], total) for key, slope in gradient.items()))
+        if distance >= MARGIN_SIGMA * noise * spread:
+            break
+        total += 1
+    total = min(total, ceiling)
+    return [(code, offset, total - counts[code, offset])
+            for code, offset in sorted(gradient) if counts[code, offset] < total]
+
+
 # Both trims
 
-def solve(rows, table):
-    """Both trim codes and the residues they leave, from (code, offset code, volts) rows taken at ratio code 0."""
+def solve(rows, table, ceiling=READINGS_CEILING):
+    """Both trim codes, the residues they leave and the margin of the ratio code, from (code, offset code, volts)
+    rows taken at ratio code 0.
+
+    With code 127 read as well, the ratio comes from the major carry.
+    """
     rows = list(rows)
     means, counts = averages(rows)
     missing = [code for code, offset in NEEDED if (code, offset) not in means]
     if missing:
         raise TrimError(f"no reading of code {', '.join(map(str, missing))} at offset code 0")
-    share = share_ratio(*(means[key] for key in NEEDED))
+    method = "carry" if CARRY in means else "d64"
+    estimate = carry_share if method == "carry" else share_ratio
+    share = estimate(*(means[key] for key in METHOD_KEYS[method]))
     ratio = ratio_code(share, 0, table)
     trimmed = trimmed_share(share, ratio, table)
 
@@ -269,7 +379,19 @@ def solve(rows, table):
     untrimmed_held, trimmed_held = outputs(share), outputs(trimmed)
     offsets = offset_trim(rows, trimmed_held[0] - untrimmed_held[0])
 
-    used = sum(count for key, count in counts.items() if key in NEEDED or key[0] == 0)
+    # Weigh the share against the spread of the readings
+    noise, _ = pooled_noise(rows, means)
+    gradient = share_gradient(means, share, method)
+    sigma = share_sigma(gradient, counts, noise)
+    distance = min(abs(share - boundary) for boundary in ratio_boundaries(ratio, table).values())
+    margin = distance / sigma if sigma > 0 else (math.nan if math.isnan(sigma) else math.inf)
+
+    # Ask for more readings where the margin is short or a code has no spread
+    settled = margin >= MARGIN_SIGMA and min(counts[key] for key in gradient) >= 2
+    request = [] if settled else readings_to_settle(
+        gradient, counts, READING_NOISE if math.isnan(noise) else noise, distance, ceiling)
+
+    used = sum(count for key, count in counts.items() if key in NEEDED or key == CARRY or key[0] == 0)
     return {
         "readings_averaged": used,
         "offset_step_mv": offsets["offset_step_mv"],
@@ -280,6 +402,10 @@ def solve(rows, table):
         "code0_residue_lsb": offsets["code0_residue_lsb"],
         "dnl_untrimmed_lsb": largest_dnl(untrimmed_held),
         "dnl_residue_lsb": largest_dnl(trimmed_held),
+        "ratio_method": method,
+        "share_sigma": sigma,
+        "ratio_margin_sigma": margin,
+        "more_readings": request,
     }
 
 
@@ -288,33 +414,67 @@ def main(argv=None):
         description="Inistep trim codes from tester readings at ratio code 0.",
         epilog=f"READINGS is a CSV file with the header {HEADER}, one reading a row in any order. "
                "It needs codes 0, 64 and 128 at offset code 0 and code 0 at one more offset code, "
-               "and repeated readings are averaged. "
+               "and repeated readings are averaged. With code 127 at offset code 0 as well, the ratio "
+               "comes from the major carry. "
                f"The exit status is 0 for a trimmed part, {FAILED} when the code-0 residue is beyond "
-               f"{CODE0_LIMIT_LSB:g} LSB, and {REFUSED} when the readings or the step table are refused.")
+               f"{CODE0_LIMIT_LSB:g} LSB, {REFUSED} when the readings or the step table are refused, and "
+               f"{READ_AGAIN} when the ratio code is less than {MARGIN_SIGMA:g} sigma from a boundary or a "
+               "code was read once. The more_readings lines then give the readings to add. "
+               f"Status {REFUSED} wins over {FAILED}, and {FAILED} over {READ_AGAIN}.")
     parser.add_argument("readings", help="CSV file of tester readings")
     parser.add_argument("--steps", default=str(STEP_TABLE), help="ratio-trim step table (default: %(default)s)")
+    parser.add_argument("--ceiling", type=int, default=READINGS_CEILING,
+                        help="readings of a code beyond which no more are asked for (default: %(default)s)")
     args = parser.parse_args(argv)
 
     try:
+        if args.ceiling < 2:
+            raise TrimError(f"a ceiling of {args.ceiling} readings a code leaves no spread, so give 2 or more")
         table = load_step_table(args.steps)
         rows = read_readings(args.readings)
-        result = solve(rows, table)
+        result = solve(rows, table, args.ceiling)
     except TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return REFUSED
 
     for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        if name == "more_readings":
+            for code, offset, count in value:
+                print(f"{name} = {code},{offset},{count}")
+        else:
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
     # Report codes set at the end of their range
     step_lsb = result["offset_step_mv"] * 1e-3 / LSB
     if result["offset_code"] in (OFFSET_CODES[0], OFFSET_CODES[-1]) and abs(result["code0_residue_lsb"]) > step_lsb / 2:
         print(f"note: the offset lies beyond the trim range, so the end code {result['offset_code']} is set",
               file=sys.stderr)
+
+    # Report a ratio code kept at the ceiling
+    margin = result["ratio_margin_sigma"]
+    if not result["more_readings"] and not margin >= MARGIN_SIGMA:
+        share, ratio = result["share_ratio"], result["ratio_code"]
+        boundaries = ratio_boundaries(ratio, table)
+        neighbour = min(boundaries, key=lambda code: abs(share - boundaries[code]))
+        dnl = {code: largest_dnl(outputs(trimmed_share(share, code, table))) for code in (ratio, neighbour)}
+        print(f"note: the readings reached the ceiling of {args.ceiling} a code, so ratio code {ratio} is kept "
+              f"{margin:.2f} sigma from ratio code {neighbour}, which would leave {dnl[neighbour]:.3f} LSB "
+              f"of DNL against {dnl[ratio]:.3f} LSB", file=sys.stderr)
+
     if abs(result["code0_residue_lsb"]) > CODE0_LIMIT_LSB:
         print(f"error: the code-0 residue of {result['code0_residue_lsb']:+.3f} LSB is beyond "
               f"{CODE0_LIMIT_LSB:g} LSB, so the part fails", file=sys.stderr)
         return FAILED
+    if result["more_readings"]:
+        if math.isnan(margin):
+            reason = "no code was read twice, so the readings show no spread"
+        elif margin >= MARGIN_SIGMA:
+            reason = "a code that the ratio needs was read once"
+        else:
+            reason = f"ratio code {result['ratio_code']} is {margin:.2f} sigma from a boundary"
+        print(f"read again: {reason}. Add the readings that the more_readings lines give (code, offset code, "
+              f"count), up to {args.ceiling} a code, and run the program on all of them", file=sys.stderr)
+        return READ_AGAIN
     return 0
 
 
