@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Inistep was reviewed before design work by reviewers who had no part in it, working by hand from the specification and the plan alone. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
+The plan of Inistep was reviewed before design work by reviewers who had no part in it, who worked by reading the specification and the plan alone, with no simulation. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. A review of the built cells, benches, model, trim program and faults, which also ran the trim program and the model on cases that the project had not used, added R1 to R6. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The 0.1% trim unit, a series pair of minimum caps, comes out near 0.078% with the load of its middle node.
      - Minor
      - C1 and C2 are 1.066 pF, so one minimum cap is about 0.2%. The open reset switch puts 12.4 fF on M0, not 2 fF, so the pair is two 1.77 um caps. The trim program takes the step table of the extracted array (trim/ratio_steps.csv, written by trim/ratio_steps.py, and compared with a fresh copy in CI).
-     - The array's own row (array_dnl_trimmed), on the extracted array under 16 mismatch samples. The extracted 0.1% step is 0.108% at tt. The trim bench holds the inferred C2 change at ratio codes -6 and +5 to the extracted step table within 0.1%.
+     - The array's own row (array_dnl_trimmed), on the extracted array under 16 mismatch samples. The extracted 0.1% step is 0.108% at tt. The trim bench holds the inferred C2 change at ratio code -1 to the extracted step table within 0.05% of C1.
    * - D8
      - 2 kOhm into 1 pF was taken as settled in 3 ns, and the 1 pC kick of the hold load as 5 ns at 130 uA.
      - Minor
@@ -56,7 +56,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - No transistor run applies a ratio-trim code, so trim switches wired the wrong way round, or a wrong two's-complement decode of RAT, pass every row and leave about 1.8 LSB of DNL on a part with a +0.63% ratio error.
      - Serious
      - RAT carries t in two's complement, and cdac inverts RAT3 for the switch code t + 8.
-     - trim converts 0, 64 and 128 at ratio codes -6 and +5, whose switch codes toggle every bit against each other, and fails unless the inferred change of C2 follows the step table within 0.1%.
+     - trim converts 0, 64 and 128 at ratio codes 0 and -1, whose switch codes 8 and 7 toggle every bit against each other, and fails unless the inferred change of C2 follows the step table within 0.05% of C1. (Until the R5 repair it used ratio codes -6 and +5 and 0.1%.)
    * - S2
      - The rows that require the extracted core are judged on schematics, so layout parasitics that slow the OTA can pass the 0.5 LSB settling row while the extracted core misses it.
      - Serious
@@ -80,7 +80,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - E2
      - The model had no term for switch injection, so it would predict about +0.7 mV where the core shows about +5 mV.
      - Serious
-     - A per-cycle injection term q, measured at each corner in the model's own core transient.
+     - A per-cycle injection term q, measured at each corner in the model's own core transient. Since the R1 and R3 repairs, q is fitted from the phase-2 ends of a conversion that agree does not judge.
      - agree at every corner in CI. The CI run of c719ea0 printed model_error_lsb of 0.048, 0.016 and 0.074 LSB at tt, slow_cold and fast_hot. The net q was +0.04 to +0.19 mV a cycle, far less than the plan's estimate, because the closing edges return most of the opening step (see Design failures).
    * - E3
      - The offset bench could not run the trim program, because it converts only code 0.
@@ -97,3 +97,33 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - Serious
      - The plan counts the simulated core time of each run, the offset samples stay at typical, and the whole of .ci/run must stay within 160 CPU-minutes. .ci/run prints its CPU time at the end.
      - The CPU time printed by CI, written in the README with the time of each bench. The CI run of c719ea0 took 115 CPU-minutes (18 min 21 s on 8 cores), after the settling benches moved their 5 MHz reference behind the fast conversions, which cut each of their runs from about 500 s to under 300 s.
+   * - R1
+     - The agreement row was partly circular: the agree bench took the reset level, the residues, part of q and the pedestal from the very conversion of code 170 that it then judged. Against fresh conversions on the extracted core, the model missed by -0.115 LSB at code 255 and -0.052 LSB at code 127, and overstated the step at the major carry by 0.034 LSB.
+     - Serious
+     - agree converts 85, 170, 127, 128 and 255 at both trim codes 0, and 170 at offset code +8 and ratio code +5, in one transient, and fits every core-run parameter on a conversion of code 213 held last, which it does not judge. ``model_error_lsb`` is the largest difference over the five codes; each difference, the trimmed one and the step across the major carry are printed.
+     - agree at every corner in CI (model_error_lsb of 0.096, 0.078 and 0.097 LSB at tt, slow_cold and fast_hot in the CI run of af13e42).
+   * - R2
+     - The ratio trim was set from one exact reading of each code, while a conversion carries 0.29 to 0.33 mV rms of noise; with single readings the trimmed DNL reached 1.12 LSB over synthetic parts, and the pedestal's curvature biased the ratio code by one or two codes.
+     - Serious
+     - The model bench trims from seeded tester readings: the model's outputs plus the noise deck's estimate at that corner, 8 of each code, and more while the trim program asks. The program infers the ratio from the major carry where code 127 is read, prints ``share_sigma`` and ``ratio_margin_sigma``, and exits 3 with ``more_readings`` lines when the margin is below 2 sigma or a code was read once. Codes 0, 64 and 128 at offset code 0 and code 0 at one more offset code stay sufficient.
+     - tests/test_trim.py (parts near a boundary in both row orders, one reading a code, the ceiling, the carry method under a pedestal, brute-force codes) and tests/test_tester.py; trim/repeats.py over 1000 synthetic parts, whose table is in the datasheet; the model rows at every corner and sample in CI (in the CI run of af13e42, INL after both trims of 0.092 to 0.152 LSB over the corners and 0.103 to 0.142 LSB over the 16 samples, DNL of 0.009 to 0.047 and 0.005 to 0.078 LSB).
+   * - R3
+     - The model's offset step was the OTA's (1.024 mV a code at tt), while the extracted core moved 1.149 mV a code, so at an end code the model's code 0 missed by about 0.6 LSB.
+     - Serious
+     - Plate B of C1 carries the offset into every share through its 141 fF to nodes besides OUT. The model adds cb = C_B/(C1 + C2) of the offset in each share, from a plate-B AC deck, and takes the offset at every one of the 32 codes from the OTA deck, based at the core's own offset.
+     - tests/test_model.py (the weights of the offset and of cb at the output); agree's conversion at offset code +8 and ratio code +5 (+0.030 to +0.049 LSB over the corners in the CI run of af13e42); the model bench prints ``offset_weight``, 1.129 at tt.
+   * - R4
+     - In one model sample the array's share came from the array deck's draw and the reading errors from other decks' draws.
+     - Minor
+     - The datasheet states which parameters come from which deck, and so which figures of a mismatch sample mix draws; the docstring of the parameter fit says the same.
+     - The datasheet's section on the model.
+   * - R5
+     - CI took 166 CPU-minutes on a fresh clone, over the 160 allowed, almost all in whole-core transients.
+     - Serious
+     - The trim and offset benches run one transient each through an ngspice session, pausing in the reset cycle to set a trim found from the readings so far (10 and 3 conversions instead of 15 and 4 in two transients each); the ratio switches are checked at ratio code -1 against code 0; every bench prints its CPU time and CI prints a table of them. No row, corner or sample was dropped.
+     - The CPU time printed by CI: 102 CPU-minutes (100.5 user, 1.3 system) and 17 min 24 s on 8 cores in the CI run of af13e42 on a fresh clone with an empty HOME; the trim bench took 338 to 346 s a corner and the offset bench 109 to 115 s a sample.
+   * - R6
+     - The model's five block decks were written as lists of strings in Python.
+     - Minor
+     - Each block deck is a plain ngspice deck, benches/model_network.sp, model_plate.sp, model_ota.sp, model_core.sp and model_hold.sp, with its constants on .param lines; the Python writes only the includes that carry measured values, runs the decks and fits the parameters.
+     - tests/test_model.py checks that each deck includes exactly the files that the bench writes, that the decks write the columns that the bench reads, and that they carry cdac's wire loads, with a deck that lacks its models and one with a wrong wire load.

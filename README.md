@@ -19,20 +19,20 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-The figures below were made by the CI run of commit c719ea0 (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
+The figures below were made by the CI run of commit af13e42 (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
 
 | Specification row | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| INL after both trims | 0.5 LSB or less | 0.212 LSB | slow_cold | model | model |
-| DNL after both trims | 0.5 LSB or less | 0.136 LSB | slow_cold | model | model |
-| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.188 LSB | tt, sample 2 | model | model |
-| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.164 LSB | tt, sample 2 | model | model |
-| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.132 LSB | tt, sample 7 | model | model |
-| Model against transistors at codes 85 and 170 | 1 LSB or less | 0.074 LSB | fast_hot | agree | extracted core |
+| INL after both trims | 0.5 LSB or less | 0.152 LSB | slow_cold | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.047 LSB | fast_hot | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.142 LSB | tt, sample 10 | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.078 LSB | tt, sample 9 | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.130 LSB | tt, sample 7 | model | model |
+| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too) | 1 LSB or less | 0.097 LSB | fast_hot, code 255 | agree | extracted core |
 | Code-0 error after the offset trim | within 1 LSB | 0.134 LSB | slow_cold | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.207 LSB | tt, sample 7 | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.329 LSB | tt | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.483 LSB | tt | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.206 LSB | tt, sample 7 | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.330 LSB | tt | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.482 LSB | tt | trim | extracted core |
 | Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.058 LSB | tt | settle | extracted core |
 | Settling at 20 MHz (stretch) | 1 LSB or less | 0.307 LSB | slow_cold | settle20 | extracted core |
 | Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.599 LSB | tt | conv | schematic |
@@ -48,9 +48,9 @@ The figures below were made by the CI run of commit c719ea0 (`.ci/run` on a fres
 | Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | flow | routed netlist |
 | Sequencer routing violations | 0 | 0 | | flow | routed netlist |
 
-The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
+The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample, trimmed by the trim program from seeded tester readings with the noise deck's estimate (8 readings of each code, and more while the program asked). The agreement bench fits the model on a conversion of code 213 and judges five other codes and one trimmed conversion. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
 
-The four planted faults were caught in the same run: the OTA's compensation resistor drawn 1 um long fails the phase margin on the schematic, an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.03 LSB), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
+The four planted faults were caught in the same run: the OTA's netlist with its compensation resistor 1 um long instead of 10 um (about 270 Ohm, the drawn OTA unchanged) fails the phase margin on the schematic, an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.03 LSB), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
 
 No row is open, and `signoff/pending` lists nothing.
 
@@ -58,19 +58,20 @@ No row is open, and `signoff/pending` lists nothing.
 
 ### CPU time
 
-The whole `.ci/run` took 18 min 21 s on 8 cores and 115 CPU-minutes (114.0 user, 1.0 system), within the 160 allowed. Almost all of it is whole-core transients on the extracted core.
+The whole `.ci/run` took 17 min 24 s on 8 cores and 102 CPU-minutes (100.5 user, 1.3 system), within the 130 allowed. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
-| Bench | Runs | Core time a run | Time a run |
+| Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |
-| trim | 3 corners | 15 conversions in two transients | 550 to 570 s |
-| offset | 8 samples | 4 conversions in two transients | 155 to 170 s |
-| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and two short switch runs | 60 to 90 s |
-| agree | 3 corners | codes 85 and 170 with the clock held | 115 to 125 s |
-| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 265 to 290 s |
-| conv (schematic) | 1 | 4.7 us, 5 conversions | 140 s |
-| flow, logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | the stock flow, Icarus, AC and short transients | under 90 s |
+| trim | 3 corners | 10 conversions in one transient | 338 to 346 s |
+| offset | 8 samples | 3 conversions in one transient | 109 to 115 s |
+| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and a short hold run | 56 to 71 s |
+| agree | 3 corners | 7 conversions with the clock held after the last | 244 to 254 s |
+| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 237 to 268 s |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 114 s |
+| flow | 1 | the stock flow | 280 s |
+| logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | Icarus, AC and short transients | under 5 s each |
 
-The time of a run is the span from its deck to its last output file, on a machine running eight of them at once, so it is close to that run's CPU time.
+A command bench's figure is its own CPU time with that of its simulations; a deck's is ngspice's analysis time. The simulations listed add up to 100.4 CPU-minutes. The trim and offset benches run one ngspice session each and set a trim found from the readings in the reset cycle of the same transient, where they used two transients and 15 and 4 conversions before.
 
 ## Running it
 
@@ -80,7 +81,7 @@ You need the machine's EDA tools on PATH (ngspice 45, Icarus Verilog, OpenROAD a
 make demo
 ```
 
-The second command runs the tests of the measurement code, the model's bench code, the noise estimate, the rule script, the array bench and the trim program:
+The second command runs the tests of the measurement code, the model's bench code and decks, the tester's readings, the noise estimate, the rule script, the array bench, the trim program and its repeat-count study:
 
 ```
 make test
@@ -91,6 +92,8 @@ On the tester, the trim program turns the readings of a part into its two trim c
 ```
 python3 trim/trim.py readings.csv
 ```
+
+It exits with 3 and prints `more_readings` lines when its ratio code is not yet settled by the readings; the tester then reads those codes again and runs it once more. `python3 trim/repeats.py` runs the program on 1000 synthetic parts at each number of readings, and its table is the datasheet's.
 
 Other targets:
 
@@ -128,7 +131,7 @@ To run one bench at one corner while you work, use for example `signoff sim sign
 | `model/` | the real-number SystemVerilog model and the parameters of an ideal converter |
 | `rtl/` | the sequencer, its self-checking testbench and its reset test |
 | `flow/` | the script and settings that take the sequencer through the stock OpenROAD flow |
-| `trim/` | the production trim program and the step table of the extracted array, with its generator |
+| `trim/` | the production trim program, the step table of the extracted array with its generator, and the repeat-count study |
 | `signoff/` | the five configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, the design failures, the crossings and the plots |

@@ -4,7 +4,9 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 Each conversion is one reset cycle followed by eight bit cycles, least significant bit first. In every cycle C1 samples VREFH or VREFL for one bit and then shares its charge with C2 in the feedback of a two-stage Miller OTA, so that after cycle k
 
-    V[k] = a·Vbit[k] + (1 - a)·V[k-1] + a·Vos,    a = C1/(C1 + C2)
+    V[k] = a·Vbit[k] + (1 - a)·V[k-1] + (a + b)·Vos,    a = C1/(C1 + C2),    b = CB/(C1 + C2)
+
+where CB, about 141 fF, is the capacitance of C1's plate on the X side to every node but OUT, which samples VCM in phase 1 and joins X, at VCM + Vos, in phase 2. The output therefore moves 1 + b/a, about 1.13, times the OTA's offset.
 
 After cycle 8 a track-and-hold keeps the result on VOUT for the column buffer while the next code converts. The offset Vos and the ratio a are trimmed once on the tester, with a 5-bit offset trim in the OTA and a 4-bit ratio trim on C2.
 
@@ -62,112 +64,114 @@ The sequencer launches BIT and RST on the falling CLK edge and TRK on the rising
 
 ## Trimming on the tester
 
-Each part needs one offset code and one ratio code, found from five readings:
+Each part needs one offset code and one ratio code, which the trim program finds from readings of VOUT taken with both trims at 0:
 
 1. Set OST and RAT to 0.
-2. Read VOUT at codes 0, 64 and 128, each after a conversion of the same code. Repeat each reading 16 times.
-3. Set OST to 8 and read code 0 again, 16 times.
+2. Read VOUT at codes 0, 64, 127 and 128, each after a conversion of the same code, 8 times each (see Number of readings). Code 127 is optional, since codes 0, 64 and 128 are the specification's procedure, but without it the ratio code comes out biased (see below).
+3. Set OST to 8 and read code 0 as often again.
 4. Write the readings to a CSV file with the header `code,offset_code,volts`, one reading a row, in any order.
-5. Run the trim program and write the two codes it prints into the trim register.
+5. Run the trim program. If it exits with 3, take the further readings that its `more_readings` lines ask for, add them to the file and run it again.
+6. Write the two codes that it prints into the trim register.
 
 ```
 python3 trim/trim.py readings.csv
 ```
 
-For example, for the test part in `tests/cases/trim/part.csv`:
+For example, for the synthetic part in `tests/cases/trim/carry_part.csv`, read 16 times at each code:
 
 ```
-readings_averaged = 8
-offset_step_mv = 1.05
-code0_untrimmed_lsb = 0.3072
-share_ratio = 0.5004
-offset_code = -1
-ratio_code = 1
-code0_residue_lsb = 0.0396293
-dnl_untrimmed_lsb = 0.198309
-dnl_residue_lsb = 0.0622464
+readings_averaged = 80
+offset_step_mv = 1.03477
+code0_untrimmed_lsb = 1.60928
+share_ratio = 0.499292
+offset_code = -6
+ratio_code = -3
+code0_residue_lsb = 0.0166427
+dnl_untrimmed_lsb = 0.350899
+dnl_residue_lsb = 0.00384035
+ratio_method = carry
+share_sigma = 5.29124e-05
+ratio_margin_sigma = 2.3539
 ```
 
-The program averages repeated readings of a code, measures this part's own offset step from the two code-0 readings (the step moves by about 10% over the corners), and infers a = 1 - D64/D128 from the differences of the readings, which cancels the offset and the references. It picks the ratio code from the step table of the extracted array (trim/ratio_steps.csv) and prints the code-0 error and the DNL that it expects after the trim.
+The program averages the readings of each code and measures this part's own offset step from the code-0 means at the two offset codes, because the step moves by about 10% over the corners. It infers a = C1/(C1 + C2) from differences of the means, which cancels the offset and the references, and picks the ratio code from the step table of the extracted array (trim/ratio_steps.csv). It then prints the code-0 error and the DNL that it expects after the trim.
 
-The ratio inference magnifies reading errors about four times, so the trimmed DNL moves by about 4·(e64 - (e0 + e128)/2) LSB for reading errors e in LSB. Average enough readings to hold that below 0.1 LSB.
+With code 127 read, the program solves D/D128 = (2a - 1 + (1 - a)^8)/a for a, where D = V128 - V127 is the step across the major carry and D128 = V128 - V0. A reading error e then moves the trimmed DNL by about sqrt(2)·e. Without code 127, the program takes a = 1 - D64/D128, and the trimmed DNL moves by about 4·(e64 - (e0 + e128)/2), for reading errors in LSB. The track-and-hold's pedestal also bends the readings at 0.4, 0.65 and 0.9 V unequally. At a curvature of 2.3e-3 per volt squared this raises the D64 result by about 2.9e-4 in a, which picks a ratio code one or two codes high. Codes 127 and 128 lie 4 mV apart, where the pedestal is flat, so the carry result does not see it.
 
-Exit codes:
+| Output | Meaning |
+| --- | --- |
+| `readings_averaged` | number of readings used |
+| `offset_step_mv` | output change per offset code, fitted through the code-0 means |
+| `code0_untrimmed_lsb` | code-0 error at offset code 0 |
+| `share_ratio` | a at ratio code 0 |
+| `offset_code`, `ratio_code` | the codes to write, in two's complement |
+| `code0_residue_lsb`, `dnl_residue_lsb` | code-0 error and largest DNL expected after the trim |
+| `dnl_untrimmed_lsb` | largest DNL at ratio code 0 |
+| `ratio_method` | `carry` where code 127 was read, `d64` otherwise |
+| `share_sigma` | standard deviation of `share_ratio` from the spread of the readings, `nan` when no code was read twice |
+| `ratio_margin_sigma` | distance from `share_ratio` to the nearest boundary with a neighbouring ratio code, in units of `share_sigma` |
+| `more_readings` | one line `CODE,OFFSET_CODE,COUNT` for each code to read COUNT more times, printed only when a request is made |
+
+### Reading again
+
+The program pools the spread of the readings over every code read into one noise figure, and finds `share_sigma` from it with each mean's own count. When `ratio_margin_sigma` is below 2, or a code that the method uses was read only once, the program asks for more readings of the three codes that the method uses (0, 64 and 128, or 0, 127 and 128). COUNT brings each of them to the same total, the smallest one at which the margin would reach 2 if the means and the spread stayed as they are. Before any spread is seen, the request assumes 0.33 mV rms. Readings that repeat exactly show no spread, and the program then takes the margin as met, so read VOUT with a resolution well below the noise of a conversion (0.1 mV or finer).
+
+A request never takes a code beyond 64 readings (`--ceiling` sets another limit). A part whose a lies on a boundary never reaches a margin of 2, but both codes then leave nearly the same DNL. Once every code that the method uses has reached the ceiling, the program keeps its best code and exits with 0, and a note on stderr gives the DNL that the neighbouring code would leave.
 
 | Exit | Meaning |
 | --- | --- |
-| 0 | the part is trimmed |
-| 1 | the offset lies beyond the trim range and leaves more than 1 LSB at code 0; the end code is printed |
+| 0 | the part is trimmed with a margin of 2 or more, or with its codes read up to the ceiling |
+| 1 | the offset lies beyond the trim range and leaves more than 1 LSB at code 0, and the end code is printed |
 | 2 | the readings or the step table were refused: a missing code or second offset code, a garbled or non-finite value, an empty file, or readings that give no ratio |
+| 3 | the margin is below 2 or a code was read once, so take the readings that the `more_readings` lines give and run the program again |
 
-## Results
+Where two apply, 2 wins over 1 and 1 over 3, because more readings cannot bring the offset back into the trim range.
 
-Every figure below was made by the CI run of commit c719ea0 (`.ci/run` on a fresh clone with an empty HOME), which signed off all five configurations. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, DVDD 1.08 V, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, DVDD 1.32 V, best-case passives). The view says what was simulated:
-- schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads.
-- extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only), and the phase generator, the level shifters and the track-and-hold, which are not drawn yet, from their SPICE netlists. signoff's own tables call these runs schematic, because part of the core still is.
-- extracted cell: the drawn cell alone.
-- model: the real-number model with the parameters that the model bench measured on the extracted core at that corner or mismatch sample.
+### Number of readings
 
-| Row | Limit | tt | slow_cold | fast_hot | Bench | View |
+The number of readings comes from `python3 trim/repeats.py` (1000 parts, seed 7), run on commit af13e42 outside CI: the trim program on synthetic parts from the recursion, not on the transistors. The parts have a ratio error of 0.3% rms, offsets of up to 8 mV either way, offset steps of 0.86 to 1.19 mV, a pedestal slope of -1.4e-3 to -1.8e-3 and a curvature of 0.9e-3 to 2.3e-3 per volt squared, and 0.33 mV rms of noise on every reading. Each part is read again for as long as the program asks. The DNL is the largest over the 256 codes of the part's own output at the codes chosen. The best ratio code of the worst part leaves 0.235 LSB.
+
+| Readings a code | Method | Largest DNL, first answer | Largest DNL after reading again | 99th percentile DNL | Parts read again | Readings added a part |
 | --- | --- | --- | --- | --- | --- | --- |
-| INL after both trims | 0.5 LSB or less | 0.138 | 0.212 | 0.081 | model | model |
-| DNL after both trims | 0.5 LSB or less | 0.087 | 0.136 | 0.052 | model | model |
-| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.094 to 0.188 | | | model | model |
-| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.021 to 0.164 | | | model | model |
-| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.017 to 0.132 | | | model | model |
-| Model against transistors at codes 85 and 170, both trims 0 | 1 LSB or less | 0.048 | 0.016 | 0.074 | agree | extracted core |
-| Code-0 error after the offset trim | within 1 LSB | -0.124 | +0.134 | +0.032 | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.096 to +0.207 | | | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.329 | -0.074 | -0.164 | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.483 | -0.121 | -0.397 | trim | extracted core |
-| Settling at the end of every phase at 10 MHz | 0.5 LSB or less | 0.058 | 0.025 | 0.032 | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.070 | 0.307 | 0.081 | settle20 | extracted core |
-| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.599 | | | conv | schematic |
-| Supply current from VDD | 0.7 mA or less | 0.426 mA | | | conv | schematic |
-| OTA DC gain | 66 dB or more | 74.2 dB | 75.2 dB | 73.1 dB | ota | schematic |
-| OTA phase margin at feedback factor 1 | 60 degrees or more | 78.5 | 87.1 | 69.8 | ota | schematic |
-| OTA phase margin, drawn OTA | 60 degrees or more | 73.2 | 81.1 | 65.0 | ota | extracted cell |
-| Settling of C1 through two switches | 0.5 LSB or less | 0 | 0 | 0 | tgate | extracted cell |
-| Array DNL after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.0001 to 0.062 | | | caparray | extracted cell |
-| Sequencer testbench failures | 0 | 0 | | | logic | RTL in Icarus |
-| Sequencer outputs unknown after reset | 0 | 0 | | | logic | RTL in Icarus |
-| Sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 29.68 ns | | | flow | routed netlist |
-| Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | | flow | routed netlist |
-| Sequencer routing violations | 0 | 0 | | | flow | routed netlist |
+| 1 | d64 | 1.164 LSB | 0.422 LSB | 0.263 LSB | 100.0% | 187.7 |
+| 1 | carry | 0.412 LSB | 0.235 LSB | 0.089 LSB | 100.0% | 169.7 |
+| 4 | d64 | 0.789 LSB | 0.263 LSB | 0.234 LSB | 99.7% | 178.6 |
+| 4 | carry | 0.251 LSB | 0.235 LSB | 0.084 LSB | 99.6% | 161.1 |
+| 8 | d64 | 0.555 LSB | 0.313 LSB | 0.263 LSB | 99.3% | 166.6 |
+| 8 | carry | 0.235 LSB | 0.235 LSB | 0.085 LSB | 98.9% | 143.2 |
+| 16 | d64 | 0.402 LSB | 0.336 LSB | 0.263 LSB | 99.5% | 142.8 |
+| 16 | carry | 0.235 LSB | 0.235 LSB | 0.087 LSB | 92.6% | 104.3 |
+| 32 | d64 | 0.378 LSB | 0.291 LSB | 0.245 LSB | 99.4% | 95.3 |
+| 32 | carry | 0.235 LSB | 0.235 LSB | 0.089 LSB | 67.2% | 57.2 |
+| 64 | d64 | 0.341 LSB | 0.341 LSB | 0.259 LSB | 0.0% | 0.0 |
+| 64 | carry | 0.235 LSB | 0.235 LSB | 0.088 LSB | 0.0% | 0.0 |
 
-Figures are in LSB unless a unit is given. The settling of C1 through two switches prints as 0 because 40 ns is about 26 time constants (1.36, 1.53 and 1.20 ns). The sequencer rows are judged once, since the flow times both Liberty corners itself and the RTL bench has no process corner.
+Read each of codes 0, 64, 127 and 128, and code 0 at offset code 8, 8 times. That is the smallest count of the table at which the program's first answer held every part within 0.25 LSB (0.235 LSB, the floor that the best code of the worst part leaves); 4 readings left 0.251 LSB. At 8 readings the program still asks to read again for 98.9% of the parts, about 143 readings more a part, because its 2-sigma margin is stricter than the DNL needs: at 0.33 mV of noise, 8 readings leave an uncertainty of about 9e-5 in C1/(C1+C2), where half a ratio step is 1.25e-4, so most parts lie within 2 sigma of a boundary, where either code leaves nearly the same DNL. A tester that must bound its time may write the codes that the program prints with exit 3; those codes are the first answer of the table. Starting from one reading of each code and reading again as asked also holds 0.25 LSB, at about 175 readings a part. Without code 127 no number of readings holds 0.25 LSB, because the pedestal's bias remains. The model bench reads as this section says, 8 times and then as often as the program asks, with the noise that the noise deck estimates at each corner.
 
-The same run printed these figures, which no row judges:
+## Model
 
-| Figure | tt | slow_cold | fast_hot | Bench | View |
-| --- | --- | --- | --- | --- | --- |
-| Code-0 error before the offset trim | -0.124 LSB | -0.192 LSB | +0.031 LSB | trim | extracted core |
-| Output change per offset code | 1.149 mV | 1.022 mV | 1.266 mV | trim | extracted core |
-| Offset code and ratio code picked by the trim program | 0, +1 | +1, +1 | 0, 0 | trim | extracted core |
-| Worst miss of the C2 change at ratio codes -6 and +5 against the step table | -0.007% | -0.004% | +0.005% | trim | extracted core |
-| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | -0.115 mV | 0.090 mV | 0.098 mV | settle | extracted core |
-| C1/(C1+C2) at ratio code 0 | 0.49999 | 0.50016 | 0.49978 | model | extracted array |
-| OTA input offset at offset code 0, and its step per code | -4.38, 1.024 mV | -4.04, 0.924 mV | -4.70, 1.113 mV | model | extracted OTA |
-| Net injection step q a cycle | +0.080 mV | +0.042 mV | +0.185 mV | model | extracted core |
-| Hold pedestal p0, its slope p1 and its curvature p2 | 1.48 mV, -0.16%, 1.5 mV/V2 | 1.24 mV, -0.09%, 2.3 mV/V2 | 1.98 mV, -0.20%, 0.9 mV/V2 | model | extracted core |
+model/inistep_model.sv is a real-number SystemVerilog model of the core behind the sequencer's RTL. In phase 2 of each bit cycle it computes
 
-The ratio code that the trim program picks from the model's readings (+1 at tt, +2 at slow_cold) is one or two steps above the code that would centre C1/(C1+C2). Worked by hand from the measured p2 at tt, the curvature of the hold pedestal lifts the reading at code 0 more than those at codes 64 and 128, which moves the inferred C1/(C1+C2) by about +0.0002. The DNL after both trims stayed at or below 0.164 LSB in the 16 samples, so the rows hold with room.
+    t = (a·Vbit + (1 - a)·V + (a + b)·Vos[OST] + q + (V - vq)·b1/A + vq/(A·b2)) / (1 + 1/(A·b2))
+    V = t - r·(t - V)            (r8 in cycle 8)
 
-Over the 8 mismatch samples of the offset bench, the code-0 error before the offset trim ran from -0.95 to +0.68 LSB. The 32 offset codes reach -4.2 to +3.9 LSB even at the smallest step (slow_cold).
+and holds VOUT = V + p0 + p1·(V - VCM) + p2·(V - VCM)^2 after cycle 8. The reset cycle sets V to the reset level measured at both trim codes 0, moved by the ratio code's share and the offset code's offset. Its parameters come from block decks on the extracted cells at each corner or mismatch sample, run by the model bench (benches/model_blocks.py and benches/model_*.sp):
 
-The settling residues are within the simulator's own scatter of about 0.2 mV, so the cycle-8 difference above reads both signs and cannot confirm the 0.1 mV target any closer.
+| Parameter | Meaning | From |
+| --- | --- | --- |
+| a at each ratio code | C1/(C1 + C2) | AC runs of the array alone and of the array with its switches and OTA in phase-2 wiring |
+| b1, b2 | (C2 + Cx)/(C1 + C2) and (C1 + C2)/(C1 + C2 + Cx) | the same AC runs |
+| b | CB/(C1 + C2), plate B's capacitance besides OUT | an AC run of plate B with both of its switches open |
+| Vos at offset code 0 | the OTA's offset in the core | a straight line through X against OUT at the ends of phase 1 in the core run, at OUT = vq |
+| Vos at the other 31 codes | the offset at code 0 plus the OTA's change from code 0 | operating points of the OTA in unity feedback |
+| A, vq | the OTA's DC gain and balanced output | the same OTA deck |
+| q | net step that the switches leave in a share | the phase-2 ends of the core run's last conversion, with every other term in place |
+| r, r8 | settling residue of cycles 1 to 7 and of cycle 8 | the core run, whose last cycle 8 is held 100 ns |
+| p0 | pedestal at the held level | the core run |
+| p1, p2 | slope and curvature of the pedestal | four reset cycles of the core's switches and track-and-hold at four levels, driven by the core run's phases |
+| reset level | V after the reset cycle | the core run |
 
-## Curves
-
-![INL and DNL after both trims at each corner, model](linearity.png)
-
-![DNL before the ratio trim in 16 mismatch samples, model](dnl_untrimmed.png)
-
-![Settling at the end of every phase at 10 MHz, extracted core](settling.png)
-
-![OTA loop gain at each corner, schematic](ota_loop.png)
-
-The curves are drawn by `make plots` (benches/datasheet_plots.py) from the run folders of the CI run of c719ea0. The conversion at the top is from the same run's conv bench.
+The core run converts code 213 in the model bench, and in the agreement bench it converts 213 last, after the codes that it judges. Under mismatch each deck draws its own devices from the sample's seed, so a sample's parameters are a mix of draws: a, b1 and b2 come from one draw of the array (its two AC decks draw it alike), b from another, the offset steps, A and vq from the OTA deck's draw, p1 and p2 from the hold deck's, and the offset at code 0, q, r, r8, p0 and the reset level from the core run's. The mismatch rows of the model therefore judge parts whose blocks come from different dies. The offset at code 0 and the share, which set most of a sample's untrimmed error, each come from one deck.
 
 ## Noise
 
@@ -179,7 +183,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | slow_cold | 243 uV rms | 288 uV rms (0.074 LSB) |
 | fast_hot | 279 uV rms | 332 uV rms (0.085 LSB) |
 
-These figures come from `make noise` (schematic) on the noise deck of commit c719ea0, outside CI, and no row judges them.
+These figures come from `make noise` (schematic) on the noise deck of commit c719ea0, outside CI, and no row judges them. The model bench runs the same estimate on the extracted OTA at each corner and mismatch sample in CI, and takes it as the noise of each tester reading: 293, 266 and 316 uV rms at tt, slow_cold and fast_hot in the CI run of af13e42.
 
 ## Implementation
 
@@ -195,4 +199,4 @@ The core uses 20 switches, so the drawn cells take about 11,600 um2. The core wi
 
 ![OTA](ota.png) ![Switch](tgate.png) ![Capacitor array](caparray.png)
 
-In the same CI run, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.
+In the CI run of af13e42, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.

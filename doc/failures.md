@@ -46,6 +46,16 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Span 0.2% short against the model.** With the pedestal of a lone track-and-hold, the model put code 85 0.215 LSB above the extracted core at tt. The lone track-and-hold gave a pedestal slope of +0.4 mV/V, while in the core the pedestal falls by about 2 mV/V with level, because plate A's switch opens on the same edge as the hold switch and the X-side switch kicks OUT 2 ns before. p1 and p2 now come from a run of the core's switches and track-and-hold without the phase generator, driven at their gates by the phases copied from the main transient, which holds four levels. Code 85 then agreed within 0.048 LSB at tt.
 
+**Offset step of the OTA, not of the converter.** The model took the output change per offset code from the OTA alone (1.024 mV a code at tt), while the extracted core moved 1.149 mV. In core runs at tt, code 0 moved 9.186 mV from offset code 0 to 8, where the OTA's own offset moved 8.128 mV, 1.130 times as much at codes 0 and 170 and for either sign. Plate B of C1 has 141 fF to nodes other than OUT (an AC run of the extracted array and switches): 81 fF to X and the rest to fixed nodes. It sits on VCM in phase 1 and at X, which is VCM plus the offset, in phase 2, so each share carries (C1 + C_B)/(C1 + C2) of the offset, 1.129 times what C1 alone carries. The model now adds cb = C_B/(C1 + C2) of the offset in every share, from a plate-B AC deck, and takes the offset at each of the 32 codes from the OTA deck, because the steps are uneven (0.79 to 1.19 mV a code at tt).
+
+**Net step from the switch run missed the core by 0.17 mV a share.** With cb in the model, the opening step of the X-side switch, less the offset that plate B's coupling to X shows in it, plus the closing charge from a short run of the two X-side switches driven by the core's own edges, gave q = +0.24 mV at tt. The model's phase-2 ends then ran about 0.04 LSB below the core's from cycle 1 on, at every code and at offset code 8 alike, so the miss was in q and not in the offset. A switch driven by copied edges into fixed capacitors does not leave the charge that it leaves in the core to better than about 0.4 fC. q is now fitted from the phase-2 ends of the held conversion itself (code 213, which no comparison judges), with every other term of the share in place, and the switch run was removed. In the CI run of af13e42, the model's phase-2 ends of the six judged conversions stayed within 0.026 LSB of the core's from cycle 2 on at every corner, read from the agreement bench's core tables with a short script outside CI.
+
+**Offset read in an unsettled reset.** The first fit took the offset as X less VCM at the end of the reset cycle's phase 1. In the model bench's run, whose held conversion is the first after power-up, X was still moving by 1 uV a ns there and read -4.33 mV, where the seventh conversion of the agreement bench read -4.40 mV. The offset now comes from a straight line through X against OUT at the end of phase 1 in cycles 1 to 8, taken at OUT = vq: -4.378 mV at tt in both benches, against -4.380 mV in the OTA deck.
+
+## Trim program
+
+**Ratio code one or two codes high from the pedestal's curvature.** The program inferred C1/(C1 + C2) from codes 0, 64 and 128, whose outputs at 0.4, 0.65 and 0.9 V see the hold pedestal's curvature unequally; at 1.5 to 2.3 mV/V2 that raised the inferred ratio by about 2e-4, one or two ratio codes, at tt and slow_cold. The program now also takes code 127 where it is read, and infers the ratio from the step across the major carry, where codes 127 and 128 lie 4 mV apart and the pedestal is flat. In the model bench at tt the code went from +1 to 0.
+
 ## Drawn cells
 
 **Switch: gaps in the thick oxide and the p+ implant (TGO.b, TGO.e, pSD.b).** Each PCell draws its own ThickGateOx and pSD, which left gaps between the devices of a row and put the tap's active area too close to the oxide edge. One ThickGateOx rectangle now covers both rows and the substrate tap, and one pSD rectangle covers the PMOS row.
@@ -72,8 +82,10 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 ## Benches
 
-**Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run by hand that way, the two transients held the same output to 1 uV.
+**Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run outside the bench that way, the two transients held the same output to 1 uV.
 
 **Step-table check from code-128 spans missed by 0.05%.** To save two conversions, the trim bench inferred the ratio at the toggled codes from the span of code 128 over code 0 alone, scaled by the inferred ratio at code 0. At tt the C2 change at ratio code +5 then read 0.050% short of the step table, where the inference from codes 0, 64 and 128 had read 0.004%, so the span also moves a little with the ratio code. The bench reads codes 0, 64 and 128 at each toggled code again.
 
 **Settling bench counted a reset cycle during reset.** After the 5 MHz reference was moved behind the fast conversions, the fast clock had a second rising edge while RSTN was still low. The sequencer was already driving RST, so a reset phase appeared 100 ns before the first conversion, and the post script stopped with "the conversion from 205.5 ns has 2 phase ends". RSTN is now released before the first rising edge after the sequencer has taken its reset values (190 ns at 10 MHz, 140 ns at 20 MHz).
+
+**CI over its CPU budget.** At 166 CPU-minutes on a fresh clone, CI was over the 160 allowed, almost all in whole-core transients: the trim bench ran 15 conversions and the offset bench 4, each in two transients, because a trim code found from readings could only be set in a new run. Both now run one ngspice session through a pipe, pause the transient in the reset cycle of the conversion whose trim changes, read the outputs so far, and alter the trim sources there, where they move only the reset level (weighted by 1/256 at the output). The trim bench checks the ratio switches at ratio code -1, whose switch code 7 toggles every bit against code 0's 8, so the readings at code 0 serve both, and it converts 10 codes; the offset bench converts 3.
