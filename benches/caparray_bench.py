@@ -85,7 +85,11 @@ def capacitances(folder, header, netlist, environment=None):
     failed = dac.SIM_ERRORS.search(log)
     if done.returncode or failed:
         raise dac.BenchError(f"ngspice failed in {folder}: {failed.group(0) if failed else 'exit ' + str(done.returncode)}")
-    caps = read_capacitances(done.stdout)
+    return grouped(read_capacitances(done.stdout))
+
+
+def grouped(caps):
+    """C1, the cross couplings that weigh like C2, and X to OUT and to each trim port, from read_capacitances."""
     return {"c1": caps["c1a"], "cross": caps["c1a_x"] + caps["out_c1b"],
             **{port: caps[port] for port in ("out", "t0", "t1", "t2", "t3")}}
 

@@ -92,16 +92,14 @@ def transient_control(names, step, stop, data_file):
 
 def trim_sources(offset_code, ratio_code, count, period=PERIOD):
     """Deck lines that drive OST and RAT through the trim register's 1 kOhm, one setting for each conversion."""
-    offsets = [bits(trim.twos_complement(code, 5), 5) for code in per_conversion(offset_code, count)]
-    ratios = [bits(trim.twos_complement(code, 4), 4) for code in per_conversion(ratio_code, count)]
+    settings = [trim_levels(*pair) for pair in zip(per_conversion(offset_code, count), per_conversion(ratio_code, count))]
     # Trim bits move in the reset cycle, where OUT is reset anyway.
     changes = [START + 9 * period * index + 0.1 * period for index in range(1, count)]
     lines = []
-    for name, settings in (("ost", offsets), ("rat", ratios)):
-        for bit in range(len(settings[0])):
-            levels = [setting[bit] for setting in settings]
-            lines.append(f"V{name.upper()}{bit} {name}{bit}s 0 {pwl(levels, changes, '{vdd}')}")
-            lines.append(f"R{name.upper()}{bit} {name}{bit}s {name}{bit} 1k")
+    for source in settings[0]:
+        node = source[1:].lower()
+        levels = [setting[source] for setting in settings]
+        lines += [f"{source} {node}s 0 {pwl(levels, changes, '{vdd}')}", f"R{source[1:]} {node}s {node} 1k"]
     return lines
 
 

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import dac  # noqa: E402
 import model_blocks  # noqa: E402
 import tester  # noqa: E402
+import trim  # noqa: E402
 
 # Code converted in the core run, the same as the agreement bench's fitted code, so that the model's
 # rows stand on parameters fitted the way the agreement bench judges them
@@ -29,7 +30,7 @@ def main():
 
     # Convert every code untrimmed, and code 0 once more at the tester's second offset code
     model_blocks.compile_model(folder / "icarus")
-    conversions = [(code, 0, 0) for code in CODES] + [(0, tester.MOVED_OFFSET, 0)]
+    conversions = [(code, 0, 0) for code in CODES] + [(0, trim.MOVED_OFFSET, 0)]
     volts = model_blocks.run_model(folder / "icarus", folder / "model.params", conversions, "untrimmed")
     untrimmed = volts[:256]
     print(f"model: code 0 at {untrimmed[0]:.6f} V, code 255 at {untrimmed[255]:.6f} V before the trims",
@@ -37,7 +38,7 @@ def main():
 
     # Trim as the tester does, from repeated noisy readings of the procedure's codes
     outputs = {(code, 0): untrimmed[code] for code in CODES}
-    outputs[0, tester.MOVED_OFFSET] = volts[256]
+    outputs[0, trim.MOVED_OFFSET] = volts[256]
     offset_code, ratio_code, readings, _ = tester.trim_part(folder / "tester", outputs, sigma)
 
     # Convert every code at both trim codes
@@ -64,7 +65,7 @@ def main():
     print(f"share_ratio = {params['share'][8]:.6g}")
     print(f"q_mv = {params['q'] * 1e3:.6g}")
     print(f"vos0_mv = {vos[16] * 1e3:.6g}")
-    print(f"vos_step_mv = {(vos[16 + tester.MOVED_OFFSET] - vos[16]) / tester.MOVED_OFFSET * 1e3:.6g}")
+    print(f"vos_step_mv = {(vos[16 + trim.MOVED_OFFSET] - vos[16]) / trim.MOVED_OFFSET * 1e3:.6g}")
     print(f"offset_weight = {(params['share'][8] + params['cb']) / params['share'][8]:.6g}")
     print(f"gain_db = {model_blocks.decibels(params['gain']):.6g}")
     print(f"r = {params['r']:.6g}")

@@ -127,9 +127,8 @@ def array_parameters(folder):
     folder = Path(folder)
     header, netlist = dac.environment("HEADER"), dac.environment("NETLIST")
     print(f"array: AC in {folder}", file=sys.stderr, flush=True)
-    measured = caparray_bench.read_capacitances(dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist)))
-    caps = {"c1": measured["c1a"], "cross": measured["c1a_x"] + measured["out_c1b"],
-            **{port: measured[port] for port in ("out", "t0", "t1", "t2", "t3")}}
+    caps = caparray_bench.grouped(caparray_bench.read_capacitances(
+        dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist))))
     network = printed(run_deck(folder, "network", {"run.inc": run_include()}, wires=True), ["cap_x", "cap_share"])
 
     # split the phase-2 capacitances

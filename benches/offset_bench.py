@@ -9,23 +9,20 @@ import dac  # noqa: E402
 import measure  # noqa: E402
 import trim  # noqa: E402
 
-# Second offset code of the tester's code-0 reading, for the offset step
-MOVED_OFFSET = 8
-
 
 def main():
     folder = Path(dac.environment("DIR"))
     found = {}
 
     def trimmed(readings):
-        rows = [(code, offset, volts) for (code, volts), offset in zip(readings, (0, MOVED_OFFSET))]
+        rows = [(code, offset, volts) for (code, volts), offset in zip(readings, (0, trim.MOVED_OFFSET))]
         found.update(trim.offset_trim(rows))
         print(f"code-0 error {found['code0_untrimmed_lsb']:+.3f} LSB, step {found['offset_step_mv']:.4f} mV, "
               f"offset code {found['offset_code']}", file=sys.stderr)
         return found["offset_code"]
 
     # Read code 0 at offset codes 0 and 8, then convert it at the trim code in the same run
-    held = dac.convert(folder, "conversions", [0, 0, 0], offset_code=[0, MOVED_OFFSET, trimmed])
+    held = dac.convert(folder, "conversions", [0, 0, 0], offset_code=[0, trim.MOVED_OFFSET, trimmed])
 
     print(f"code0_untrimmed_lsb = {found['code0_untrimmed_lsb']:.6g}")
     print(f"offset_step_mv = {found['offset_step_mv']:.6g}")

@@ -18,10 +18,8 @@ import trim  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 TRIM_PROGRAM = ROOT / "trim" / "trim.py"
 NOISE_DECK = ROOT / "benches" / "noise.sp"
-# Second offset code of the code-0 reading, for the offset step
-MOVED_OFFSET = 8
 # Readings of the datasheet's procedure, as (code, offset code), each taken REPEATS times
-PROCEDURE = ((0, 0), (64, 0), (127, 0), (128, 0), (0, MOVED_OFFSET))
+PROCEDURE = ((0, 0), (64, 0), (127, 0), (128, 0), (0, trim.MOVED_OFFSET))
 REPEATS = 8
 # The program stops asking at its ceiling, so this many rounds cover any part
 ROUNDS = 1 + trim.READINGS_CEILING

@@ -13,7 +13,6 @@ import trim  # noqa: E402
 TOGGLED = -1
 # Largest miss of an inferred C2 change against the step table, in parts of C1
 TABLE_TOLERANCE = 0.0005
-MOVED_OFFSET = 8
 
 
 def share(part):
@@ -27,7 +26,7 @@ def main():
     found = {}
 
     def trimmed(readings):
-        rows = [(code, offset, volts) for (code, volts), offset in zip(readings[:4], (0, 0, 0, MOVED_OFFSET))]
+        rows = [(code, offset, volts) for (code, volts), offset in zip(readings[:4], (0, 0, 0, trim.MOVED_OFFSET))]
         found.update(trim.solve(rows, table))
         print(f"trim program: offset code {found['offset_code']}, ratio code {found['ratio_code']}, "
               f"C1/(C1+C2) = {found['share_ratio']:.6f}, step {found['offset_step_mv']:.4f} mV", file=sys.stderr)
@@ -37,7 +36,7 @@ def main():
     # and 128 at the toggled ratio code, then convert 0, 85 and 170 after the offset trim and before the
     # ratio trim
     codes = [0, 64, 128, 0, 0, 64, 128, 0, 85, 170]
-    offsets = [0, 0, 0, MOVED_OFFSET, 0, 0, 0] + [trimmed] * 3
+    offsets = [0, 0, 0, trim.MOVED_OFFSET, 0, 0, 0] + [trimmed] * 3
     ratios = [0] * 4 + [TOGGLED] * 3 + [0] * 3
     held = dac.convert(folder, "conversions", codes, offset_code=offsets, ratio_code=ratios)
 

@@ -16,8 +16,8 @@ import trim  # noqa: E402
 def part_outputs(share, offset, step):
     """Noise-free outputs of the procedure's readings for a part of the ideal recursion."""
     held = trim.outputs(share, offset)
-    moved = trim.outputs(share, offset + tester.MOVED_OFFSET * step)
-    return {(code, 0): held[code] for code in (0, 64, 127, 128)} | {(0, tester.MOVED_OFFSET): moved[0]}
+    moved = trim.outputs(share, offset + trim.MOVED_OFFSET * step)
+    return {(code, 0): held[code] for code in (0, 64, 127, 128)} | {(0, trim.MOVED_OFFSET): moved[0]}
 
 
 def test_noise_free_readings_repeat_the_outputs():

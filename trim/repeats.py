@@ -16,7 +16,6 @@ METHODS = ("d64", "carry")
 PARTS = 1000
 SEED = 7
 DNL_LIMIT = 0.25
-MOVED_OFFSET = 8
 CODES = np.arange(256)
 
 # Spread of the synthetic parts
@@ -82,7 +81,7 @@ def trim_part(part, table, repeats, method, random, ceiling):
     Returns the first and the last answer as (offset code, ratio code), the readings added and whether the
     part failed at code 0, or None where the program refused the readings.
     """
-    keys = [*trim.NEEDED, (0, MOVED_OFFSET)] + ([trim.CARRY] if method == "carry" else [])
+    keys = [*trim.NEEDED, (0, trim.MOVED_OFFSET)] + ([trim.CARRY] if method == "carry" else [])
     levels = {key: float(part.held(key[1], 0, table)[key[0]]) for key in keys}
     rows = read(levels, {key: repeats for key in keys}, random)
     answers, added, failed = [], 0, False

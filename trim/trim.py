@@ -21,6 +21,8 @@ HEADER = "code,offset_code,volts"
 NEEDED = ((0, 0), (64, 0), (128, 0))
 # Optional reading just below the major carry
 CARRY = (127, 0)
+# Second offset code of the procedure's code-0 reading, which gives the part's offset step
+MOVED_OFFSET = 8
 # Readings that each method infers the ratio from
 METHOD_KEYS = {"d64": NEEDED, "carry": ((0, 0), (127, 0), (128, 0))}
 CODE0_LIMIT_LSB = 1.0
