@@ -58,7 +58,7 @@ No row is open, and `signoff/pending` lists nothing.
 
 ### CPU time
 
-The whole `.ci/run` took 17 min 24 s on 8 cores and 102 CPU-minutes (100.5 user, 1.3 system), within the 130 allowed. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
+The whole `.ci/run` took 17 min 24 s on 8 cores and 102 CPU-minutes (100.5 user, 1.3 system), within the 130 allowed. A second CI run, of 38ac5b6, which only moves three pieces of bench code into one place each, printed the same figures in every row and took 18 min 11 s and 106 CPU-minutes (104.8 user, 1.2 system), with the trim bench at 387 to 393 s a corner: the CPU time of one deck varies by about 10% from run to run on this machine. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
 | Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |
