@@ -55,6 +55,7 @@ def main():
     (folder / "linearity.csv").write_text("\n".join(rows) + "\n")
 
     vos = params["vos"]
+    step_error, smallest, largest = model_blocks.offset_steps(vos)
     print(f"inl_lsb = {model_blocks.worst(inl):.6g}")
     print(f"dnl_lsb = {model_blocks.worst(dnl):.6g}")
     print(f"dnl_untrimmed_lsb = {model_blocks.worst(dnl_untrimmed):.6g}")
@@ -66,6 +67,9 @@ def main():
     print(f"q_mv = {params['q'] * 1e3:.6g}")
     print(f"vos0_mv = {vos[16] * 1e3:.6g}")
     print(f"vos_step_mv = {(vos[16 + trim.MOVED_OFFSET] - vos[16]) / trim.MOVED_OFFSET * 1e3:.6g}")
+    print(f"offset_step_error = {step_error:.6g}")
+    print(f"offset_step_min_mv = {smallest * 1e3:.6g}")
+    print(f"offset_step_max_mv = {largest * 1e3:.6g}")
     print(f"offset_weight = {(params['share'][8] + params['cb']) / params['share'][8]:.6g}")
     print(f"gain_db = {model_blocks.decibels(params['gain']):.6g}")
     print(f"r = {params['r']:.6g}")

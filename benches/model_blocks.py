@@ -177,6 +177,27 @@ def offset_table(printed_offsets):
     return [printed_offsets[code & 31] for code in trim.OFFSET_CODES]
 
 
+def offset_steps(vos):
+    """(largest step error as a fraction of the mean step, smallest step, largest step) of an offset table.
+
+    The table runs from code -16 to 15. The mean step is the span over 31 codes, and a step is read in
+    the direction of the mean, so a step that goes backwards is negative."""
+    if len(vos) != len(trim.OFFSET_CODES):
+        raise dac.BenchError(f"the offset table has {len(vos)} entries, not {len(trim.OFFSET_CODES)}")
+    try:
+        values = np.array(vos, dtype=float)
+    except (TypeError, ValueError):
+        raise dac.BenchError(f"the offset table holds a value that is not a number: {vos!r}") from None
+    if not np.all(np.isfinite(values)):
+        raise dac.BenchError("the offset table holds a value that is not finite")
+    mean = (values[-1] - values[0]) / (len(values) - 1)
+    if mean == 0:
+        raise dac.BenchError("the offset table has no span from code -16 to 15")
+    steps = np.diff(values) / np.sign(mean)
+    error = np.max(np.abs(steps - abs(mean))) / abs(mean)
+    return float(error), float(np.min(steps)), float(np.max(steps))
+
+
 def ota_parameters(folder):
     """Offset at every offset code, DC gain, and the output at which the OTA is balanced."""
     print(f"ota: operating points, loop gain and offsets in {folder}", file=sys.stderr, flush=True)
@@ -185,8 +206,11 @@ def ota_parameters(folder):
     found = printed(text, ["vq", "gain", *names])
     if found["gain"] <= 1:
         raise dac.BenchError(f"the OTA's DC gain reads {found['gain']:.4g}")
-    return {"vq": found["vq"], "gain": found["gain"],
-            "vos": offset_table({k: found[name] for k, name in enumerate(names)})}
+    vos = offset_table({k: found[name] for k, name in enumerate(names)})
+    error, smallest, largest = offset_steps(vos)
+    print(f"ota: offset steps from {smallest * 1e3:.4f} to {largest * 1e3:.4f} mV, "
+          f"largest step error {error:.4f} of a step", file=sys.stderr)
+    return {"vq": found["vq"], "gain": found["gain"], "vos": vos}
 
 
 # Core transient with the clock held after the last conversion

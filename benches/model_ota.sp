@@ -24,7 +24,7 @@ ROST1 bit1 ost1 1k
 VOST0 bit0 0 0
 ROST0 bit0 ost0 1k
 
-XDUT inp inn out ibias ost4 ost3 ost2 ost1 ost0 vdd 0 ota
+XDUT inp inn out ibias ost4 ost4 ost3 ost2 ost1 ost0 vdd 0 ota
 
 * Share and hold loads in unity feedback
 RHOLD out hold 300

@@ -21,7 +21,7 @@ IBIAS ibias 0 10u
 
 * Array and OTA, the OTA output held at VCM
 XCAP x out c1a c1b t0 t1 t2 t3 m0 0 caparray
-XOTA vcm x outota ibias 0 0 0 0 0 vdd 0 ota
+XOTA vcm x outota ibias 0 0 0 0 0 0 vdd 0 ota
 VOTA outota 0 {vcm}
 
 * Plate A on OUT; plate B's switches to X and to VCM open, as are the sampling and reset switches

@@ -15,7 +15,7 @@ VOST2 ost2 0 0
 VOST3 ost3 0 0
 VOST4 ost4 0 0
 
-XDUT inp x out ibias ost4 ost3 ost2 ost1 ost0 vdd 0 ota
+XDUT inp x out ibias ost4 ost4 ost3 ost2 ost1 ost0 vdd 0 ota
 
 * C1 and C2 in the feedback, X parasitics, cycle-8 hold load
 CFB out x 2.13p

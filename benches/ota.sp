@@ -25,7 +25,7 @@ ROST2 bit2 ost2 1k
 ROST1 bit1 ost1 1k
 ROST0 bit0 ost0 1k
 
-XDUT inp inn out ibias ost4 ost3 ost2 ost1 ost0 vdd 0 ota
+XDUT inp inn out ibias ost4 ost4 ost3 ost2 ost1 ost0 vdd 0 ota
 
 * share phase and track-and-hold load
 RHOLD out hold 300

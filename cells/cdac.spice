@@ -13,7 +13,7 @@ XLSTRK TRK trkh DVDD VDD VSS levelshift
 XNOV clkh bith rsth trkh p1e p1eb p1h p1hb p1l p1lb p2e p2eb p2 p2b pr prb trkl VDD VSS nonoverlap
 
 * Amplifier, inverting input on X
-XOTA VCM x out IBIAS OST4 OST3 OST2 OST1 OST0 VDD VSS ota
+XOTA VCM x out IBIAS OST4 OST4 OST3 OST2 OST1 OST0 VDD VSS ota $ OST5 follows OST4, so the codes stay -16 to 15
 
 * C1, C2 and the ratio trim
 XCAP x out c1a c1b t0 t1 t2 t3 m0 VSS caparray

@@ -73,12 +73,21 @@ def sources(fingers, drain, x):
     return Mos("pmosHV", 8.0, 1.0, stripes, ["IBIAS"] * fingers, x)
 
 
-def trim_source(drain, width, x):
-    return Mos("pmosHV", width, 4.0, [drain, "VDD"], ["IBIAS"], x)
+def trim_units(stripes, x):
+    """Unit trim sources, one 0.54 um finger for every gate between two stripes."""
+    return Mos("pmosHV", 0.54, 4.6, stripes, ["IBIAS"] * (len(stripes) - 1), x)
+
+
+def pairs(drains):
+    """Stripes for two units on each drain, the drains between stripes on VDD."""
+    stripes = ["VDD"]
+    for drain in drains:
+        stripes += [drain, "VDD"]
+    return stripes
 
 
 def trim_switch(bit, x):
-    gates = [f"OST{bit}_B", f"OST{bit}"] if bit < 4 else ["OST4", "OST4_B"]
+    gates = [f"OST{bit}_B", f"OST{bit}"] if bit < 5 else ["OST5", "OST5_B"]
     return Mos("pmosHV", 0.6, 0.4, ["mirror", f"unit{bit}", "stage1"], gates, x)
 
 
@@ -96,30 +105,45 @@ NMOS_ROWS = [
     ("up", [*mirror_fingers("ABBA", X0),
             Mos("nmosHV", 5.25, 0.5, ["OUT", "VSS"] * 3 + ["OUT"], ["stage1"] * 6, X0 + 16.0),
             inverters("nmosHV", [0, 1], X0 + 22.2), inverters("nmosHV", [2, 3], X0 + 24.6),
-            inverters("nmosHV", [4], X0 + 27.0)]),
+            inverters("nmosHV", [4, 5], X0 + 27.0)]),
     ("down", [*mirror_fingers("BAAB", X0 + 1.19), Resistor(["OUT", "comp"], X0 + 17.58)]),
 ]
+
+# Trim sources, six units a row. The large weights are spread over the rows, so that a
+# gradient along the column moves every weight alike. unit0 and the odd unit of unitf end
+# their row, so that no other finger shares their drains.
+TRIM_STRIPES = [
+    *[pairs(drains) for drains in (["unit5", "unit4", "unit5"], ["unit5", "unit3", "unit5"],
+                                   ["unit4", "unit5", "unit4"], ["unit5", "unit2", "unit5"],
+                                   ["unit4", "unit5", "unit3"])],
+    ["unit0", "VDD", "unitf", "VDD", "unitf", "VDD", "unitf"],
+    pairs(["unitf", "unitf", "unit1"]),
+    *[pairs(drains) for drains in (["unit3", "unit5", "unit4"], ["unit5", "unit2", "unit5"],
+                                   ["unit4", "unit5", "unit4"], ["unit5", "unit3", "unit5"],
+                                   ["unit5", "unit4", "unit5"])],
+]
+TRIM_ROWS = [("up" if index % 2 == 0 else "down", [trim_units(stripes, X0)])
+             for index, stripes in enumerate(TRIM_STRIPES)]
+
 PMOS_ROWS = [
     ("up", [*pair_fingers("ABBA", X0), sources(4, "tail", X0 + 12.6),
             inverters("pmosHV", [0, 1], X0 + 19.0), inverters("pmosHV", [2, 3], X0 + 21.5),
-            inverters("pmosHV", [4], X0 + 24.0)]),
+            inverters("pmosHV", [4, 5], X0 + 24.0)]),
     ("down", [*pair_fingers("BAAB", X0 + 0.69), sources(4, "tail", X0 + 12.6)]),
-    ("up", [sources(14, "OUT", X0), trim_source("unit3", 4.32, X0 + 21.0)]),
-    ("down", [sources(14, "OUT", X0), Mos("pmosHV", 8.0, 1.0, ["IBIAS", "VDD"], ["IBIAS"], X0 + 20.3),
-              trim_source("unit4", 8.64, X0 + 22.6)]),
-    ("up", [trim_source("unit0", 0.54, X0), trim_source("unit1", 1.08, X0 + 5.4),
-            trim_source("unit2", 2.16, X0 + 10.8), trim_source("unitf", 4.86, X0 + 16.2)]),
-    ("down", [trim_switch(0, X0 + 0.7), trim_switch(1, X0 + 6.1), trim_switch(2, X0 + 11.5),
-              Mos("pmosHV", 0.6, 0.4, ["stage1", "unitf"], ["VSS"], X0 + 17.6),
-              trim_switch(3, X0 + 21.6), trim_switch(4, X0 + 23.8)]),
+    ("up", [sources(14, "OUT", X0)]),
+    ("down", [sources(14, "OUT", X0), Mos("pmosHV", 8.0, 1.0, ["IBIAS", "VDD"], ["IBIAS"], X0 + 20.3)]),
+    *TRIM_ROWS,
+    ("up", [trim_switch(0, X0 + 0.7), trim_switch(1, X0 + 6.1), trim_switch(2, X0 + 11.5),
+            Mos("pmosHV", 0.6, 0.4, ["stage1", "unitf"], ["VSS"], X0 + 17.6),
+            trim_switch(3, X0 + 21.6), trim_switch(4, X0 + 23.8), trim_switch(5, X0 + 26.0)]),
 ]
 
 # Vertical Metal3 wires over the devices, left to right
-COLUMN_NETS = ["INP", "INN", "IBIAS", "unit3", "unit4", "mirror", "stage1", "OUT",
-               "OST0", "OST0_B", "OST1", "OST1_B", "OST2", "OST2_B", "OST3", "OST3_B", "OST4", "OST4_B",
-               "comp"]
+COLUMN_NETS = ["INP", "INN", "IBIAS", "unit0", "unit1", "unit2", "unit3", "unit4", "unit5", "unitf",
+               "mirror", "stage1", "OUT", "OST0", "OST0_B", "OST1", "OST1_B", "OST2", "OST2_B", "OST3", "OST3_B",
+               "OST4", "OST4_B", "OST5", "OST5_B", "comp"]
 SUPPLIES = {"VSS": "ptap1", "VDD": "ntap1"}
-PORTS = ["INP", "INN", "OUT", "IBIAS", "OST4", "OST3", "OST2", "OST1", "OST0", "VDD", "VSS"]
+PORTS = ["INP", "INN", "OUT", "IBIAS", "OST5", "OST4", "OST3", "OST2", "OST1", "OST0", "VDD", "VSS"]
 
 # Compensation capacitor over the NMOS rows
 CAP_X = DEVICE_X + 1.0

@@ -150,6 +150,54 @@ def test_offset_table_runs_from_code_minus_16_to_15():
     assert model_blocks.offset_table({k: float(31 - k) for k in range(32)})[16] == 31.0
 
 
+def staircase(steps):
+    """Offsets from code -16 to 15 that start at -20 mV and rise by the given steps."""
+    return list(-20e-3 + np.concatenate([[0], np.cumsum(steps)]))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_even_offset_steps_have_no_error(sign):
+    error, smallest, largest = model_blocks.offset_steps(staircase([sign * 1e-3] * 31))
+    print(f"even steps, sign {sign}: error {error:.3g}, steps {smallest * 1e3:.6f} to {largest * 1e3:.6f} mV")
+    assert error == pytest.approx(0, abs=1e-9)
+    assert smallest == pytest.approx(1e-3) and largest == pytest.approx(1e-3)
+
+
+def test_a_missing_step_is_one_mean_step_off():
+    steps = [1e-3] * 31
+    steps[15] = 0
+    error, smallest, largest = model_blocks.offset_steps(staircase(steps))
+    print(f"step from -1 to 0 missing: error {error:.6f}")
+    assert error == pytest.approx(1, rel=1e-9)
+    assert smallest == pytest.approx(0, abs=1e-12) and largest == pytest.approx(1e-3)
+
+
+def test_a_backward_step_counts_against_the_mean_direction():
+    # the mean step is 29/31 mV, and the step back is 1 mV the wrong way
+    steps = [-1e-3] * 31
+    steps[7] = 1e-3
+    error, smallest, largest = model_blocks.offset_steps(staircase(steps))
+    print(f"one step backwards on a falling table: error {error:.6f}, smallest {smallest * 1e3:.6f} mV")
+    assert error == pytest.approx(60 / 29, rel=1e-9)
+    assert smallest == pytest.approx(-1e-3) and largest == pytest.approx(1e-3)
+
+
+@pytest.mark.parametrize("table", [
+    staircase([1e-3] * 30),
+    staircase([1e-3] * 32),
+    [],
+    staircase([1e-3] * 15 + [math.nan] + [1e-3] * 15),
+    staircase([1e-3] * 30 + [math.inf]),
+    [None] * 32,
+    ["1m"] * 32,
+    [5e-3] * 32,
+])
+def test_offset_steps_refuse_a_bad_table(table):
+    with pytest.raises(dac.BenchError) as refused:
+        model_blocks.offset_steps(table)
+    print(f"refused: {refused.value}")
+
+
 def test_readings_must_answer_the_conversions(tmp_path):
     path = tmp_path / "readings"
     path.write_text("170 0 0 1.0640625\n85 0 0 0.73203125\n")
