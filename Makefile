@@ -5,9 +5,10 @@ PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 DRAWN := ota tgate caparray
+REDUCED := ota tgate
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all clean demo test layout rules pictures crossings steps plots noise
+.PHONY: all clean demo test layout reduced rules pictures crossings steps plots noise
 
 all: build/sequencer.vvp cells/caparray.spice
 
@@ -34,9 +35,19 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) layout/$*.py
 
+# Extracted drawn cells
+.SECONDARY: $(DRAWN:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds cells/%.spice
+	signoff extract signoff/$*.toml $*
+
+# Extracted OTA and switch with their parallel fingers merged, for the core's benches
+reduced: $(REDUCED:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/extracted/%.spice layout/reduce.py
+	python3 layout/reduce.py $< $@
+
 # Ratio-trim steps of the extracted array; `make steps` renews the committed table
-build/extracted/caparray.spice: build/gds/caparray.gds cells/caparray.spice
-	signoff extract signoff/caparray.toml caparray
 
 build/steps/ratio_steps.csv: build/extracted/caparray.spice trim/ratio_steps.py benches/caparray_bench.py $(VENV)/done
 	$(PYTHON) trim/ratio_steps.py $@

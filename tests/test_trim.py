@@ -188,14 +188,15 @@ def test_codes_match_a_brute_force_search(tmp_path, capsys, part, order):
     assert found["code0_residue_lsb"] == pytest.approx(error, abs=0.02)
     assert found["dnl_residue_lsb"] == pytest.approx(dnl, abs=0.05)
     assert found["ratio_method"] == "d64"
-    # A failed part exits 1 before any request; a code read once always asks for more
+    # A failed part exits 1 before any request, and readings with no code read twice always ask for more
+    bound = found["dnl_excess_bound_lsb"]
     if abs(found["code0_residue_lsb"]) > 1:
         assert status == trim.FAILED
     elif part.repeats < 2:
-        assert status == trim.READ_AGAIN and math.isnan(found["ratio_margin_sigma"])
+        assert status == trim.READ_AGAIN and math.isnan(bound)
     else:
-        assert status == (trim.READ_AGAIN if found["ratio_margin_sigma"] < 2 else 0)
-    assert ("more_readings" in found) == (part.repeats < 2 or found["ratio_margin_sigma"] < 2)
+        assert status == (trim.READ_AGAIN if bound > trim.DNL_EXCESS_LIMIT else 0)
+    assert ("more_readings" in found) == (part.repeats < 2 or bound > trim.DNL_EXCESS_LIMIT)
 
 
 def test_beyond_the_range_sets_the_end_code_and_fails_only_beyond_one_lsb(tmp_path, capsys):
@@ -297,6 +298,7 @@ def test_help_explains_the_file():
     assert "code,offset_code,volts" in done.stdout
     assert "averaged" in done.stdout
     assert "code 127" in done.stdout and "more_readings" in done.stdout and "--ceiling" in done.stdout
+    assert "40 readings" in " ".join(done.stdout.split())
 
 
 # Bench calls against the command line
@@ -329,13 +331,13 @@ def test_library_and_command_line_agree(tmp_path, part, status):
 
 
 def test_committed_part_is_trimmed():
-    # Its share sits 6e-6 below a boundary, so the program asks for more
+    # Two readings a code leave sigma near 6e-4, and codes 1 and 2 differ by more than 0.1 LSB within 2 sigma
     found = command_line(CASES / "part.csv", trim.READ_AGAIN)
     assert found["readings_averaged"] == 8
     assert found["offset_step_mv"] == pytest.approx(1.05)
     assert found["share_ratio"] == pytest.approx(1 - 0.2499 / 0.5002)
     assert found["offset_code"] == -1
-    assert found["ratio_margin_sigma"] < 2
+    assert found["dnl_excess_bound_lsb"] > trim.DNL_EXCESS_LIMIT
 
 
 def test_committed_carry_part_is_trimmed_to_the_brute_force_codes():
@@ -348,7 +350,7 @@ def test_committed_carry_part_is_trimmed_to_the_brute_force_codes():
     best = brute_force(part)
     assert found["readings_averaged"] == 80 and found["ratio_method"] == "carry"
     assert (found["offset_code"], found["ratio_code"]) == (best["offset_code"], best["ratio_code"])
-    assert found["ratio_margin_sigma"] >= 2 and "more_readings" not in found
+    assert found["dnl_excess_bound_lsb"] <= trim.DNL_EXCESS_LIMIT and "more_readings" not in found
 
 
 def fake_convert(part, conversions):
@@ -392,16 +394,46 @@ def full_readings(part, tmp_path):
 def test_trim_bench_and_command_line_agree(monkeypatch, tmp_path, capsys):
     part = Part(0.0063, 10.6e-3, 1.149e-3, reset=0.01)
     status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
-    rows = [(code, offset, volts) for code, offset, _, volts in conversions["conversions"][:4]]
+    rows = [(code, offset, volts) for code, offset, _, volts in conversions["conversions"][:5]]
     program = command_line(write_rows(tmp_path / "bench.csv", rows), trim.READ_AGAIN)
+    without_carry = [row for row in rows if row[0] != 127]
+    d64 = command_line(write_rows(tmp_path / "d64.csv", without_carry), trim.READ_AGAIN)
     assert status == 0
-    assert set(found) == {"code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code",
-                          "ratio_table_error_pct", "code0_error_lsb", "code85_error_lsb", "code170_error_lsb"}
-    assert [row[0] for row in conversions["conversions"][7:]] == [0, 85, 170]
-    assert {row[1] for row in conversions["conversions"][7:]} == {program["offset_code"]}
-    for name in ("code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code"):
+    assert set(found) == {"code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code", "share_ratio",
+                          "ratio_code_d64", "share_ratio_d64", "ratio_table_error_pct", "offset_line_miss_low_lsb",
+                          "offset_line_miss_high_lsb", "code0_error_lsb", "code85_error_lsb", "code170_error_lsb"}
+
+    # Check the plan: the tester's five readings, the range ends, the toggled code, then the trimmed codes
+    assert [row[:2] for row in conversions["conversions"][:10]] == [
+        *trim_bench.PROCEDURE, (0, -12), (0, 12), (0, 0), (64, 0), (128, 0)]
+    assert [row[0] for row in conversions["conversions"][10:]] == [0, 85, 170]
+    assert {row[1] for row in conversions["conversions"][10:]} == {program["offset_code"]}
+
+    # Check the figures against the program run on the same readings
+    assert program["ratio_method"] == "carry" and d64["ratio_method"] == "d64"
+    for name in ("code0_untrimmed_lsb", "offset_step_mv", "offset_code", "ratio_code", "share_ratio"):
         assert found[name] == pytest.approx(program[name], rel=1e-5)
+    assert found["ratio_code_d64"] == d64["ratio_code"]
+    assert found["share_ratio_d64"] == pytest.approx(d64["share_ratio"], rel=1e-5)
     assert found["code0_error_lsb"] == pytest.approx(program["code0_residue_lsb"], abs=0.02)
+
+    # Check that the test part's even steps lie on the program's line
+    assert found["offset_line_miss_low_lsb"] == pytest.approx(0, abs=1e-4)
+    assert found["offset_line_miss_high_lsb"] == pytest.approx(0, abs=1e-4)
+
+
+def test_trim_bench_measures_the_line_miss_at_the_range_ends(monkeypatch, tmp_path, capsys):
+    # Make the range ends read 0.5 mV above the straight line through offset codes 0 and 8
+    part = Part(0.0063, 1.0e-3, 1.149e-3)
+    straight = Part.held
+
+    def bowed(self, offset_code, ratio_code):
+        return straight(self, offset_code, ratio_code) + (0.5e-3 if abs(offset_code) == 12 else 0.0)
+    monkeypatch.setattr(Part, "held", bowed)
+    status, found, _ = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
+    assert status == 0
+    assert found["offset_line_miss_low_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
+    assert found["offset_line_miss_high_lsb"] == pytest.approx(0.5e-3 / LSB, rel=1e-3)
 
 
 @pytest.mark.parametrize("swapped, expected", [(False, 0), (True, 1)])
@@ -410,8 +442,8 @@ def test_trim_bench_holds_c2_to_the_step_table(monkeypatch, tmp_path, capsys, sw
     # reads as -1 and -1 as 0, so C2 moves by +0.1% where the table says -0.1%.
     part = Part(0.002, 1e-3, 1.05e-3, swapped=swapped)
     status, found, conversions = run_bench(trim_bench, part, monkeypatch, tmp_path, capsys)
-    assert [row[2] for row in conversions["conversions"]] == [0] * 4 + [-1] * 3 + [0] * 3
-    assert [row[0] for row in conversions["conversions"][4:7]] == [0, 64, 128]
+    assert [row[2] for row in conversions["conversions"]] == [0] * 7 + [-1] * 3 + [0] * 3
+    assert [row[0] for row in conversions["conversions"][7:10]] == [0, 64, 128]
     assert status == expected
     if swapped:
         assert abs(found["ratio_table_error_pct"]) > 0.1
@@ -437,7 +469,7 @@ def test_model_bench_reads_the_codes_of_a_read_again_answer(tmp_path):
     assert tester.trim_codes(done.stdout) == (-1, 1)
 
 
-# Confidence of the ratio code
+# Read-again rule
 
 def boundary_share(low_code):
     """Share at ratio code 0 where low_code and the next code leave C1/(C1+C2) equally far from one half."""
@@ -481,62 +513,199 @@ def request(found):
     return {(code, offset): count for code, offset, count in found.get("more_readings", [])}
 
 
+def dnl_grid(shares):
+    """Largest |DNL| of the recursion over all 256 codes at every share of an array."""
+    shares = np.asarray(shares, dtype=float)[..., None]
+    volts = np.zeros(shares.shape[:-1] + (256,))
+    for cycle in range(8):
+        bits = np.where(CODES >> cycle & 1, VREFH, VREFL)
+        volts = shares * bits + (1 - shares) * volts
+    mean = (volts[..., -1:] - volts[..., :1]) / 255
+    return np.max(np.abs(np.diff(volts, axis=-1) / mean - 1), axis=-1)
+
+
+def dense_bound(share, sigma, ratio_code, spacing=5e-7):
+    """Largest DNL that ratio_code leaves beyond the best code, sampled every spacing over share ± 2 sigma.
+
+    The excess moves by about 1000 LSB per unit of share, so the sampling misses by 2.5e-4 LSB at most.
+    """
+    points = np.linspace(share - 2 * sigma, share + 2 * sigma, int(4 * sigma / spacing) + 2)
+    factors = np.array([(1 + TABLE[code]) / (1 + TABLE[0]) for code in RATIO_CODES])
+    dnl = dnl_grid(1 / (1 + np.outer((1 - points) / points, factors)))
+    return float(np.max(dnl[:, ratio_code - RATIO_CODES[0]] - dnl.min(axis=1)))
+
+
+def floored_sigma(part, count):
+    return expected_sigma(replace(part, noise=max(part.noise, READING_NOISE)), dict.fromkeys(ratio_keys(part), count))
+
+
+def run_in_order(tmp_path, capsys, rows, order):
+    if order == "reversed":
+        rows = rows[::-1]
+    return run_main(write_rows(tmp_path / "readings.csv", rows), capsys)
+
+
+def test_closed_form_dnl_follows_the_recursion():
+    for share in (0.3, 0.4993, 0.5, 0.5004, 0.52):
+        expected = dnl_lsb(part_at(share).held(0, 0))
+        assert trim.recursion_dnl(share) == pytest.approx(expected, abs=1e-9)
+        assert float(dnl_grid([share])[0]) == pytest.approx(expected, abs=1e-9)
+
+
+def half_share(code):
+    """Share at ratio code 0 that code trims to exactly one half."""
+    return trim.half_shares(TABLE)[code - RATIO_CODES[0]]
+
+
+SIGMA = 6e-5
+# Shares at ratio code 0, and sigmas, around code 2, whose own range runs from the boundary with code 1 to
+# the one with code 3 (2.66e-4 wide)
+BOUND_CASES = {
+    "worst at the high end": (lambda: boundary_share(2) - 0.5 * SIGMA, SIGMA, "high"),
+    "worst at the low end": (lambda: boundary_share(1) + 0.5 * SIGMA, SIGMA, "low"),
+    "both ends past a boundary, the high end further": (lambda: half_share(2) + 2e-5, 1.2e-4, "high"),
+    "both ends past a boundary, the low end further": (lambda: half_share(2) - 2e-5, 1.2e-4, "low"),
+    "beyond the half share of code 3": (lambda: boundary_share(2) - 1e-5, 2e-4, "high"),
+    "inside the range of code 2": (lambda: half_share(2), 3e-5, None),
+}
+
+
+@pytest.mark.parametrize("name", BOUND_CASES)
+def test_bound_matches_a_dense_search(name):
+    where, sigma, worst_end = BOUND_CASES[name]
+    share = where()
+    code = trim.ratio_code(share, 0, TABLE)
+    bound = trim.dnl_excess_bound(share, sigma, code, TABLE)
+    dense = dense_bound(share, sigma, code)
+    ends = {"low": trim.dnl_excess(share - 2 * sigma, code, TABLE), "high": trim.dnl_excess(share + 2 * sigma, code, TABLE)}
+    print(f"ratio code {code}, bound {bound:.4f} LSB, dense search {dense:.4f} LSB, ends {ends}")
+    assert code == 2
+    assert bound == pytest.approx(dense, abs=0.001)
+    if worst_end:
+        other = "low" if worst_end == "high" else "high"
+        assert ends[worst_end] > ends[other] + 0.01
+        assert bound >= ends[worst_end]
+    else:
+        assert bound < 0.002
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
+def test_a_part_on_a_boundary_between_equal_codes_is_not_asked_again(tmp_path, capsys, side, order):
+    # The share lies 1e-7 from the boundary, far inside 2 sigma, yet codes 2 and 3 leave the same DNL there
+    boundary = boundary_share(2)
+    part = part_at(boundary + side * 1e-7, carry=True, repeats=32, noise=READING_NOISE, centred=True)
+    status, found, err = run_in_order(tmp_path, capsys, part.rows(), order)
+    best = brute_force(part)
+    dnl = [best["dnl"][best["offset_code"], code] for code in (2, 3)]
+    print(f"ratio code {found['ratio_code']}, sigma {found['share_sigma']:.3g}, "
+          f"bound {found['dnl_excess_bound_lsb']:.4f} LSB, codes 2 and 3 leave {dnl[0]:.4f} and {dnl[1]:.4f} LSB")
+
+    assert abs(dnl[0] - dnl[1]) < 0.002
+    assert abs(found["share_ratio"] - boundary) < 0.05 * found["share_sigma"]
+    assert status == 0 and "more_readings" not in found and not err
+    assert found["ratio_code"] == (2 if side < 0 else 3) == best["ratio_code"]
+    assert found["share_sigma"] == pytest.approx(floored_sigma(part, 32), rel=1e-3)
+    bound = found["dnl_excess_bound_lsb"]
+    assert bound <= trim.DNL_EXCESS_LIMIT
+    # The printed share has six digits, so the search starts from the part's own share, which the centred means give
+    assert bound == pytest.approx(dense_bound(part.share(0), floored_sigma(part, 32), found["ratio_code"]), abs=0.001)
+
+
 @pytest.mark.parametrize("order", ["forward", "reversed"])
 @pytest.mark.parametrize("side", [-1, 1], ids=["below", "above"])
 @pytest.mark.parametrize("carry", [False, True], ids=["d64", "carry"])
-def test_margin_near_a_boundary(tmp_path, capsys, carry, side, order):
+def test_a_code_that_another_beats_within_2_sigma_is_asked_again(tmp_path, capsys, carry, side, order):
     fields = {"carry": carry, "repeats": 16, "noise": READING_NOISE, "centred": True}
     boundary = boundary_share(2)
-    sigma = expected_sigma(part_at(boundary, **fields), dict.fromkeys(ratio_keys(part_at(boundary, carry=carry)), 16))
-    part = part_at(boundary + side * 0.3 * sigma, **fields)
-    rows = part.rows()
-    if order == "reversed":
-        rows = rows[::-1]
-    status, found, err = run_main(write_rows(tmp_path / "readings.csv", rows), capsys)
+    sigma = floored_sigma(part_at(boundary, **fields), 16)
+    part = part_at(boundary + side * 0.05 * sigma, **fields)
+    status, found, err = run_in_order(tmp_path, capsys, part.rows(), order)
     best = brute_force(part)
     asked = request(found)
-    print(f"ratio code {found['ratio_code']}, sigma {found['share_sigma']:.3g}, "
-          f"margin {found['ratio_margin_sigma']:.3f}, asked {asked}")
+    bound = found["dnl_excess_bound_lsb"]
+    dense = dense_bound(part.share(0), sigma, found["ratio_code"])
+    print(f"ratio code {found['ratio_code']}, sigma {found['share_sigma']:.3g}, bound {bound:.4f} LSB, "
+          f"dense search {dense:.4f} LSB, asked {asked}")
 
-    assert status == trim.READ_AGAIN and "read again" in err
+    assert status == trim.READ_AGAIN and "read again" in err and f"up to {bound:.3f} LSB" in err
     assert found["ratio_method"] == ("carry" if carry else "d64")
     assert found["ratio_code"] == (2 if side < 0 else 3) == best["ratio_code"]
     assert found["offset_code"] == best["offset_code"]
     assert found["share_sigma"] == pytest.approx(sigma, rel=1e-3)
-    assert found["ratio_margin_sigma"] == pytest.approx(0.3, rel=1e-3)
-    # No total count of 64 or less reaches 2 sigma, so every code is asked up to the ceiling
-    assert asked == dict.fromkeys(ratio_keys(part), trim.READINGS_CEILING - 16)
+    assert bound > trim.DNL_EXCESS_LIMIT
+    assert bound == pytest.approx(dense, abs=0.001)
+    assert sorted(asked) == ratio_keys(part) and len(set(asked.values())) == 1
 
 
-@pytest.mark.parametrize("carry, noise", [(False, 0.1e-3), (True, READING_NOISE)], ids=["d64", "carry"])
-def test_requested_readings_settle_the_margin(tmp_path, capsys, carry, noise):
-    # The readings added keep the mean and the spread, so only the count moves the margin
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("side", [-1, 1], ids=["high end", "low end"])
+def test_bound_is_twice_the_carry_slope_times_the_overshoot(tmp_path, capsys, side, order):
+    # Every code's DNL is the major carry's, which rises at the same slope either side of one half. Past a
+    # boundary the chosen code's DNL grows and the neighbour's falls, so the excess is twice the slope
+    # times the overshoot. A share 0.5 sigma inside the boundary overshoots by 1.5 sigma.
+    slope = dnl_lsb(part_at(0.5 + 1e-4).held(0, 0)) / 1e-4
+    boundary = boundary_share(2)
+    sigma = floored_sigma(part_at(boundary, carry=True, noise=READING_NOISE), 16)
+    part = part_at(boundary - side * 0.5 * sigma, carry=True, repeats=16, noise=READING_NOISE, centred=True)
+    status, found, _ = run_in_order(tmp_path, capsys, part.rows(), order)
+    expected = 2 * slope * 1.5 * sigma
+    print(f"slope {slope:.1f} LSB a unit, sigma {sigma:.3g}, bound {found['dnl_excess_bound_lsb']:.4f} LSB "
+          f"against {expected:.4f} LSB")
+    assert found["ratio_code"] == (2 if side > 0 else 3)
+    assert found["share_sigma"] == pytest.approx(sigma, rel=1e-3)
+    assert found["dnl_excess_bound_lsb"] == pytest.approx(expected, rel=0.01)
+    assert status == 0 and "more_readings" not in found
+
+
+@pytest.mark.parametrize("noise", [0.0, 0.2e-3, READING_NOISE, 0.5e-3])
+def test_sigma_takes_the_spread_but_never_less_than_the_floor(tmp_path, capsys, noise):
+    # The default flow, 1e-5 below a boundary, where every sigma here asks for more
+    part = part_at(boundary_share(2) - 1e-5, carry=True, repeats=8, noise=noise, centred=True)
+    rows = part.rows()
+    status, found, _ = run_main(write_rows(tmp_path / "readings.csv", rows), capsys)
+    expected = expected_sigma(replace(part, noise=max(noise, READING_NOISE)), dict.fromkeys(ratio_keys(part), 8))
+    print(f"noise {noise * 1e3:.2f} mV, sigma {found['share_sigma']:.4g} against {expected:.4g}, "
+          f"bound {found['dnl_excess_bound_lsb']:.4f} LSB")
+    assert len(rows) == 40
+    if noise == 0:
+        assert len(set(rows)) == 5
+    assert found["share_sigma"] == pytest.approx(expected, rel=1e-3)
+    assert found["dnl_excess_bound_lsb"] > trim.DNL_EXCESS_LIMIT
+    assert status == trim.READ_AGAIN and sorted(request(found)) == ratio_keys(part)
+
+
+@pytest.mark.parametrize("carry, noise, share", [(False, 0.1e-3, 1.2e-4), (True, READING_NOISE, -3e-6)],
+                         ids=["d64", "carry"])
+def test_requested_readings_bring_the_bound_to_the_limit(tmp_path, capsys, carry, noise, share):
+    # The readings added keep the mean and the spread, so only the count moves the bound. The d64 part's
+    # spread of 0.1 mV is floored.
     fields = {"carry": carry, "noise": noise, "centred": True}
-    keys = ratio_keys(part_at(0.5, carry=carry))
-    boundary = boundary_share(1)
-    sigma = expected_sigma(part_at(boundary, **fields), dict.fromkeys(keys, 16))
-    part = part_at(boundary + 1.3 * sigma, **fields)
+    part = part_at(boundary_share(2 if carry else 1) + share, **fields)
     counts = dict.fromkeys(part.taken(), 16)
     status, found, _ = run_main(write_rows(tmp_path / "first.csv", centred_rows(part, counts)), capsys)
     asked = request(found)
-    total = math.ceil(16 * (2 / 1.3) ** 2)
-    print(f"margin {found['ratio_margin_sigma']:.3f}, asked {asked}, {total} readings a code expected", file=sys.stderr)
+    print(f"bound {found['dnl_excess_bound_lsb']:.4f} LSB, asked {asked}", file=sys.stderr)
     assert status == trim.READ_AGAIN and found["ratio_code"] == 2
-    assert found["ratio_margin_sigma"] == pytest.approx(1.3, rel=1e-3)
-    assert asked == dict.fromkeys(keys, total - 16)
+    assert found["dnl_excess_bound_lsb"] > trim.DNL_EXCESS_LIMIT
+    assert sorted(asked) == ratio_keys(part) and len(set(asked.values())) == 1
+    assert 16 + max(asked.values()) < trim.READINGS_CEILING
 
     # Supply what was asked, then one reading less of each
     for missing, expected in ((0, 0), (1, trim.READ_AGAIN)):
         supplied = {key: count + asked.get(key, 0) - (missing if key in asked else 0) for key, count in counts.items()}
         status, found, _ = run_main(write_rows(tmp_path / "again.csv", centred_rows(part, supplied)), capsys)
-        print(f"{supplied}: status {status}, margin {found['ratio_margin_sigma']:.3f}", file=sys.stderr)
+        bound = found["dnl_excess_bound_lsb"]
+        print(f"{supplied}: status {status}, bound {bound:.4f} LSB", file=sys.stderr)
         assert status == expected and found["ratio_code"] == 2
-        assert (found["ratio_margin_sigma"] >= 2) == (expected == 0)
+        assert found["share_sigma"] == pytest.approx(floored_sigma(part, max(supplied.values())), rel=1e-3)
+        assert (bound <= trim.DNL_EXCESS_LIMIT) == (expected == 0)
         assert ("more_readings" in found) == (expected != 0)
 
 
-def test_a_part_on_a_boundary_stops_at_the_ceiling(tmp_path, capsys):
-    part = part_at(boundary_share(-3) + 1e-7, carry=True, repeats=16, noise=READING_NOISE, centred=True)
+def test_a_part_that_no_count_settles_stops_at_the_ceiling(tmp_path, capsys):
+    # Without code 127, 64 readings still leave sigma near 1e-4, more than the half step
+    part = part_at(boundary_share(-3) + 1e-7, repeats=16, noise=READING_NOISE, centred=True)
     first = write_rows(tmp_path / "first.csv", part.rows())
     status, found, _ = run_main(first, capsys)
     assert status == trim.READ_AGAIN
@@ -547,10 +716,11 @@ def test_a_part_on_a_boundary_stops_at_the_ceiling(tmp_path, capsys):
     status, found, err = run_main(write_rows(tmp_path / "full.csv", centred_rows(part, counts)), capsys)
     print(err.strip(), file=sys.stderr)
     assert status == 0 and "more_readings" not in found
-    assert found["ratio_margin_sigma"] < 0.05
+    assert found["dnl_excess_bound_lsb"] > trim.DNL_EXCESS_LIMIT
     assert f"ceiling of {trim.READINGS_CEILING}" in err
-    neighbour, kept = map(float, re.search(r"leave ([\d.]+) LSB of DNL against ([\d.]+) LSB", err).groups())
-    assert abs(neighbour - kept) < 0.005
+    saved, neighbour = re.search(r"up to ([\d.]+) LSB less DNL, most likely ratio code (-?\d+)", err).groups()
+    assert float(saved) == pytest.approx(found["dnl_excess_bound_lsb"], abs=5e-4)
+    assert {found["ratio_code"], int(neighbour)} == {-3, -2}
 
     # Another ceiling by option, and none below two readings
     status, found, _ = run_main(first, capsys, "--ceiling", "24")
@@ -581,7 +751,7 @@ def test_reading_again_ends_within_the_ceiling(seed):
         assert max(counts.values()) <= trim.READINGS_CEILING
     best = brute_force(part)
     dnl = best["dnl"][found["offset_code"], found["ratio_code"]]
-    print(f"{rounds} rounds, counts {counts}, margin {found['ratio_margin_sigma']:.2f}, "
+    print(f"{rounds} rounds, counts {counts}, bound {found['dnl_excess_bound_lsb']:.3f} LSB, "
           f"DNL {dnl:.3f} LSB against {best['dnl'][best['offset_code'], best['ratio_code']]:.3f} LSB")
     assert not found["more_readings"]
     assert dnl <= best["dnl"][best["offset_code"], best["ratio_code"]] + 0.05
@@ -594,18 +764,28 @@ def test_one_reading_a_code_asks_for_more(tmp_path, capsys, carry):
     asked = request(found)
     print(f"asked {asked}")
     assert status == trim.READ_AGAIN and "read again" in err
-    assert math.isnan(found["share_sigma"]) and math.isnan(found["ratio_margin_sigma"])
+    assert math.isnan(found["share_sigma"]) and math.isnan(found["dnl_excess_bound_lsb"])
     assert sorted(asked) == ratio_keys(part)
     assert len(set(asked.values())) == 1 and 1 <= min(asked.values()) <= trim.READINGS_CEILING - 1
     assert found["offset_code"] in OFFSET_CODES and found["ratio_code"] in RATIO_CODES
 
 
-def test_one_reading_of_code_127_among_many_asks_for_one_more():
+def test_a_code_read_once_among_many_is_weighed_by_its_own_count():
+    # The readings repeat exactly, so the floor sets sigma, and the single reading of code 127 dominates it
     part = Part(0.0021, 3e-3, 1.05e-3, carry=True)
-    rows = [row for row in Part(0.0021, 3e-3, 1.05e-3, repeats=16).rows()] + [(127, 0, float(part.held(0, 0)[127]))]
+    carry_reading = (127, 0, float(part.held(0, 0)[127]))
+    rows = Part(0.0021, 3e-3, 1.05e-3, repeats=16).rows() + [carry_reading]
     found = trim.solve(rows, TABLE)
-    assert found["ratio_method"] == "carry" and found["share_sigma"] < 1e-12
-    assert found["more_readings"] == [(127, 0, 1)]
+    expected = expected_sigma(replace(part, noise=READING_NOISE), {(0, 0): 16, (127, 0): 1, (128, 0): 16})
+    print(f"sigma {found['share_sigma']:.4g}, bound {found['dnl_excess_bound_lsb']:.4f} LSB, asked {found['more_readings']}")
+    assert found["ratio_method"] == "carry"
+    assert found["share_sigma"] == pytest.approx(expected, rel=1e-3)
+    assert found["dnl_excess_bound_lsb"] > trim.DNL_EXCESS_LIMIT
+    assert [key for *key, _ in found["more_readings"]] == [[127, 0]]
+
+    # The readings asked for settle the part
+    again = trim.solve(rows + [carry_reading] * found["more_readings"][0][2], TABLE)
+    assert again["dnl_excess_bound_lsb"] <= trim.DNL_EXCESS_LIMIT and not again["more_readings"]
 
 
 @pytest.mark.parametrize("order", ["forward", "reversed"])
@@ -619,7 +799,10 @@ def test_carry_method_finds_the_brute_force_codes_under_a_pedestal(tmp_path, cap
         if order == "reversed":
             rows = rows[::-1]
         status, found[method], _ = run_main(write_rows(tmp_path / f"{method}.csv", rows), capsys)
-        assert status == 0 and found[method]["ratio_method"] == method
+        # Two readings that repeat exactly are floored at the noise estimate, which may ask for more
+        bound = found[method]["dnl_excess_bound_lsb"]
+        assert status == (trim.READ_AGAIN if bound > trim.DNL_EXCESS_LIMIT else 0)
+        assert found[method]["ratio_method"] == method
     pairs = {method: (figures["offset_code"], figures["ratio_code"]) for method, figures in found.items()}
     dnl = {method: best["dnl"][pair] for method, pair in pairs.items()}
     print(f"brute force ({best['offset_code']}, {best['ratio_code']}), carry {pairs['carry']} at {dnl['carry']:.3f} LSB, "

@@ -11,15 +11,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim  # noqa: E402
 
-REPEATS = (1, 4, 8, 16, 32, 64)
-METHODS = ("d64", "carry")
-PARTS = 1000
+# Readings of the default flow, as (code, offset code), each read DEFAULT_REPEATS times
+PROCEDURE = ((0, 0), (64, 0), (127, 0), (128, 0), (0, trim.MOVED_OFFSET))
+DEFAULT_REPEATS = 8
+REPEATS = (1, 4, 8, 16, 32)
+PARTS = 4000
 SEED = 7
 DNL_LIMIT = 0.25
+# Share of the trimmable parts that the default flow must bring within DNL_LIMIT
+AIM_PERCENTILE = 99.9
 CODES = np.arange(256)
 
 # Spread of the synthetic parts
-READING_NOISE = 0.33e-3
 RATIO_SIGMA = 0.003
 # Offsets that the trim range covers at the smallest offset step
 OFFSET_SPAN = 8e-3
@@ -70,27 +73,28 @@ def read(levels, counts, random):
     """Tester rows with Gaussian reading noise, counts[key] readings at each (code, offset code)."""
     rows = []
     for key, count in counts.items():
-        noisy = levels[key] + random.normal(0.0, READING_NOISE, count)
+        noisy = levels[key] + random.normal(0.0, trim.READING_NOISE, count)
         rows += [(key[0], key[1], float(volts)) for volts in noisy]
     return rows
 
 
-def trim_part(part, table, repeats, method, random, ceiling):
+def trim_part(part, table, repeats, random, ceiling):
     """Trim one part as a tester would, reading again while the program asks for it.
 
-    Returns the first and the last answer as (offset code, ratio code), the readings added and whether the
-    part failed at code 0, or None where the program refused the readings.
+    Returns the first and the last answer as (offset code, ratio code), whether the first answer asked for
+    more, the readings added and whether the part failed at code 0, or None where the program refused the
+    readings.
     """
-    keys = [*trim.NEEDED, (0, trim.MOVED_OFFSET)] + ([trim.CARRY] if method == "carry" else [])
-    levels = {key: float(part.held(key[1], 0, table)[key[0]]) for key in keys}
-    rows = read(levels, {key: repeats for key in keys}, random)
-    answers, added, failed = [], 0, False
+    levels = {key: float(part.held(key[1], 0, table)[key[0]]) for key in PROCEDURE}
+    rows = read(levels, {key: repeats for key in PROCEDURE}, random)
+    answers, asked, added, failed = [], False, 0, False
     for _ in range(ceiling):
         try:
             found = trim.solve(rows, table, ceiling)
         except trim.TrimError:
             return None
         answers.append((found["offset_code"], found["ratio_code"]))
+        asked = asked or bool(found["more_readings"])
 
         # Stop where the program is done or the part fails at code 0
         failed = abs(found["code0_residue_lsb"]) > trim.CODE0_LIMIT_LSB
@@ -99,35 +103,35 @@ def trim_part(part, table, repeats, method, random, ceiling):
         request = {(code, offset): count for code, offset, count in found["more_readings"]}
         rows += read(levels, request, random)
         added += sum(request.values())
-    return answers[0], answers[-1], added, failed
+    return answers[0], answers[-1], asked, added, failed
 
 
 def study(parts, table, ceiling=trim.READINGS_CEILING, seed=SEED, repeat_counts=REPEATS):
-    """Trimmed DNL of every part at every repeat count and method, with the brute-force best as a floor."""
-    best = []
-    for part in parts:
-        best.append(min(largest_dnl(part.held(0, code, table)) for code in trim.RATIO_CODES))
+    """Trimmed DNL of every part at every repeat count, at the first answer and after reading again,
+    with the brute-force best as a floor."""
+    best = np.array([min(largest_dnl(part.held(0, code, table)) for code in trim.RATIO_CODES) for part in parts])
     results = {}
     for repeats in repeat_counts:
-        for method_index, method in enumerate(METHODS):
-            first, last, added, refused, failed = [], [], [], 0, 0
-            for index, part in enumerate(parts):
-                random = np.random.default_rng([seed, index, repeats, method_index])
-                outcome = trim_part(part, table, repeats, method, random, ceiling)
-                if outcome is None:
-                    refused += 1
-                    first.append(np.inf)
-                    last.append(np.inf)
-                    added.append(0)
-                    continue
-                first.append(largest_dnl(part.held(*outcome[0], table)))
-                last.append(largest_dnl(part.held(*outcome[1], table)))
-                added.append(outcome[2])
-                failed += outcome[3]
-            results[repeats, method] = {"first": np.array(first), "last": np.array(last),
-                                        "added": np.array(added), "refused": refused, "failed": failed}
-            print(f"repeats: {repeats} readings a code, {method}, {len(parts)} parts done", file=sys.stderr, flush=True)
-    return np.array(best), results
+        first, last, asked, added, refused, failed = [], [], [], [], 0, 0
+        for index, part in enumerate(parts):
+            random = np.random.default_rng([seed, index, repeats])
+            outcome = trim_part(part, table, repeats, random, ceiling)
+            if outcome is None:
+                refused += 1
+                first.append(np.inf)
+                last.append(np.inf)
+                asked.append(False)
+                added.append(0)
+                continue
+            first.append(largest_dnl(part.held(*outcome[0], table)))
+            last.append(largest_dnl(part.held(*outcome[1], table)))
+            asked.append(outcome[2])
+            added.append(outcome[3])
+            failed += outcome[4]
+        results[repeats] = {"first": np.array(first), "last": np.array(last), "asked": np.array(asked),
+                            "added": np.array(added), "refused": refused, "failed": failed}
+        print(f"repeats: {repeats} readings a code, {len(parts)} parts done", file=sys.stderr, flush=True)
+    return best, results
 
 
 def main(argv=None):
@@ -140,6 +144,8 @@ def main(argv=None):
 
     table = trim.load_step_table(trim.STEP_TABLE)
     parts = draw_parts(args.parts, args.seed)
+    print(f"repeats: {len(parts)} parts, seed {args.seed}, {trim.READING_NOISE * 1e3:g} mV rms a reading",
+          file=sys.stderr, flush=True)
     best, results = study(parts, table, seed=args.seed)
 
     # Leave out parts that no ratio code brings within the limit
@@ -150,26 +156,27 @@ def main(argv=None):
     print(f"parts = {len(parts)}")
     print(f"parts_beyond_trim_range = {int(np.sum(~trimmable))}")
     print(f"best_code_largest_dnl = {np.max(best[trimmable]):.3f}")
+    print(f"reading_noise_mv = {trim.READING_NOISE * 1e3:g}")
     print(f"ceiling = {trim.READINGS_CEILING}")
     print()
-    print("| Readings a code | Method | Largest DNL, first answer | Largest DNL after reading again | 99th percentile DNL "
-          "| Parts read again | Readings added a part |")
+    print(f"| Readings a code | Read again | Readings a part | Largest DNL | {AIM_PERCENTILE:g}th percentile DNL "
+          "| Parts asked to read again | Readings added a part |")
     print("| --- | --- | --- | --- | --- | --- | --- |")
-    smallest = {}
-    for (repeats, method), result in results.items():
-        last = result["last"][trimmable]
-        largest = float(np.max(last))
-        if method not in smallest and largest <= DNL_LIMIT:
-            smallest[method] = repeats
-        again = np.mean(result["added"] > 0) * 100
-        print(f"| {repeats} | {method} | {np.max(result['first'][trimmable]):.3f} LSB | {largest:.3f} LSB "
-              f"| {np.percentile(last, 99):.3f} LSB | {again:.1f}% | {np.mean(result['added']):.1f} |")
+    for repeats, result in results.items():
+        asked = np.mean(result["asked"]) * 100
+        for again, dnl, added in (("no", result["first"], np.zeros(len(parts))), ("yes", result["last"], result["added"])):
+            dnl = dnl[trimmable]
+            print(f"| {repeats} | {again} | {len(PROCEDURE) * repeats + np.mean(added):.1f} | {np.max(dnl):.3f} LSB "
+                  f"| {np.percentile(dnl, AIM_PERCENTILE):.3f} LSB | {asked:.1f}% | {np.mean(added):.1f} |")
     print()
-    for method in METHODS:
-        found = smallest.get(method)
-        print(f"smallest_repeats_{method} = {found if found else 'none'}")
-        if found:
-            print(f"added_readings_{method} = {np.mean(results[found, method]['added']):.1f}")
+
+    # Hold the default flow's first answer against the aim
+    default = results[DEFAULT_REPEATS]["first"][trimmable]
+    within = np.mean(default <= DNL_LIMIT) * 100
+    print(f"default_flow_readings = {len(PROCEDURE) * DEFAULT_REPEATS}")
+    print(f"default_flow_within_limit_pct = {within:.2f}")
+    print(f"default_flow_percentile_dnl = {np.percentile(default, AIM_PERCENTILE):.3f}")
+    print(f"default_flow_aim = {'met' if within >= AIM_PERCENTILE else 'missed'}")
     print(f"refused = {sum(result['refused'] for result in results.values())}")
     print(f"failed_at_code0 = {sum(result['failed'] for result in results.values())}")
     return 0

@@ -26,10 +26,12 @@ MOVED_OFFSET = 8
 # Readings that each method infers the ratio from
 METHOD_KEYS = {"d64": NEEDED, "carry": ((0, 0), (127, 0), (128, 0))}
 CODE0_LIMIT_LSB = 1.0
-# Noise of one reading, the largest corner of the datasheet's estimate. It sizes a request only
-# while the readings show no spread of their own.
+# Noise of one reading, the largest corner of the datasheet's estimate. The spread of the readings is
+# floored here, because a tester that quantises can repeat a reading exactly.
 READING_NOISE = 0.33e-3
 MARGIN_SIGMA = 2.0
+# DNL that the chosen ratio code may leave beyond the best code, within MARGIN_SIGMA of the share
+DNL_EXCESS_LIMIT = 0.1
 READINGS_CEILING = 64
 REFUSED = 2
 FAILED = 1
@@ -192,6 +194,23 @@ def largest_dnl(held):
     return max(abs((high - low) / mean - 1) for low, high in zip(held, held[1:]))
 
 
+def recursion_dnl(share):
+    """largest_dnl(outputs(share)) from the bit weights, without the 256 outputs.
+
+    Bit k weighs share·(1 - share)^(7 - k), and the step into a code with j trailing zeros is the weight
+    of bit j less the weights below it, so only eight steps differ.
+    """
+    if not 0 < share < 1:
+        raise TrimError(f"C1/(C1+C2) = {share} is not between 0 and 1")
+    weights = [share * (1 - share) ** (7 - bit) for bit in range(8)]
+    mean = sum(weights) / 255
+    worst, below = 0.0, 0.0
+    for weight in weights:
+        worst = max(worst, abs((weight - below) / mean - 1))
+        below += weight
+    return worst
+
+
 # Offset trim from the code-0 readings
 
 def offset_step(means):
@@ -325,6 +344,35 @@ def ratio_boundaries(ratio_code, table, present_code=0):
     return found
 
 
+# DNL left beyond the best ratio code
+
+def dnl_excess(share, ratio_code, table, present_code=0):
+    """DNL that ratio_code leaves beyond the best ratio code, in LSB, for a part whose share is known at present_code."""
+    dnl = [recursion_dnl(trimmed_share(share, code, table, present_code)) for code in RATIO_CODES]
+    return dnl[ratio_code - RATIO_CODES[0]] - min(dnl)
+
+
+def half_shares(table, present_code=0):
+    """The present shares at which each ratio code trims C1/(C1+C2) to exactly one half."""
+    base = 1 + table[switch_code(present_code) - 8]
+    return [factor / (1 + factor) for factor in ((1 + table[code]) / base for code in RATIO_CODES)]
+
+
+def dnl_excess_bound(share, sigma, ratio_code, table, present_code=0):
+    """Largest dnl_excess over the shares within MARGIN_SIGMA sigma of share.
+
+    The major carry sets the DNL of every code near one half, so each code's DNL falls linearly to zero
+    where it trims to one half and rises beyond. The excess is therefore zero up to a boundary, grows
+    past it and levels off only where a neighbour trims to one half. Its largest value lies at an end of
+    the interval or at one of those shares, and the boundaries themselves are minima, so checking them
+    would find nothing.
+    """
+    low = max(share - MARGIN_SIGMA * sigma, 1e-9)
+    high = min(share + MARGIN_SIGMA * sigma, 1 - 1e-9)
+    points = [low, high] + [point for point in half_shares(table, present_code) if low < point < high]
+    return max(dnl_excess(point, ratio_code, table, present_code) for point in points)
+
+
 # Reading noise and the read-again request
 
 def pooled_noise(rows, means):
@@ -342,15 +390,16 @@ def share_sigma(gradient, counts, noise):
     return noise * math.sqrt(sum(slope**2 / counts[key] for key, slope in gradient.items()))
 
 
-def readings_to_settle(gradient, counts, noise, distance, ceiling=READINGS_CEILING):
-    """Readings to add at each key so that every key used holds the same count and the margin reaches MARGIN_SIGMA.
+def readings_to_settle(gradient, counts, noise, share, ratio_code, table, ceiling=READINGS_CEILING):
+    """Readings to add at each key so that every key used holds the same count, the fewest at which the
+    DNL excess bound at this share falls to DNL_EXCESS_LIMIT.
 
-    The count stops at the ceiling, so a part whose share sits on a boundary is never read without end.
+    The count stops at the ceiling, so a part that needs more is never read without end.
     """
     total = 2
     while total < ceiling:
         spread = math.sqrt(sum(slope**2 / max(counts[key], total) for key, slope in gradient.items()))
-        if distance >= MARGIN_SIGMA * noise * spread:
+        if dnl_excess_bound(share, noise * spread, ratio_code, table) <= DNL_EXCESS_LIMIT:
             break
         total += 1
     total = min(total, ceiling)
@@ -361,8 +410,8 @@ def readings_to_settle(gradient, counts, noise, distance, ceiling=READINGS_CEILI
 # Both trims
 
 def solve(rows, table, ceiling=READINGS_CEILING):
-    """Both trim codes, the residues they leave and the margin of the ratio code, from (code, offset code, volts)
-    rows taken at ratio code 0.
+    """Both trim codes, the residues they leave and the DNL that another ratio code could save, from
+    (code, offset code, volts) rows taken at ratio code 0.
 
     With code 127 read as well, the ratio comes from the major carry.
     """
@@ -381,17 +430,16 @@ def solve(rows, table, ceiling=READINGS_CEILING):
     untrimmed_held, trimmed_held = outputs(share), outputs(trimmed)
     offsets = offset_trim(rows, trimmed_held[0] - untrimmed_held[0])
 
-    # Weigh the share against the spread of the readings
+    # Floor the spread of the readings at the noise estimate
     noise, _ = pooled_noise(rows, means)
+    floored = READING_NOISE if math.isnan(noise) else max(noise, READING_NOISE)
     gradient = share_gradient(means, share, method)
-    sigma = share_sigma(gradient, counts, noise)
-    distance = min(abs(share - boundary) for boundary in ratio_boundaries(ratio, table).values())
-    margin = distance / sigma if sigma > 0 else (math.nan if math.isnan(sigma) else math.inf)
+    sigma = share_sigma(gradient, counts, math.nan if math.isnan(noise) else floored)
+    bound = math.nan if math.isnan(sigma) else dnl_excess_bound(share, sigma, ratio, table)
 
-    # Ask for more readings where the margin is short or a code has no spread
-    settled = margin >= MARGIN_SIGMA and min(counts[key] for key in gradient) >= 2
-    request = [] if settled else readings_to_settle(
-        gradient, counts, READING_NOISE if math.isnan(noise) else noise, distance, ceiling)
+    # Ask for more readings where another code could do better by the limit, or nothing was read twice
+    settled = bound <= DNL_EXCESS_LIMIT
+    request = [] if settled else readings_to_settle(gradient, counts, floored, share, ratio, table, ceiling)
 
     used = sum(count for key, count in counts.items() if key in NEEDED or key == CARRY or key[0] == 0)
     return {
@@ -406,7 +454,7 @@ def solve(rows, table, ceiling=READINGS_CEILING):
         "dnl_residue_lsb": largest_dnl(trimmed_held),
         "ratio_method": method,
         "share_sigma": sigma,
-        "ratio_margin_sigma": margin,
+        "dnl_excess_bound_lsb": bound,
         "more_readings": request,
     }
 
@@ -417,11 +465,14 @@ def main(argv=None):
         epilog=f"READINGS is a CSV file with the header {HEADER}, one reading a row in any order. "
                "It needs codes 0, 64 and 128 at offset code 0 and code 0 at one more offset code, "
                "and repeated readings are averaged. With code 127 at offset code 0 as well, the ratio "
-               "comes from the major carry. "
+               "comes from the major carry. The default flow is 40 readings: 8 each of codes 0, 64, 127 "
+               f"and 128 at offset code 0 and of code 0 at offset code {MOVED_OFFSET}. "
                f"The exit status is 0 for a trimmed part, {FAILED} when the code-0 residue is beyond "
                f"{CODE0_LIMIT_LSB:g} LSB, {REFUSED} when the readings or the step table are refused, and "
-               f"{READ_AGAIN} when the ratio code is less than {MARGIN_SIGMA:g} sigma from a boundary or a "
-               "code was read once. The more_readings lines then give the readings to add. "
+               f"{READ_AGAIN} when no code was read twice or when, somewhere within {MARGIN_SIGMA:g} sigma of "
+               f"the inferred C1/(C1+C2), another ratio code could leave more than {DNL_EXCESS_LIMIT:g} LSB less "
+               f"DNL. Sigma takes the spread of the repeats, but never less than {READING_NOISE * 1e3:g} mV a "
+               "reading. The more_readings lines then give the readings to add. "
                f"Status {REFUSED} wins over {FAILED}, and {FAILED} over {READ_AGAIN}.")
     parser.add_argument("readings", help="CSV file of tester readings")
     parser.add_argument("--steps", default=str(STEP_TABLE), help="ratio-trim step table (default: %(default)s)")
@@ -453,27 +504,25 @@ def main(argv=None):
               file=sys.stderr)
 
     # Report a ratio code kept at the ceiling
-    margin = result["ratio_margin_sigma"]
-    if not result["more_readings"] and not margin >= MARGIN_SIGMA:
+    bound = result["dnl_excess_bound_lsb"]
+    if not result["more_readings"] and not bound <= DNL_EXCESS_LIMIT:
         share, ratio = result["share_ratio"], result["ratio_code"]
         boundaries = ratio_boundaries(ratio, table)
         neighbour = min(boundaries, key=lambda code: abs(share - boundaries[code]))
-        dnl = {code: largest_dnl(outputs(trimmed_share(share, code, table))) for code in (ratio, neighbour)}
-        print(f"note: the readings reached the ceiling of {args.ceiling} a code, so ratio code {ratio} is kept "
-              f"{margin:.2f} sigma from ratio code {neighbour}, which would leave {dnl[neighbour]:.3f} LSB "
-              f"of DNL against {dnl[ratio]:.3f} LSB", file=sys.stderr)
+        print(f"note: the readings reached the ceiling of {args.ceiling} a code, so ratio code {ratio} is kept, "
+              f"although within {MARGIN_SIGMA:g} sigma another code could leave up to {bound:.3f} LSB less DNL, "
+              f"most likely ratio code {neighbour} across the nearest boundary", file=sys.stderr)
 
     if abs(result["code0_residue_lsb"]) > CODE0_LIMIT_LSB:
         print(f"error: the code-0 residue of {result['code0_residue_lsb']:+.3f} LSB is beyond "
               f"{CODE0_LIMIT_LSB:g} LSB, so the part fails", file=sys.stderr)
         return FAILED
     if result["more_readings"]:
-        if math.isnan(margin):
+        if math.isnan(bound):
             reason = "no code was read twice, so the readings show no spread"
-        elif margin >= MARGIN_SIGMA:
-            reason = "a code that the ratio needs was read once"
         else:
-            reason = f"ratio code {result['ratio_code']} is {margin:.2f} sigma from a boundary"
+            reason = (f"within {MARGIN_SIGMA:g} sigma another code could leave up to {bound:.3f} LSB less DNL "
+                      f"than ratio code {result['ratio_code']}")
         print(f"read again: {reason}. Add the readings that the more_readings lines give (code, offset code, "
               f"count), up to {args.ceiling} a code, and run the program on all of them", file=sys.stderr)
         return READ_AGAIN

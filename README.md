@@ -93,7 +93,7 @@ On the tester, the trim program turns the readings of a part into its two trim c
 python3 trim/trim.py readings.csv
 ```
 
-It exits with 3 and prints `more_readings` lines when its ratio code is not yet settled by the readings; the tester then reads those codes again and runs it once more. `python3 trim/repeats.py` runs the program on 1000 synthetic parts at each number of readings, and its table is the datasheet's.
+It exits with 3 and prints `more_readings` lines when its ratio code is not yet settled by the readings; the tester then reads those codes again and runs it once more. `python3 trim/repeats.py` runs the program on 4000 synthetic parts at each number of readings, and its table is the datasheet's.
 
 Other targets:
 

@@ -67,11 +67,13 @@ The sequencer launches BIT and RST on the falling CLK edge and TRK on the rising
 Each part needs one offset code and one ratio code, which the trim program finds from readings of VOUT taken with both trims at 0:
 
 1. Set OST and RAT to 0.
-2. Read VOUT at codes 0, 64, 127 and 128, each after a conversion of the same code, 8 times each (see Number of readings). Code 127 is optional, since codes 0, 64 and 128 are the specification's procedure, but without it the ratio code comes out biased (see below).
-3. Set OST to 8 and read code 0 as often again.
+2. Read VOUT at codes 0, 64, 127 and 128, each after a conversion of the same code, 8 times each. Code 127 is optional, since codes 0, 64 and 128 are the specification's procedure, but without it the ratio code comes out biased (see below).
+3. Set OST to 8 and read code 0 8 times.
 4. Write the readings to a CSV file with the header `code,offset_code,volts`, one reading a row, in any order.
 5. Run the trim program. If it exits with 3, take the further readings that its `more_readings` lines ask for, add them to the file and run it again.
 6. Write the two codes that it prints into the trim register.
+
+This default flow takes 40 readings a part (see Number of readings).
 
 ```
 python3 trim/trim.py readings.csv
@@ -90,8 +92,8 @@ code0_residue_lsb = 0.0166427
 dnl_untrimmed_lsb = 0.350899
 dnl_residue_lsb = 0.00384035
 ratio_method = carry
-share_sigma = 5.29124e-05
-ratio_margin_sigma = 2.3539
+share_sigma = 6.03875e-05
+dnl_excess_bound_lsb = 0
 ```
 
 The program averages the readings of each code and measures this part's own offset step from the code-0 means at the two offset codes, because the step moves by about 10% over the corners. It infers a = C1/(C1 + C2) from differences of the means, which cancels the offset and the references, and picks the ratio code from the step table of the extracted array (trim/ratio_steps.csv). It then prints the code-0 error and the DNL that it expects after the trim.
@@ -108,45 +110,43 @@ With code 127 read, the program solves D/D128 = (2a - 1 + (1 - a)^8)/a for a, wh
 | `code0_residue_lsb`, `dnl_residue_lsb` | code-0 error and largest DNL expected after the trim |
 | `dnl_untrimmed_lsb` | largest DNL at ratio code 0 |
 | `ratio_method` | `carry` where code 127 was read, `d64` otherwise |
-| `share_sigma` | standard deviation of `share_ratio` from the spread of the readings, `nan` when no code was read twice |
-| `ratio_margin_sigma` | distance from `share_ratio` to the nearest boundary with a neighbouring ratio code, in units of `share_sigma` |
+| `share_sigma` | standard deviation of `share_ratio`, from the spread of the readings but never from less than 0.33 mV a reading |
+| `dnl_excess_bound_lsb` | the most DNL that `ratio_code` can leave beyond the best code of any a within 2 `share_sigma` of `share_ratio` |
 | `more_readings` | one line `CODE,OFFSET_CODE,COUNT` for each code to read COUNT more times, printed only when a request is made |
 
 ### Reading again
 
-The program pools the spread of the readings over every code read into one noise figure, and finds `share_sigma` from it with each mean's own count. When `ratio_margin_sigma` is below 2, or a code that the method uses was read only once, the program asks for more readings of the three codes that the method uses (0, 64 and 128, or 0, 127 and 128). COUNT brings each of them to the same total, the smallest one at which the margin would reach 2 if the means and the spread stayed as they are. Before any spread is seen, the request assumes 0.33 mV rms. Readings that repeat exactly show no spread, and the program then takes the margin as met, so read VOUT with a resolution well below the noise of a conversion (0.1 mV or finer).
+The program pools the spread of the readings over every code read into one noise figure, never less than 0.33 mV a reading, and finds `share_sigma` from it with each mean's own count. The floor keeps a tester whose repeats quantise to identical values from claiming no spread, so read VOUT with a resolution of 0.1 mV or finer. For every a within 2 `share_sigma` of `share_ratio`, the program compares the DNL that its ratio code would leave with the DNL of the best code there. Where the largest difference, `dnl_excess_bound_lsb`, is above 0.1 LSB, or a code that the method uses was read only once, the program asks for more readings of the three codes that the method uses (0, 64 and 128, or 0, 127 and 128). COUNT brings each of them to the same total, the smallest one at which the bound would fall to 0.1 LSB if the means and the spread stayed as they are.
 
-A request never takes a code beyond 64 readings (`--ceiling` sets another limit). A part whose a lies on a boundary never reaches a margin of 2, but both codes then leave nearly the same DNL. Once every code that the method uses has reached the ceiling, the program keeps its best code and exits with 0, and a note on stderr gives the DNL that the neighbouring code would leave.
+Next to a boundary between two ratio codes both codes leave nearly the same DNL, so a part there is not asked again unless the bound says that the DNL itself is at stake. A request never takes a code beyond 64 readings (`--ceiling` sets another limit). Once every code that the method uses has reached the ceiling, the program keeps its best code and exits with 0, and a note on stderr gives the bound.
 
 | Exit | Meaning |
 | --- | --- |
-| 0 | the part is trimmed with a margin of 2 or more, or with its codes read up to the ceiling |
+| 0 | the part is trimmed with a bound of 0.1 LSB or less, or with its codes read up to the ceiling |
 | 1 | the offset lies beyond the trim range and leaves more than 1 LSB at code 0, and the end code is printed |
 | 2 | the readings or the step table were refused: a missing code or second offset code, a garbled or non-finite value, an empty file, or readings that give no ratio |
-| 3 | the margin is below 2 or a code was read once, so take the readings that the `more_readings` lines give and run the program again |
+| 3 | the bound is above 0.1 LSB or a code was read once, so take the readings that the `more_readings` lines give and run the program again |
 
 Where two apply, 2 wins over 1 and 1 over 3, because more readings cannot bring the offset back into the trim range.
 
 ### Number of readings
 
-The number of readings comes from `python3 trim/repeats.py` (1000 parts, seed 7), run on commit af13e42 outside CI: the trim program on synthetic parts from the recursion, not on the transistors. The parts have a ratio error of 0.3% rms, offsets of up to 8 mV either way, offset steps of 0.86 to 1.19 mV, a pedestal slope of -1.4e-3 to -1.8e-3 and a curvature of 0.9e-3 to 2.3e-3 per volt squared, and 0.33 mV rms of noise on every reading. Each part is read again for as long as the program asks. The DNL is the largest over the 256 codes of the part's own output at the codes chosen. The best ratio code of the worst part leaves 0.235 LSB.
+The number of readings comes from `python3 trim/repeats.py` (4000 parts, seed 7), run outside CI: the trim program on synthetic parts from the recursion, not on the transistors. The parts have a ratio error of 0.3% rms, offsets of up to 8 mV either way, offset steps of 0.86 to 1.19 mV, a pedestal slope of -1.4e-3 to -1.8e-3 and a curvature of 0.9e-3 to 2.3e-3 per volt squared, and 0.33 mV rms of noise on every reading, the noise estimate's largest figure. Every part is read in the default flow's five keys (codes 0, 64, 127 and 128, and code 0 at offset code 8). The DNL is the largest over the 256 codes of the part's own output at the codes chosen, and the best ratio code of the worst part leaves 0.235 LSB.
 
-| Readings a code | Method | Largest DNL, first answer | Largest DNL after reading again | 99th percentile DNL | Parts read again | Readings added a part |
+| Readings a code | Read again | Readings a part | Largest DNL | 99.9th percentile DNL | Parts asked to read again | Readings added a part |
 | --- | --- | --- | --- | --- | --- | --- |
-| 1 | d64 | 1.164 LSB | 0.422 LSB | 0.263 LSB | 100.0% | 187.7 |
-| 1 | carry | 0.412 LSB | 0.235 LSB | 0.089 LSB | 100.0% | 169.7 |
-| 4 | d64 | 0.789 LSB | 0.263 LSB | 0.234 LSB | 99.7% | 178.6 |
-| 4 | carry | 0.251 LSB | 0.235 LSB | 0.084 LSB | 99.6% | 161.1 |
-| 8 | d64 | 0.555 LSB | 0.313 LSB | 0.263 LSB | 99.3% | 166.6 |
-| 8 | carry | 0.235 LSB | 0.235 LSB | 0.085 LSB | 98.9% | 143.2 |
-| 16 | d64 | 0.402 LSB | 0.336 LSB | 0.263 LSB | 99.5% | 142.8 |
-| 16 | carry | 0.235 LSB | 0.235 LSB | 0.087 LSB | 92.6% | 104.3 |
-| 32 | d64 | 0.378 LSB | 0.291 LSB | 0.245 LSB | 99.4% | 95.3 |
-| 32 | carry | 0.235 LSB | 0.235 LSB | 0.089 LSB | 67.2% | 57.2 |
-| 64 | d64 | 0.341 LSB | 0.341 LSB | 0.259 LSB | 0.0% | 0.0 |
-| 64 | carry | 0.235 LSB | 0.235 LSB | 0.088 LSB | 0.0% | 0.0 |
+| 1 | no | 5.0 | 0.539 LSB | 0.380 LSB | 100.0% | 0.0 |
+| 1 | yes | 45.4 | 0.235 LSB | 0.178 LSB | 100.0% | 40.4 |
+| 4 | no | 20.0 | 0.260 LSB | 0.220 LSB | 92.7% | 0.0 |
+| 4 | yes | 49.7 | 0.235 LSB | 0.178 LSB | 92.7% | 29.7 |
+| 8 | no | 40.0 | 0.235 LSB | 0.195 LSB | 52.4% | 0.0 |
+| 8 | yes | 54.3 | 0.235 LSB | 0.178 LSB | 52.4% | 14.3 |
+| 16 | no | 80.0 | 0.235 LSB | 0.178 LSB | 16.2% | 0.0 |
+| 16 | yes | 82.6 | 0.235 LSB | 0.178 LSB | 16.2% | 2.6 |
+| 32 | no | 160.0 | 0.235 LSB | 0.178 LSB | 0.0% | 0.0 |
+| 32 | yes | 160.0 | 0.235 LSB | 0.178 LSB | 0.0% | 0.0 |
 
-Read each of codes 0, 64, 127 and 128, and code 0 at offset code 8, 8 times. That is the smallest count of the table at which the program's first answer held every part within 0.25 LSB (0.235 LSB, the floor that the best code of the worst part leaves); 4 readings left 0.251 LSB. At 8 readings the program still asks to read again for 98.9% of the parts, about 143 readings more a part, because its 2-sigma margin is stricter than the DNL needs: at 0.33 mV of noise, 8 readings leave an uncertainty of about 9e-5 in C1/(C1+C2), where half a ratio step is 1.25e-4, so most parts lie within 2 sigma of a boundary, where either code leaves nearly the same DNL. A tester that must bound its time may write the codes that the program prints with exit 3; those codes are the first answer of the table. Starting from one reading of each code and reading again as asked also holds 0.25 LSB, at about 175 readings a part. Without code 127 no number of readings holds 0.25 LSB, because the pedestal's bias remains. The model bench reads as this section says, 8 times and then as often as the program asks, with the noise that the noise deck estimates at each corner.
+At the default flow of 40 readings, the first answer held every one of the 4000 parts within 0.25 LSB (99.9th percentile 0.195 LSB, largest 0.235 LSB, the floor that the best code of the worst part leaves). The program asks 52.4% of the parts to read again, about 14 readings more a part on average, which brings the 99.9th percentile to 0.178 LSB. A tester that must bound its time may write the codes that the program prints with exit 3, because they are the first answer of the table. Without code 127 the pedestal's bias remains in the ratio code. The model bench reads as this section says, 8 times and then as often as the program asks, with the noise that the noise deck estimates at each corner.
 
 ## Model
 
