@@ -387,6 +387,113 @@ def settle_figures(grouped):
     return {"settle_error_lsb": worst / LSB, "cycle8_diff_mv": max(cycle8, key=abs) * 1e3}
 
 
+# Ratio-trim bits
+
+# Read each phase end this long before its early switch crosses mid-supply
+PHASE_END_LEAD = 1e-9
+
+
+def cycle_readings(table, names, vdd, starts, period):
+    """(reset, reference, switch code, OUT at the end of phase 2) of the cycle from each rising CLK edge in starts.
+
+    The reference is the level that C1 samples in phase 1 (VREFL in a reset cycle), and the switch code
+    is the ratio code t + 8, from the RAT inputs in two's complement."""
+    time, level = table["time"], vdd / 2
+    ends = crossings(time, table[names["p2e"]], level, "fall")
+    found = []
+    for start in starts:
+        when = f"the cycle from {start * 1e9:.1f} ns"
+
+        # identify the cycle in phase 1
+        sampling = start + period / 4
+        reset = value_at(time, table[names["pr"]], sampling) > level
+        high = value_at(time, table[names["p1h"]], sampling) > level
+        low = value_at(time, table[names["p1l"]], sampling) > level
+        if high == low:
+            raise MeasureError(f"{when} samples {'both references' if high else 'neither reference'}")
+        if reset and high:
+            raise MeasureError(f"{when} resets while C1 samples VREFH")
+        code = sum(int(value_at(time, table[name], start + period / 2) > level) << bit
+                   for bit, name in enumerate(names["rat"]))
+        ratio = code - 16 if code & 8 else code
+
+        # read the end of its phase 2
+        mine = [end for end in ends if start + period / 2 < end < start + 1.5 * period]
+        if len(mine) != 1:
+            raise MeasureError(f"{when} ends {len(mine)} phases 2, not one")
+        volts = value_at(time, table[names["out"]], mine[0] - PHASE_END_LEAD)
+        found.append((reset, VREFH if high else VREFL, ratio + 8, volts))
+    return found
+
+
+def share_fit(ends, references):
+    """(a, e, rms residual) of V[k] = a*reference[k] + (1 - a)*V[k-1] + e, fitted by least squares.
+
+    ends holds V[0] and then one phase end for each reference, and a is C1/(C1+C2). Two shares fit
+    exactly and leave no residual, so the residual is then None."""
+    ends, references = np.asarray(ends, dtype=float), np.asarray(references, dtype=float)
+    if len(references) < 2 or len(ends) != len(references) + 1:
+        raise MeasureError(f"{len(ends)} phase ends for {len(references)} shares; a fit needs two shares or more and one end more")
+    if not np.all(np.isfinite(ends)) or not np.all(np.isfinite(references)):
+        raise MeasureError("a phase end or reference is not finite")
+    if len(set(references.tolist())) < 2:
+        raise MeasureError("the shares sample only one reference")
+    towards = references - ends[:-1]
+    steps = ends[1:] - ends[:-1]
+    matrix = np.column_stack([towards, np.ones_like(towards)])
+    (share, offset), *_ = np.linalg.lstsq(matrix, steps, rcond=None)
+    if not 0 < share < 1:
+        raise MeasureError(f"C1/(C1+C2) = {share:.6g} is not between 0 and 1")
+    residual = steps - matrix @ np.array([share, offset])
+    spread = math.sqrt(float(residual @ residual) / (len(steps) - 2)) if len(steps) > 2 else None
+    return float(share), float(offset), spread
+
+
+def bit_shares(readings):
+    """[(switch code, a, e, rms residual)] of each reset cycle with the share cycles after it, in run order."""
+    groups = []
+    for reset, reference, code, volts in readings:
+        if reset:
+            groups.append((code, [volts], []))
+            continue
+        if not groups:
+            raise MeasureError("the first cycle read is not a reset cycle")
+        if code != groups[-1][0]:
+            raise MeasureError(f"the switch code moved from {groups[-1][0]:04b} to {code:04b} outside a reset cycle")
+        groups[-1][1].append(volts)
+        groups[-1][2].append(reference)
+    return [(code, *share_fit(ends, references)) for code, ends, references in groups]
+
+
+def c2_changes(shares, steps, base_code):
+    """[(switch code, measured change, table's change)] of C2 in parts of C1 at each reading, against base_code.
+
+    shares holds (switch code, a) in run order and steps C2/C1 - 1 at each switch code. The base is the
+    mean C2 of every reading at base_code, so that a repeated base reading shows its own spread."""
+    ratios = [(code, (1 - share) / share) for code, share in shares]
+    base = [ratio for code, ratio in ratios if code == base_code]
+    if not base:
+        raise MeasureError(f"switch code {base_code:04b} was not read")
+    missing = sorted(({code for code, _ in ratios} | {base_code}) - set(steps))
+    if missing:
+        raise MeasureError(f"the step table has no switch code {', '.join(f'{code:04b}' for code in missing)}")
+    mean = float(np.mean(base))
+    return [(code, ratio - mean, steps[code] - steps[base_code]) for code, ratio in ratios]
+
+
+def ratio_bit_figures(changes, base_code):
+    """ratio_bit_error_pct, the largest |measured - table| over the readings, and the spread of the base readings."""
+    if not changes:
+        raise MeasureError("no C2 change to judge")
+    if not all(math.isfinite(value) for _, measured, table in changes for value in (measured, table)):
+        raise MeasureError("a C2 change is not finite")
+    figures = {"ratio_bit_error_pct": max(abs(measured - table) for _, measured, table in changes) * 100}
+    base = [measured for code, measured, _ in changes if code == base_code]
+    if len(base) > 1:
+        figures["base_repeat_pct"] = (max(base) - min(base)) * 100
+    return figures
+
+
 # Command line for the benches' post scripts
 
 CONV_NAMES = {

@@ -577,3 +577,115 @@ def test_timing_command_line(tmp_path, capsys):
     assert "error:" in captured.err and "v(xth.enb)" in captured.err
     assert captured.out == ""
     assert measure.main(["timing", str(tmp_path / "absent"), "--vdd", "3.3", "--dvdd", "1.2"]) == 1
+
+
+# Ratio-trim bits
+
+def phase_ends(share, offset, references, start=0.9):
+    """Phase ends of an ideal charge share from start, one for each reference."""
+    ends = [start]
+    for reference in references:
+        ends.append(share * reference + (1 - share) * ends[-1] + offset)
+    return ends
+
+
+def test_share_fit_recovers_a_known_share_and_offset():
+    share, offset, spread = measure.share_fit(phase_ends(0.5017, -2.1e-3, [1.4, 0.4, 1.4]), [1.4, 0.4, 1.4])
+    assert share == pytest.approx(0.5017, abs=1e-12)
+    assert offset == pytest.approx(-2.1e-3, abs=1e-12)
+    assert spread == pytest.approx(0, abs=1e-12)
+
+
+def test_share_fit_of_two_shares_is_exact_and_has_no_residual():
+    share, offset, spread = measure.share_fit(phase_ends(0.4983, 1.5e-3, [1.4, 0.4]), [1.4, 0.4])
+    assert (share, offset) == pytest.approx((0.4983, 1.5e-3), abs=1e-12)
+    assert spread is None
+
+
+def test_share_fit_reports_the_residual_of_a_disturbed_end():
+    ends = phase_ends(0.5, 0.0, [1.4, 0.4, 1.4, 0.4])
+    ends[2] += 10e-6
+    assert measure.share_fit(ends, [1.4, 0.4, 1.4, 0.4])[2] > 1e-6
+
+
+@pytest.mark.parametrize("ends, references", [
+    ([0.9, 1.15], [1.4]),
+    ([0.9, 1.15, 0.775], [1.4, 0.4, 1.4]),
+    ([0.9, 1.15, 1.275], [1.4, 1.4]),
+])
+def test_share_fit_refuses_too_few_shares_or_one_reference(ends, references):
+    with pytest.raises(measure.MeasureError):
+        measure.share_fit(ends, references)
+
+
+@pytest.mark.parametrize("bad", [float("nan"), float("inf")])
+def test_share_fit_refuses_a_value_that_is_not_finite(bad):
+    ends = phase_ends(0.5, 0.0, [1.4, 0.4, 1.4])
+    ends[1] = bad
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.share_fit(ends, [1.4, 0.4, 1.4])
+
+
+def group(share, code, references=(1.4, 0.4, 1.4), offset=0.0):
+    """Readings of one reset cycle and its share cycles at one switch code."""
+    ends = phase_ends(share, offset, references)
+    return [(True, 0.4, code, ends[0])] + [(False, reference, code, end)
+                                            for reference, end in zip(references, ends[1:])]
+
+
+def test_bit_shares_fit_each_reset_cycle_in_run_order():
+    readings = group(0.5, 8) + group(0.502, 1, offset=-1e-3) + group(0.5, 8)
+    found = measure.bit_shares(readings)
+    assert [code for code, *_ in found] == [8, 1, 8]
+    assert [share for _, share, _, _ in found] == pytest.approx([0.5, 0.502, 0.5], abs=1e-12)
+    assert found[1][2] == pytest.approx(-1e-3, abs=1e-12)
+
+
+def test_bit_shares_refuse_a_code_that_moves_outside_a_reset_cycle():
+    readings = group(0.5, 8)
+    readings[2] = (False, readings[2][1], 1, readings[2][3])
+    with pytest.raises(measure.MeasureError, match="outside a reset cycle"):
+        measure.bit_shares(readings)
+
+
+def test_bit_shares_refuse_a_run_that_does_not_begin_with_a_reset():
+    with pytest.raises(measure.MeasureError, match="not a reset cycle"):
+        measure.bit_shares(group(0.5, 8)[1:])
+
+
+STEPS = {8: -0.000840, 1: -0.007781, 2: -0.006726, 4: -0.004792}
+
+
+def test_c2_changes_against_the_mean_base():
+    # C2/C1 is 1.001 and 0.999 at the two base readings and 0.994 at code 0001
+    shares = [(8, 1 / 2.001), (1, 1 / 1.994), (8, 1 / 1.999)]
+    changes = measure.c2_changes(shares, STEPS, 8)
+    assert [code for code, _, _ in changes] == [8, 1, 8]
+    assert [measured for _, measured, _ in changes] == pytest.approx([0.001, -0.006, -0.001], abs=1e-12)
+    assert [table for _, _, table in changes] == pytest.approx([0, -0.006941, 0], abs=1e-12)
+
+
+def test_c2_changes_refuse_a_code_missing_from_the_table():
+    with pytest.raises(measure.MeasureError, match="0011"):
+        measure.c2_changes([(8, 0.5), (3, 0.501)], STEPS, 8)
+    with pytest.raises(measure.MeasureError, match="1000"):
+        measure.c2_changes([(8, 0.5), (1, 0.501)], {1: -0.007781}, 8)
+
+
+def test_c2_changes_refuse_a_run_without_the_base_code():
+    with pytest.raises(measure.MeasureError, match="was not read"):
+        measure.c2_changes([(1, 0.501)], STEPS, 8)
+
+
+def test_ratio_bit_figures_of_known_changes():
+    changes = [(8, 0.0001, 0.0), (1, -0.0069, -0.006941), (2, -0.0060, -0.005886), (8, -0.0001, 0.0)]
+    figures = measure.ratio_bit_figures(changes, 8)
+    assert figures["ratio_bit_error_pct"] == pytest.approx(0.0114, abs=1e-9)
+    assert figures["base_repeat_pct"] == pytest.approx(0.02, abs=1e-9)
+
+
+def test_ratio_bit_figures_refuse_an_empty_or_broken_run():
+    with pytest.raises(measure.MeasureError):
+        measure.ratio_bit_figures([], 8)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.ratio_bit_figures([(8, 0.0, 0.0), (1, float("nan"), -0.006941)], 8)
