@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Inistep was reviewed before design work by reviewers who had no part in it, who worked by reading the specification and the plan alone, with no simulation. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. A review of the built cells, benches, model, trim program and faults, which also ran the trim program and the model on cases that the project had not used, added R1 to R6. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
+The plan of Inistep was reviewed before design work by reviewers who had no part in it, who worked by reading the specification and the plan alone, with no simulation. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. A review of the built cells, benches, model, trim program and faults, which also ran the trim program and the model on cases that the project had not used, added R1 to R6. A review of the landed design, which ran the model and the trim program again on cases that the project had not used and a part trimmed at 27 C at -40 and 85 C, added R7 to R12. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -95,7 +95,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - E5
      - The model's runs, agree, the offset samples, the settling runs and a model fault came to 24 to 30 minutes on 8 perfectly packed cores before extraction, DRC, LVS and the flow, and a machine may have only 2 cores.
      - Serious
-     - The plan counts the simulated core time of each run, the offset samples stay at typical, and the whole of .ci/run must stay within 160 CPU-minutes. .ci/run prints its CPU time at the end.
+     - The plan counts the simulated core time of each run, the offset samples stay at typical, and the whole of .ci/run must stay within its CPU budget (160 CPU-minutes then, 130 at R5 and 100 at R11, as printed on the project's machine). .ci/run prints its CPU time at the end.
      - The CPU time printed by CI, written in the README with the time of each bench. The CI run of c719ea0 took 115 CPU-minutes (18 min 21 s on 8 cores), after the settling benches moved their 5 MHz reference behind the fast conversions, which cut each of their runs from about 500 s to under 300 s.
    * - R1
      - The agreement row was partly circular: the agree bench took the reset level, the residues, part of q and the pedestal from the very conversion of code 170 that it then judged. Against fresh conversions on the extracted core, the model missed by -0.115 LSB at code 255 and -0.052 LSB at code 127, and overstated the step at the major carry by 0.034 LSB.
@@ -118,7 +118,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The datasheet states which parameters come from which deck, and so which figures of a mismatch sample mix draws; the docstring of the parameter fit says the same.
      - The datasheet's section on the model.
    * - R5
-     - CI took 166 CPU-minutes on a fresh clone, over the 160 allowed, almost all in whole-core transients.
+     - CI took 166 CPU-minutes on a fresh clone, over the 160 then allowed (the budget has since been 130 CPU-minutes), almost all in whole-core transients.
      - Serious
      - The trim and offset benches run one transient each through an ngspice session, pausing in the reset cycle to set a trim found from the readings so far (10 and 3 conversions instead of 15 and 4 in two transients each); the ratio switches are checked at ratio code -1 against code 0; every bench prints its CPU time and CI prints a table of them. No row, corner or sample was dropped.
      - The CPU time printed by CI: 102 CPU-minutes (100.5 user, 1.3 system) and 17 min 24 s on 8 cores in the CI run of af13e42 on a fresh clone with an empty HOME; the trim bench took 338 to 346 s a corner and the offset bench 109 to 115 s a sample.
@@ -127,3 +127,33 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - Minor
      - Each block deck is a plain ngspice deck, benches/model_network.sp, model_plate.sp, model_ota.sp, model_core.sp and model_hold.sp, with its constants on .param lines; the Python writes only the includes that carry measured values, runs the decks and fits the parameters.
      - tests/test_model.py checks that each deck includes exactly the files that the bench writes, that the decks write the columns that the bench reads, and that they carry cdac's wire loads, with a deck that lacks its models and one with a wrong wire load.
+   * - R7
+     - The ratio-switch check weighed C2 at ratio code -1 against code 0, switch codes 0111 and 1000, which no swap among RAT0, RAT1 and RAT2 changes. With RAT0 and RAT2 swapped in cdac the check missed by 0.000% while C2 was wrong by up to 0.30% at other codes, about 0.37 LSB of DNL, and no other run simulated cdac's RAT wiring.
+     - Serious
+     - The ratio-bit bench converts on the extracted core at switch codes 1000, 0001, 0010, 0100 and 1000 again, fits C1/(C1+C2) at each from a reset cycle and two shares, and holds every C2 change against 1000 to the step table within 0.05% of C1 (row ``ratio_bits``, the project's own). The trim bench keeps its step-table check at ratio code -1.
+     - ratio_bits at every corner in CI (@@R7CI). The planted fault cdac_rat0_rat2_swapped, which swaps the two ports on cdac's subcircuit line, misses the row (0.298% at tt in a run of the bench outside CI).
+   * - R8
+     - The offset trim's steps were uneven: 0.47 to 1.19 mV a code at tt and 0.24 to 1.14 mV at slow_cold in the model's 32-entry table. The trim sources were scaled by width from 0.54 um, where the narrow-width effect makes the smallest device about 15% stronger per unit, so the program's line through offset codes 0 and 8 missed by 0.67 mV at offset code -1. No transistor run set an offset code outside -2 to +3.
+     - Serious
+     - Every weight of the offset trim is built from fingers of one 0.54 by 4.6 um unit, and a sixth bit OST5 of weight -32 is added for the 10-bit version, tied to OST4 in cdac so that the 8-bit codes stay -16 to 15. The OTA's trim sources were redrawn. The model bench prints the largest step error over the 31 steps at every corner and sample (row ``offset_step_even``, the project's own, a quarter of a step at most), and the trim bench converts code 0 at offset codes -12 and +12 and prints how far the program's line misses there.
+     - model at every corner and sample and trim at every corner in CI (@@R8CI).
+   * - R9
+     - The trim bench passed the program one reading each of codes 0, 64 and 128, so it ran the D64 inference that the datasheet warns against (ratio code 1 at tt, where the model bench's carry inference gave 0), and the carry inference never met a transistor reading. agree's carry-step difference and trimmed error were printed but not held, so a broken plate deck or offset table would have passed.
+     - Serious
+     - The trim bench reads code 127 among its first readings, so the program runs the carry inference on the extracted core, and prints the D64 answer beside it. agree's ``carry_step_difference_lsb`` is held within 0.1 LSB and ``trimmed_error_lsb`` to 0.15 LSB by rows of the project's own.
+     - trim and agree at every corner in CI (@@R9CI).
+   * - R10
+     - The program asked for readings again until the share lay 2 sigma from a ratio-code boundary, but next to a boundary both codes leave nearly the same DNL. A tester following the datasheet was asked to read again for 99.7% of synthetic parts, 181 readings a part on average, although the first answer already held 0.160 LSB.
+     - Serious
+     - The program asks again only where, somewhere within 2 sigma of the inferred share, the chosen ratio code would leave more than 0.1 LSB more DNL than the best code there, and prints that bound (``dnl_excess_bound_lsb``). The noise is floored at the estimate, so that a quantising tester whose repeats read alike cannot claim zero spread. The default flow takes 40 readings, 8 each of codes 0, 64, 127 and 128 and of code 0 at offset code 8.
+     - tests/test_trim.py (the bound near a boundary, the floor under identical repeats, brute-force codes) and trim/repeats.py over 4000 synthetic parts with seed 7, run outside CI, whose table is in the datasheet: with the default flow every part was within 0.25 LSB, the largest at 0.235 LSB.
+   * - R11
+     - CI took 140.7 CPU-minutes on a slower machine against 130, every bench 30 to 55% above the README's table.
+     - Serious
+     - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s). No row, corner or sample was dropped, and CI is not gated on CPU time.
+     - The CPU time printed by CI (@@R11CI).
+   * - R12
+     - The datasheet had lost its Results and Curves sections, while the README sent the reader there for every corner and ``make plots`` drew curves that no document showed.
+     - Minor
+     - Both sections were restored from a CI run of the landed code, each figure naming its run and whether it comes from the model, the schematic or the extracted core.
+     - The datasheet's Results and Curves sections (@@R12CI).

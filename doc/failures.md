@@ -56,6 +56,8 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Ratio code one or two codes high from the pedestal's curvature.** The program inferred C1/(C1 + C2) from codes 0, 64 and 128, whose outputs at 0.4, 0.65 and 0.9 V see the hold pedestal's curvature unequally; at 1.5 to 2.3 mV/V2 that raised the inferred ratio by about 2e-4, one or two ratio codes, at tt and slow_cold. The program now also takes code 127 where it is read, and infers the ratio from the step across the major carry, where codes 127 and 128 lie 4 mV apart and the pedestal is flat. In the model bench at tt the code went from +1 to 0.
 
+**Asked to read again for nearly every part.** The program asked for more readings until the inferred share lay 2 sigma from a ratio-code boundary. Next to a boundary both codes leave nearly the same DNL, so the distance said little about the part's DNL, and over 300 synthetic parts with 0.31 mV rms of noise it asked again for 99.7% of them, 181 readings a part on average, while the first answer already held 0.160 LSB. The program now bounds, over the shares within 2 sigma of the inferred one, how much more DNL the chosen code leaves than the best code there, and asks again only where that bound exceeds 0.1 LSB. The noise is floored at the estimate (0.33 mV), because a tester that quantises to 0.1 mV can read identical repeats and would otherwise claim no spread.
+
 ## Drawn cells
 
 **Switch: gaps in the thick oxide and the p+ implant (TGO.b, TGO.e, pSD.b).** Each PCell draws its own ThickGateOx and pSD, which left gaps between the devices of a row and put the tap's active area too close to the oxide edge. One ThickGateOx rectangle now covers both rows and the substrate tap, and one pSD rectangle covers the PMOS row.
@@ -89,3 +91,9 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 **Settling bench counted a reset cycle during reset.** After the 5 MHz reference was moved behind the fast conversions, the fast clock had a second rising edge while RSTN was still low. The sequencer was already driving RST, so a reset phase appeared 100 ns before the first conversion, and the post script stopped with "the conversion from 205.5 ns has 2 phase ends". RSTN is now released before the first rising edge after the sequencer has taken its reset values (190 ns at 10 MHz, 140 ns at 20 MHz).
 
 **CI over its CPU budget.** At 166 CPU-minutes on a fresh clone, CI was over the 160 allowed, almost all in whole-core transients: the trim bench ran 15 conversions and the offset bench 4, each in two transients, because a trim code found from readings could only be set in a new run. Both now run one ngspice session through a pipe, pause the transient in the reset cycle of the conversion whose trim changes, read the outputs so far, and alter the trim sources there, where they move only the reset level (weighted by 1/256 at the output). The trim bench checks the ratio switches at ratio code -1, whose switch code 7 toggles every bit against code 0's 8, so the readings at code 0 serve both, and it converts 10 codes; the offset bench converts 3.
+
+**Ratio-switch check blind to swapped low bits.** The trim bench weighed C2 at ratio code -1 against code 0 only, switch codes 0111 and 1000, which read the same whatever the order of RAT0, RAT1 and RAT2 on cdac's subcircuit line. With RAT0 and RAT2 swapped the check missed by 0.000%, while C2 was wrong by up to 0.30% at other codes. The ratio-bit bench now weighs each bit alone on the extracted core.
+
+**Toggled-code check from code 128 alone missed by 0.1%.** To save conversions, the trim bench first inferred the share at ratio code -1 from code 128 there and code 0 at ratio code 0, and then from codes 0 and 128 both at -1. The C2 change missed the step table by +0.107% and then by -0.052% at tt, because the span from 0 to 128 carries the unequal injection of the VREFH and VREFL switches, which moves a little with the ratio code, as the code-128 spans of the earlier check did. The bench converts codes 0, 64 and 128 at ratio code -1 again, and the differences of the three cancel that injection.
+
+**CI over its CPU budget on a slower machine.** At 140.7 CPU-minutes on another machine, CI was over its 130, and every bench ran 30 to 55% above the README's table. Most of the time is in transients of the extracted core, in which the OTA's 96 extracted devices and each switch's 8 were mostly parallel fingers. layout/reduce.py now merges parallel fingers of one size into one device with their count as ng (37 devices in the OTA and 6 in the switch), which took the ratio-bit bench at tt from 58 s to 40 s of CPU.
