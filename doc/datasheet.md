@@ -131,7 +131,7 @@ Where two apply, 2 wins over 1 and 1 over 3, because more readings cannot bring 
 
 ### Number of readings
 
-The number of readings comes from `python3 trim/repeats.py` (4000 parts, seed 7), run outside CI: the trim program on synthetic parts from the recursion, not on the transistors. The parts have a ratio error of 0.3% rms, offsets of up to 8 mV either way, offset steps of 0.86 to 1.19 mV, a pedestal slope of -1.4e-3 to -1.8e-3 and a curvature of 0.9e-3 to 2.3e-3 per volt squared, and 0.33 mV rms of noise on every reading, the noise estimate's largest figure. Every part is read in the default flow's five keys (codes 0, 64, 127 and 128, and code 0 at offset code 8). The DNL is the largest over the 256 codes of the part's own output at the codes chosen, and the best ratio code of the worst part leaves 0.235 LSB.
+The number of readings comes from `python3 trim/repeats.py` (4000 parts, seed 7) at commit c575680, run outside CI in 67 s: the trim program on synthetic parts from the recursion, not on the transistors. The parts have a ratio error of 0.3% rms, offsets of up to 8 mV either way, offset steps of 0.86 to 1.19 mV, a pedestal slope of -1.4e-3 to -1.8e-3 and a curvature of 0.9e-3 to 2.3e-3 per volt squared, and 0.33 mV rms of noise on every reading, the noise estimate's largest figure. Every part is read in the default flow's five keys (codes 0, 64, 127 and 128, and code 0 at offset code 8). The DNL is the largest over the 256 codes of the part's own output at the codes chosen, and the best ratio code of the worst part leaves 0.235 LSB.
 
 | Readings a code | Read again | Readings a part | Largest DNL | 99.9th percentile DNL | Parts asked to read again | Readings added a part |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -172,6 +172,8 @@ and holds VOUT = V + p0 + p1·(V - VCM) + p2·(V - VCM)^2 after cycle 8. The res
 | reset level | V after the reset cycle | the core run |
 
 The core run converts code 213 in the model bench, and in the agreement bench it converts 213 last, after the codes that it judges. Under mismatch each deck draws its own devices from the sample's seed, so a sample's parameters are a mix of draws: a, b1 and b2 come from one draw of the array (its two AC decks draw it alike), b from another, the offset steps, A and vq from the OTA deck's draw, p1 and p2 from the hold deck's, and the offset at code 0, q, r, r8, p0 and the reset level from the core run's. The mismatch rows of the model therefore judge parts whose blocks come from different dies. The offset at code 0 and the share, which set most of a sample's untrimmed error, each come from one deck.
+
+The model's step at a major carry is larger than the core's. The agreement bench prints the difference across the carry from 127 to 128 as `carry_step_difference_lsb`, which a row of the project's own holds within 0.1 LSB (@@CARRY). A design review of commit 1118c36 found 0.041 to 0.046 LSB at the carry from 191 to 192 on the extracted core at tt and slow_cold, so expect the model to overstate the steps at the major carries by about 0.04 LSB.
 
 ## Noise
 
