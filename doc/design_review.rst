@@ -135,8 +135,8 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - R8
      - The offset trim's steps were uneven: 0.47 to 1.19 mV a code at tt and 0.24 to 1.14 mV at slow_cold in the model's 32-entry table. The trim sources were scaled by width from 0.54 um, where the narrow-width effect makes the smallest device about 15% stronger per unit, so the program's line through offset codes 0 and 8 missed by 0.67 mV at offset code -1. No transistor run set an offset code outside -2 to +3.
      - Serious
-     - Every weight of the offset trim is built from fingers of one 0.54 by 4.6 um unit, and a sixth bit OST5 of weight -32 is added for the 10-bit version, tied to OST4 in cdac so that the 8-bit codes stay -16 to 15. The OTA's trim sources were redrawn. The model bench prints the largest step error over the 31 steps at every corner and sample (row ``offset_step_even``, the project's own, a quarter of a step at most), and the trim bench converts code 0 at offset codes -12 and +12 and prints how far the program's line misses there.
-     - model at every corner and sample and trim at every corner in CI (@@R8CI).
+     - Every weight of the offset trim is built from repeated instances of one 0.54 by 4.6 um unit (no m=; the layout draws each unit as one finger), and a sixth bit OST5 of weight -32 is added for the 10-bit version, tied to OST4 in cdac so that the 8-bit codes stay -16 to 15. The OTA's trim sources were redrawn. The model bench prints the largest step error over the 31 steps at every corner and sample (row ``offset_step_even``, the project's own, a quarter of a step at most), and the trim bench converts code 0 at offset codes -12 and +12 and prints how far the program's line misses there.
+     - model at every corner and sample and trim at every corner in CI (@@R8CI). The row judges the nominal devices; with mismatch, the units' own spread leaves up to 0.36, 0.41 and 0.33 of a step in the 16 samples at tt, slow_cold and fast_hot (runs of the model bench outside CI on commit 66e19cd), which the trimmed INL and DNL rows at every sample include.
    * - R9
      - The trim bench passed the program one reading each of codes 0, 64 and 128, so it ran the D64 inference that the datasheet warns against (ratio code 1 at tt, where the model bench's carry inference gave 0), and the carry inference never met a transistor reading. agree's carry-step difference and trimmed error were printed but not held, so a broken plate deck or offset table would have passed.
      - Serious

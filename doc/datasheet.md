@@ -193,11 +193,13 @@ The OTA, the switch and the capacitor array are drawn by the scripts in layout/ 
 
 | Cell | Size | Area |
 | --- | --- | --- |
-| ota | 37.7 x 109.4 um | 4118 um2 |
+| ota | 39.0 x 149.8 um | 5847 um2 |
 | tgate | 6.4 x 9.3 um | 60 um2 |
 | caparray | 91.0 x 68.5 um | 6235 um2 |
 
-The core uses 20 switches, so the drawn cells take about 11,600 um2. The core will therefore exceed the 0.012 mm2 target once the rest of it is drawn, and the OTA's wiring channels are the first place to win area back.
+The core uses 20 switches, so the drawn cells take about 13,300 um2, already over the 0.012 mm2 target before the rest of the core is drawn. The OTA grew from 4118 um2 when its offset-trim sources were rebuilt from 72 instances of one 0.54 by 4.6 um unit (so that the steps are even) and given the sixth bit OST5 that the 10-bit version will use; the 8-bit core ties OST5 to OST4, so its offset codes stay -16 to 15. The trim rows and the OTA's wiring channels are the first places to win area back.
+
+The sizes come from the GDS that `make layout` draws on the commit that this datasheet describes.
 
 ![OTA](ota.png) ![Switch](tgate.png) ![Capacitor array](caparray.png)
 

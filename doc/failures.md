@@ -12,6 +12,8 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Offset trim off centre.** The untrimmed code-0 error was +5 mV, which used a third of the trim range on one side. Widening the fixed trim source from one unit to six moved it by only 2.6 mV, because a fixed unit adds current to one side of the first stage, so it is worth half a code, while a trim code moves a unit from one side to the other. The fixed source now has nine units. The offset bench then read an untrimmed code-0 error of -0.114 LSB at tt on the extracted core.
 
+**Offset trim steps uneven.** In the model's 32-entry offset table the steps between adjacent codes ran from 0.47 to 1.19 mV at tt and from 0.24 to 1.14 mV at slow_cold, and the bits weighed 1.19, 2.17, 4.15, 8.13 and 16.1 mV at tt. The trim sources were scaled by width from 0.54 um at 4 um length, and the narrow-width effect makes the narrowest device stronger per um: one 8.64 um wide device carries 14% less than sixteen 0.54 um ones at the same bias (one-thread operating point, tt, 4.6 um length). Every weight is now built from repeated instances of one 0.54 by 4.6 um unit (1, 2, 4, 8, 16 and 32 units, and 9 in the fixed source), with a sixth bit OST5 of weight -32 that cdac ties to OST4. The model bench's OTA deck then gave a largest step error of 0.0087, 0.0100 and 0.0078 of a step at tt, slow_cold and fast_hot (schematic OTA, runs of the model bench outside CI on commit 66e19cd).
+
 **Loop-gain bench printed nothing.** ngspice does not accept `$&(expression)`, and the operating-point vectors are gone once `ac` has run. Results are now computed with `let` and kept with `set` before they are printed.
 
 ## Switches and phases
