@@ -76,7 +76,7 @@ crossings: all $(VENV)/done
 	$(PYTHON) benches/crossings.py --jobs 4
 
 test: all $(VENV)/done
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 clean:
 	rm -rf build

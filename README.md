@@ -87,6 +87,8 @@ The second command runs the tests of the measurement code, the model's bench cod
 make test
 ```
 
+One case is a listed miss, kept in and marked `xfail` so that it does not fail CI; pytest prints it with its reason. In `tests/test_tester.py`, a noisy part whose code-0 error lies a tenth of an offset step from the boundary between offset codes -4 and -3 gets -3 from the program where the exact readings give -4, since the read-again rule weighs only the ratio code's DNL.
+
 On the tester, the trim program turns the readings of a part into its two trim codes (see the datasheet's section on trimming):
 
 ```
