@@ -1,5 +1,10 @@
 * Inistep whole-DAC bench circuit
 
+* KLU solves the whole DAC's matrix about a fifth faster than the default solver, and the held
+* output of one conversion at fast_hot came out within 1 uV of it. No deck that includes this
+* file runs .noise, which KLU breaks in this ngspice.
+.option klu
+
 * Supplies, ramped so that the operating point is the unpowered one
 VVDD vdd 0 pwl(0 0 20n {vdd})
 VDVDD dvdd 0 pwl(0 0 20n {dvdd})

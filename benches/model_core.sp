@@ -7,7 +7,8 @@ Inistep conversions with the clock held after the last one
 * Trim inputs, with the codes of each conversion
 .include trims.inc
 
-.tran 1n {release + 12n}
+* Steps of at most 10 ns where nothing moves; every edge still sets its own small steps
+.tran 1n {release + 12n} 0 10n
 
 .control
 set num_threads=1

@@ -39,6 +39,9 @@ XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 vrefh vrefl vcm ibias vout 0 vdd 0
 + pr prb p1e p1eb p1h p1hb p1l p1lb p2e p2eb p2 p2b trkl core_analog
 CLOAD vout 0 1p
 
+* KLU, as in the whole-DAC decks; this deck runs no .noise
+.option klu
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -98,4 +98,4 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Toggled-code check from code 128 alone missed by 0.1%.** To save conversions, the trim bench first inferred the share at ratio code -1 from code 128 there and code 0 at ratio code 0, and then from codes 0 and 128 both at -1. The C2 change missed the step table by +0.107% and then by -0.052% at tt, because the span from 0 to 128 carries the unequal injection of the VREFH and VREFL switches, which moves a little with the ratio code, as the code-128 spans of the earlier check did. The bench converts codes 0, 64 and 128 at ratio code -1 again, and the differences of the three cancel that injection.
 
-**CI over its CPU budget on a slower machine.** At 140.7 CPU-minutes on another machine, CI was over its 130, and every bench ran 30 to 55% above the README's table. Most of the time is in transients of the extracted core, in which the OTA's 96 extracted devices and each switch's 8 were mostly parallel fingers. layout/reduce.py now merges parallel fingers of one size into one device with their count as ng (37 devices in the OTA and 6 in the switch), which took the ratio-bit bench at tt from 58 s to 40 s of CPU.
+**CI over its CPU budget on a slower machine.** At 140.7 CPU-minutes on another machine, CI was over its 130, and every bench ran 30 to 55% above the README's table. Most of the time is in transients of the extracted core, in which the OTA's 96 extracted devices and each switch's 8 were mostly parallel fingers. layout/reduce.py now merges parallel fingers of one size into one device with their count as ng (37 devices in the OTA as then drawn, 42 since its trim sources are built from units, and 6 in the switch), which took the ratio-bit bench at tt from 58 s to 40 s of CPU on a machine that ran these benches about 1.75 times faster than the one that found the overrun. That left CI at about 111 CPU-minutes by estimate on the slower machine. Two solver settings of the whole-DAC transients cut further: KLU (`.option klu`) solves the matrix about a fifth faster, and a largest time step of 10 ns, instead of the 1 ns that the print step had set, lets ngspice take long steps where nothing moves while every edge still sets its own small steps. On the slower machine at tt, with the drawn cells extracted, the trim bench took 471 s of CPU, 442 s with KLU and 380 s with both, and its trimmed codes moved by 0.002 LSB at most; the settling bench took 281 s, 253 s and 202 s, and its error went from 0.0414 LSB to 0.0394 and 0.0327 LSB, where a run with a largest step of 0.5 ns gave 0.0329 LSB. A reltol of 2e-4 moved one conversion's output by 23 uV and was not used; itl4, maxord and bypass changed nothing, and the trapezoidal method failed on the core.
