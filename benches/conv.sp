@@ -25,8 +25,7 @@ set wr_vecnames
 save v(vout) v(clk) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 + v(xdut.p1e) v(xdut.p1h) v(xdut.p1l) v(xdut.pr) v(xdut.p2e) v(xdut.p2) v(xdut.trkl)
 + v(xdut.xnov.bitl) v(xdut.xnov.rstl) v(xdut.out) v(xdut.x) i(vvdd)
-* Steps of at most 10 ns where nothing moves; every edge still sets its own small steps
-tran 1n 4.72u 0 10n
+tran 1n 4.72u
 meas tran idd avg i(vvdd) from=1050n to=3750n
 let idd_ma = -idd * 1e3
 print idd_ma

@@ -15,9 +15,6 @@ import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
-# Largest time step of a core transient: where nothing moves the steps grow to this, and every
-# edge still sets its own small steps
-MAX_STEP = "10n"
 START = 150e-9
 # Inputs rise from zero with the supplies of dac_bench.inc, so that the operating point is the unpowered circuit
 RAMP = 20e-9
@@ -86,7 +83,7 @@ def transient_control(names, step, stop, data_file):
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(names),
-        f"tran {step} {stop} 0 {MAX_STEP}",
+        f"tran {step} {stop}",
         f"wrdata {data_file} " + " ".join(names),
         ".endc",
         ".end",
@@ -253,7 +250,7 @@ def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
         if settings(index) == current:
             continue
         pause = START + 9 * period * index + TRIM_CHANGE
-        session.run("delete all", f"stop when time > {pause * 1e9:.3f}n", "resume" if started else f"tran 1n {stop * 1e9:.3f}n 0 {MAX_STEP}")
+        session.run("delete all", f"stop when time > {pause * 1e9:.3f}n", "resume" if started else f"tran 1n {stop * 1e9:.3f}n")
         started = True
         session.run(f"wrdata part.dat {names}")
         readings = held_outputs(run / "part.dat", codes[:index], vdd, dvdd, period)
@@ -263,7 +260,7 @@ def convert(folder, name, codes, offset_code=0, ratio_code=0, period=PERIOD):
         session.run(*[f"alter {source} dc={vdd if level else 0}" for source, level in levels.items()])
 
     # Run to the end
-    session.run("delete all", "resume" if started else f"tran 1n {stop * 1e9:.3f}n 0 {MAX_STEP}", f"wrdata run.dat {names}")
+    session.run("delete all", "resume" if started else f"tran 1n {stop * 1e9:.3f}n", f"wrdata run.dat {names}")
     session.close()
     return held_outputs(run / "run.dat", codes, vdd, dvdd, period)
 

@@ -7,8 +7,7 @@ Inistep conversions with the clock held after the last one
 * Trim inputs, with the codes of each conversion
 .include trims.inc
 
-* Steps of at most 10 ns where nothing moves; every edge still sets its own small steps
-.tran 1n {release + 12n} 0 10n
+.tran 1n {release + 12n}
 
 .control
 set num_threads=1

@@ -27,8 +27,7 @@ VEVEN evens 0 pwl(0 0 375n 0 375.3n {dvdd} 825n {dvdd} 825.3n 0 1725n 0 1725.3n 
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
-* Steps of at most 10 ns where nothing moves; every edge still sets its own small steps
-tran 1n 7370n 0 10n
+tran 1n 7370n
 wrdata settle.dat v(xdut.out) v(xdut.pr) v(xdut.p1e) v(xdut.p2e) v(din0) v(din1) v(din2) v(din3) v(din4) v(din5) v(din6) v(din7)
 * CPU time of the analyses, for the CI log
 rusage time

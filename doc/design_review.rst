@@ -150,7 +150,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - R11
      - CI took 140.7 CPU-minutes on a slower machine against 130, every bench 30 to 55% above the README's table.
      - Serious
-     - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU and let the time step grow to 10 ns between edges: at tt on the slower machine the trim bench went from 471 s to 380 s of CPU and the settling bench from 281 s to 202 s, the trimmed codes moved by 0.002 LSB at most, and a settling run with a 0.5 ns largest step came within 0.0002 LSB of the 10 ns one. No row, corner or sample was dropped, and CI is not gated on CPU time.
+     - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU, which cut a core run by about a fifth more. A largest time step of 10 ns was tried and dropped: two offset samples stopped with 'Timestep too small' after a trim change, the model's fit of the cycle-8 tail failed at fast_hot, and the settling figures moved with the step (Design failures, section Benches). No row, corner or sample was dropped, and CI is not gated on CPU time. The budget of 100 CPU-minutes is not met (@@R11CPU) and stays in the pending list.
      - The CPU time printed by CI (@@R11CI).
    * - R12
      - The datasheet had lost its Results and Curves sections, while the README sent the reader there for every corner and ``make plots`` drew curves that no document showed.
