@@ -131,17 +131,17 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The ratio-switch check weighed C2 at ratio code -1 against code 0, switch codes 0111 and 1000, which no swap among RAT0, RAT1 and RAT2 changes. With RAT0 and RAT2 swapped in cdac the check missed by 0.000% while C2 was wrong by up to 0.30% at other codes, about 0.37 LSB of DNL, and no other run simulated cdac's RAT wiring.
      - Serious
      - The ratio-bit bench converts on the extracted core at switch codes 1000, 0001, 0010, 0100 and 1000 again, fits C1/(C1+C2) at each from a reset cycle and two shares, and holds every C2 change against 1000 to the step table within 0.05% of C1 (row ``ratio_bits``, the project's own). The trim bench keeps its step-table check at ratio code -1.
-     - ratio_bits at every corner in CI (@@R7CI). The planted fault cdac_rat0_rat2_swapped, which swaps the two ports on cdac's subcircuit line, misses the row (0.298% at tt in a run of the bench outside CI).
+     - ratio_bits at every corner in CI (0.0017%, 0.0095% and 0.0077% at tt, slow_cold and fast_hot in the CI run of e87da2f). The planted fault cdac_rat0_rat2_swapped, which swaps the two ports on cdac's subcircuit line, fails the row in the same run (0.297 to 0.305% over the corners).
    * - R8
      - The offset trim's steps were uneven: 0.47 to 1.19 mV a code at tt and 0.24 to 1.14 mV at slow_cold in the model's 32-entry table. The trim sources were scaled by width from 0.54 um, where the narrow-width effect makes the smallest device about 15% stronger per unit, so the program's line through offset codes 0 and 8 missed by 0.67 mV at offset code -1. No transistor run set an offset code outside -2 to +3.
      - Serious
      - Every weight of the offset trim is built from repeated instances of one 0.54 by 4.6 um unit (no m=; the layout draws each unit as one finger), and a sixth bit OST5 of weight -32 is added for the 10-bit version, tied to OST4 in cdac so that the 8-bit codes stay -16 to 15. The OTA's trim sources were redrawn. The model bench prints the largest step error over the 31 steps at every corner and sample (row ``offset_step_even``, the project's own, a quarter of a step at most), and the trim bench converts code 0 at offset codes -12 and +12 and prints how far the program's line misses there.
-     - model at every corner and sample and trim at every corner in CI (@@R8CI). The row judges the nominal devices; with mismatch, the units' own spread leaves up to 0.36, 0.41 and 0.33 of a step in the 16 samples at tt, slow_cold and fast_hot (runs of the model bench outside CI on commit 66e19cd), which the trimmed INL and DNL rows at every sample include.
+     - model at every corner and sample and trim at every corner in CI (in the CI run of e87da2f, a largest step error of 0.009, 0.010 and 0.008 of a step at tt, slow_cold and fast_hot, and code 0 at offset codes -12 and +12 within 0.015 mV of the program's line at every corner). The row judges the nominal devices; with mismatch, the units' own spread leaves up to 0.36 of a step over the 16 samples at tt in the same run, and 0.41 and 0.33 over 16 samples at slow_cold and fast_hot in runs of the model bench outside CI on commit 66e19cd, which the trimmed INL and DNL rows at every sample include.
    * - R9
      - The trim bench passed the program one reading each of codes 0, 64 and 128, so it ran the D64 inference that the datasheet warns against (ratio code 1 at tt, where the model bench's carry inference gave 0), and the carry inference never met a transistor reading. agree's carry-step difference and trimmed error were printed but not held, so a broken plate deck or offset table would have passed.
      - Serious
      - The trim bench reads code 127 among its first readings, so the program runs the carry inference on the extracted core, and prints the D64 answer beside it. agree's ``carry_step_difference_lsb`` is held within 0.1 LSB and ``trimmed_error_lsb`` to 0.15 LSB by rows of the project's own.
-     - trim and agree at every corner in CI (@@R9CI).
+     - trim and agree at every corner in CI. In the CI run of e87da2f the carry inference on the extracted core gave ratio codes 0, +1 and -1 at tt, slow_cold and fast_hot, as the model bench did, and the D64 answer printed beside it +1, +2 and 0; agree's carry-step difference was +0.016, +0.015 and +0.015 LSB and its trimmed error 0.027, 0.040 and 0.046 LSB.
    * - R10
      - The program asked for readings again until the share lay 2 sigma from a ratio-code boundary, but next to a boundary both codes leave nearly the same DNL. A tester following the datasheet was asked to read again for 99.7% of synthetic parts, 181 readings a part on average, although the first answer already held 0.160 LSB.
      - Serious
@@ -150,10 +150,10 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
    * - R11
      - CI took 140.7 CPU-minutes on a slower machine against 130, every bench 30 to 55% above the README's table.
      - Serious
-     - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU, which cut a core run by about a fifth more. A largest time step of 10 ns was tried and dropped: two offset samples stopped with 'Timestep too small' after a trim change, the model's fit of the cycle-8 tail failed at fast_hot, and the settling figures moved with the step (Design failures, section Benches). No row, corner or sample was dropped, and CI is not gated on CPU time. The budget of 100 CPU-minutes is not met (@@R11CPU) and stays in the pending list.
-     - The CPU time printed by CI (@@R11CI).
+     - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU, which cut a core transient by 6 to 18% more. A largest time step of 10 ns was tried and dropped: two offset samples stopped with 'Timestep too small' after a trim change, the model's fit of the cycle-8 tail failed at fast_hot, and the settling figures moved with the step (Design failures, section Benches). No row, corner or sample was dropped, and CI is not gated on CPU time. The budget of 100 CPU-minutes is not met and stays in the pending list.
+     - The CPU time printed by CI: 120.5 CPU-minutes (119.1 user, 1.4 system) and 22 min 41 s on 8 cores in the CI run of e87da2f on a fresh clone with an empty HOME, the worst complete run measured; the largest items were the model bench (1378 s, and 188 s more under the replica fault), trim (1359 s over three corners), offset (861 s), agree (843 s), settle20 (807 s) and settle (776 s).
    * - R12
      - The datasheet had lost its Results and Curves sections, while the README sent the reader there for every corner and ``make plots`` drew curves that no document showed.
      - Minor
      - Both sections were restored from a CI run of the landed code, each figure naming its run and whether it comes from the model, the schematic or the extracted core.
-     - The datasheet's Results and Curves sections (@@R12CI).
+     - The datasheet's Results and Curves sections, from the CI run of e87da2f.

@@ -19,27 +19,27 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-The figures below were made by the CI run of commit af13e42 (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
+The figures below were made by the CI run of commit e87da2f (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
 
 | Specification row | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| INL after both trims | 0.5 LSB or less | 0.152 LSB | slow_cold | model | model |
-| DNL after both trims | 0.5 LSB or less | 0.047 LSB | fast_hot | model | model |
-| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.142 LSB | tt, sample 10 | model | model |
-| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.078 LSB | tt, sample 9 | model | model |
-| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.130 LSB | tt, sample 7 | model | model |
-| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too) | 1 LSB or less | 0.097 LSB | fast_hot, code 255 | agree | extracted core |
-| Code-0 error after the offset trim | within 1 LSB | 0.134 LSB | slow_cold | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.206 LSB | tt, sample 7 | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.330 LSB | tt | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.482 LSB | tt | trim | extracted core |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.058 LSB | tt | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.307 LSB | slow_cold | settle20 | extracted core |
-| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.599 LSB | tt | conv | schematic |
-| Supply current from VDD, bias included | 0.7 mA or less | 0.426 mA | tt | conv | schematic |
-| OTA DC gain | 66 dB or more | 73.1 dB | fast_hot | ota | schematic |
-| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.8 degrees | fast_hot | ota | schematic |
-| OTA phase margin, drawn OTA | 60 degrees or more | 65.0 degrees | fast_hot | ota | extracted cell |
+| INL after both trims | 0.5 LSB or less | 0.123 LSB | slow_cold | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.049 LSB | tt | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.131 LSB | tt, sample 16 | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.096 LSB | tt, sample 16 | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.133 LSB | tt, sample 7 | model | model |
+| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too) | 1 LSB or less | 0.104 LSB | fast_hot, code 255 | agree | extracted core |
+| Code-0 error after the offset trim | within 1 LSB | 0.131 LSB | fast_hot | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.132 LSB | tt, sample 6 | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.278 LSB | tt | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.421 LSB | tt | trim | extracted core |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.039 LSB | tt | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.262 LSB | slow_cold | settle20 | extracted core |
+| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.636 LSB | tt | conv | schematic |
+| Supply current from VDD, bias included | 0.7 mA or less | 0.431 mA | tt | conv | schematic |
+| OTA DC gain | 66 dB or more | 72.9 dB | fast_hot | ota | schematic |
+| OTA phase margin at feedback factor 1 | 60 degrees or more | 69.9 degrees | fast_hot | ota | schematic |
+| OTA phase margin, drawn OTA | 60 degrees or more | 64.1 degrees | fast_hot | ota | extracted cell |
 | Settling of C1 through two switches | 0.5 LSB or less | 0 LSB as printed | all | tgate | extracted cell |
 | Array DNL after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.062 LSB | tt, sample 15 | caparray | extracted cell |
 | Sequencer testbench failures | 0 | 0 | | logic | RTL in Icarus |
@@ -48,30 +48,40 @@ The figures below were made by the CI run of commit af13e42 (`.ci/run` on a fres
 | Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | flow | routed netlist |
 | Sequencer routing violations | 0 | 0 | | flow | routed netlist |
 
-The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample, trimmed by the trim program from seeded tester readings with the noise deck's estimate (8 readings of each code, and more while the program asked). The agreement bench fits the model on a conversion of code 213 and judges five other codes and one trimmed conversion. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
+The project holds four rows of its own, beyond the specification (in `signoff/inistep.toml`), judged in the same run:
 
-The four planted faults were caught in the same run: the OTA's netlist with its compensation resistor 1 um long instead of 10 um (about 270 Ohm, the drawn OTA unchanged) fails the phase margin on the schematic, an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.03 LSB), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
+| Row of the project's own | Limit | Result | Worst at | Bench | View |
+| --- | --- | --- | --- | --- | --- |
+| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.016 LSB | tt | agree | extracted core |
+| Model minus core at the trimmed conversion | 0.15 LSB or less | 0.046 LSB | fast_hot | agree | extracted core |
+| C2's change with each ratio bit alone against the step table | 0.05% of C1 or less | 0.0095% | slow_cold | ratio_bits | extracted core |
+| Largest offset step less the mean step, nominal devices | 0.25 step or less | 0.010 step | slow_cold | model | extracted OTA |
 
-No row is open, and `signoff/pending` lists nothing.
+The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample, trimmed by the trim program from seeded tester readings with the noise deck's estimate (8 readings of each code, and more while the program asked). The agreement bench fits the model on a conversion of code 213 and judges five other codes and one trimmed conversion. The trim bench passes the program one exact reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference on the transistors, and prints the D64 answer beside it. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
+
+The five planted faults were caught in the same run: the OTA's netlist with its compensation resistor 1 um long instead of 10 um (about 270 Ohm, the drawn OTA unchanged) fails the phase margin on the schematic (48.1 degrees at fast_hot), an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.02 LSB), RAT0 and RAT2 swapped on cdac's subcircuit line fail the ratio-bit row at every corner (0.297 to 0.305%), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
+
+Every row is met. `signoff/pending` lists one aim of the project's own that is not: the CPU time of CI (below).
 
 ![Conversion at tt](doc/conversion.png)
 
 ### CPU time
 
-The whole `.ci/run` took 17 min 24 s on 8 cores and 102 CPU-minutes (100.5 user, 1.3 system), within the 130 allowed. A second CI run, of 38ac5b6, which only moves three pieces of bench code into one place each, printed the same figures in every row and took 18 min 11 s and 106 CPU-minutes (104.8 user, 1.2 system), with the trim bench at 387 to 393 s a corner: the CPU time of one deck varies by about 10% from run to run on this machine. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
+The whole `.ci/run` took 22 min 41 s on 8 cores and 120.5 CPU-minutes (119.1 user, 1.4 system), over the 100 allowed on this machine. This machine runs the same deck about 1.75 times slower than the one on which CI once took 102 CPU-minutes, and the CPU time of one deck varies by up to a quarter from run to run here: the trim bench at tt took 380 s in one run and 481 s in a CI run an hour later, on the same code (with the 10 ns step that was later dropped) and with identical figures. Three cuts were tried without dropping a row, corner or sample: merging the parallel fingers of the extracted OTA and switch (kept), the KLU solver (kept), and a largest time step of 10 ns (dropped, since it stopped two offset samples and the model's tail fit and moved the settling figures); the design failures give the figures. CI is not gated on CPU time. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
 | Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |
-| trim | 3 corners | 10 conversions in one transient | 338 to 346 s |
-| offset | 8 samples | 3 conversions in one transient | 109 to 115 s |
-| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and a short hold run | 56 to 71 s |
-| agree | 3 corners | 7 conversions with the clock held after the last | 244 to 254 s |
-| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 237 to 268 s |
-| conv (schematic) | 1 | 4.7 us, 5 conversions | 114 s |
-| flow | 1 | the stock flow | 280 s |
-| logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | Icarus, AC and short transients | under 5 s each |
+| trim | 3 corners | 13 conversions in one transient | 438 to 465 s |
+| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and a short hold run | 59 to 79 s |
+| offset | 8 samples | 3 conversions in one transient | 98 to 113 s |
+| agree | 3 corners | 7 conversions with the clock held after the last | 273 to 286 s |
+| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 254 to 277 s |
+| ratio_bits | 3 corners, and 3 more under the RAT swap | 1.6 us, a reset cycle and two shares at each of 5 switch codes | 63 to 68 s |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 226 s |
+| flow | 1 | the stock flow | 237 s |
+| logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | Icarus, AC and short transients | under 7 s each |
 
-A command bench's figure is its own CPU time with that of its simulations; a deck's is ngspice's analysis time. The simulations listed add up to 100.4 CPU-minutes. The trim and offset benches run one ngspice session each and set a trim found from the readings in the reset cycle of the same transient, where they used two transients and 15 and 4 conversions before.
+A command bench's figure is its own CPU time with that of its simulations; a deck's is ngspice's analysis time. The simulations listed add up to 118.3 CPU-minutes. The trim and offset benches run one ngspice session each and set a trim found from the readings in the reset cycle of the same transient.
 
 ## Running it
 
@@ -102,6 +112,7 @@ Other targets:
 | Target | What it does |
 | --- | --- |
 | `make layout` | draws the OTA, the switch and the array into `build/gds/` |
+| `make reduced` | extracts the drawn OTA and switch and merges their parallel fingers into one device of each size (`layout/reduce.py`), into `build/reduced/`, which the core's benches include |
 | `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on each drawn cell, and fails on a violation |
 | `make steps` | extracts the array, writes its ratio-trim step table to `build/steps/` and copies it to `trim/ratio_steps.csv` |
 | `make pictures` | draws `doc/ota.png`, `doc/tgate.png` and `doc/caparray.png` from the GDS |

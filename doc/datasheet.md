@@ -148,6 +148,91 @@ The number of readings comes from `python3 trim/repeats.py` (4000 parts, seed 7)
 
 At the default flow of 40 readings, the first answer held every one of the 4000 parts within 0.25 LSB (99.9th percentile 0.195 LSB, largest 0.235 LSB, the floor that the best code of the worst part leaves). The program asks 52.4% of the parts to read again, about 14 readings more a part on average, which brings the 99.9th percentile to 0.178 LSB. A tester that must bound its time may write the codes that the program prints with exit 3, because they are the first answer of the table. Without code 127 the pedestal's bias remains in the ratio code. The model bench reads as this section says, 8 times and then as often as the program asks, with the noise that the noise deck estimates at each corner.
 
+## Results
+
+Every figure below was made by the CI run of commit e87da2f (`.ci/run` on a fresh clone with an empty HOME), which signed off all five configurations with SIGNOFF PASS. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, DVDD 1.08 V, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, DVDD 1.32 V, best-case passives). The view says what was simulated:
+- schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads.
+- extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only, with the OTA's and the switch's parallel fingers merged), and the phase generator, the level shifters and the track-and-hold, which are not drawn yet, from their SPICE netlists. signoff's own tables call these runs schematic, because part of the core still is.
+- extracted cell: the drawn cell alone.
+- extracted OTA: the model bench's OTA deck on the extracted OTA, in unity feedback.
+- model: the real-number model with the parameters that the model bench measured on the extracted core at that corner or mismatch sample.
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | View |
+| --- | --- | --- | --- | --- | --- | --- |
+| INL after both trims | 0.5 LSB or less | 0.105 | 0.123 | 0.076 | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.049 | 0.010 | 0.047 | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.090 to 0.131 | | | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.006 to 0.096 | | | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.019 to 0.133 | | | model | model |
+| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too), both trims 0 | 1 LSB or less | 0.101 | 0.083 | 0.104 | agree | extracted core |
+| Code-0 error after the offset trim | within 1 LSB | -0.066 | +0.095 | +0.131 | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.132 to +0.103 | | | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.278 | -0.113 | -0.071 | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.421 | -0.154 | -0.295 | trim | extracted core |
+| Settling at the end of every phase at 10 MHz | 0.5 LSB or less | 0.039 | 0.020 | 0.025 | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.057 | 0.262 | 0.126 | settle20 | extracted core |
+| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.636 | | | conv | schematic |
+| Supply current from VDD | 0.7 mA or less | 0.431 mA | | | conv | schematic |
+| OTA DC gain | 66 dB or more | 73.9 dB | 74.9 dB | 72.9 dB | ota | schematic |
+| OTA phase margin at feedback factor 1 | 60 degrees or more | 78.6 | 87.2 | 69.9 | ota | schematic |
+| OTA phase margin, drawn OTA | 60 degrees or more | 72.3 | 80.2 | 64.1 | ota | extracted cell |
+| Settling of C1 through two switches | 0.5 LSB or less | 0 | 0 | 0 | tgate | extracted cell |
+| Array DNL after the ratio trim, 16 mismatch samples | 0.5 LSB or less | 0.0001 to 0.062 | | | caparray | extracted cell |
+| Sequencer testbench failures | 0 | 0 | | | logic | RTL in Icarus |
+| Sequencer outputs unknown after reset | 0 | 0 | | | logic | RTL in Icarus |
+| Sequencer setup slack, slow and fast corners, 5% derate | 0 ns or more | 29.68 ns | | | flow | routed netlist |
+| Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | | flow | routed netlist |
+| Sequencer routing violations | 0 | 0 | | | flow | routed netlist |
+
+Figures are in LSB unless a unit is given. The settling of C1 through two switches prints as 0 because 40 ns is about 26 time constants (1.36, 1.53 and 1.20 ns). The sequencer rows are judged once, since the flow times both Liberty corners itself and the RTL bench has no process corner.
+
+Four rows are the project's own, beyond the specification, and the same run judged them:
+
+| Row | Limit | tt | slow_cold | fast_hot | Bench | View |
+| --- | --- | --- | --- | --- | --- | --- |
+| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.016 | +0.015 | +0.015 | agree | extracted core |
+| Model minus core at the trimmed conversion (code 170 at offset code +8 and ratio code +5) | 0.15 LSB or less | 0.027 | 0.040 | 0.046 | agree | extracted core |
+| Largest miss of C2's change against the step table, each ratio bit alone | 0.05% or less | 0.0017% | 0.0095% | 0.0077% | ratio_bits | extracted core |
+| Largest offset step less the mean step, over the 31 steps, nominal devices | 0.25 step or less | 0.009 | 0.010 | 0.008 | model | extracted OTA |
+
+The same run printed these figures, which no row judges:
+
+| Figure | tt | slow_cold | fast_hot | Bench | View |
+| --- | --- | --- | --- | --- | --- |
+| Code-0 error before the offset trim | -0.065 LSB | -0.186 LSB | +0.131 LSB | trim | extracted core |
+| Output change per offset code | 1.157 mV | 1.094 mV | 1.223 mV | trim | extracted core |
+| Offset code and ratio code picked by the trim program (carry inference) | 0, 0 | +1, +1 | 0, -1 | trim | extracted core |
+| Ratio code of the D64 inference, printed beside | +1 | +2 | 0 | trim | extracted core |
+| C1/(C1+C2) inferred from the carry, and from D64 | 0.500067, 0.500218 | 0.500230, 0.500438 | 0.499869, 0.499973 | trim | extracted core |
+| Code 0 at offset codes -12 and +12 against the program's line | -0.015, +0.013 mV | -0.001, -0.002 mV | +0.005, +0.004 mV | trim | extracted core |
+| C2's change at ratio code -1 less the step table's | +0.005% | -0.001% | +0.000% | trim | extracted core |
+| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | -0.030 mV | +0.072 mV | +0.081 mV | settle | extracted core |
+| C1/(C1+C2) at ratio code 0 | 0.49999 | 0.50016 | 0.49978 | model | extracted array |
+| OTA input offset at offset code 0, and its mean step per code | -4.23, 1.027 mV | -4.06, 0.979 mV | -4.42, 1.070 mV | model | extracted OTA |
+| Smallest and largest offset step | 1.018, 1.029 mV | 0.970, 0.982 mV | 1.062, 1.073 mV | model | extracted OTA |
+| Net injection step q a cycle | +0.381 mV | +0.268 mV | +0.586 mV | model | extracted core |
+| Hold pedestal p0, its slope p1 and its curvature p2 | 1.47 mV, -0.13%, 1.3 mV/V2 | 1.30 mV, -0.07%, 1.9 mV/V2 | 1.98 mV, -0.17%, 0.8 mV/V2 | model | extracted core |
+| Noise of one tester reading, estimated | 303 uV rms | 276 uV rms | 327 uV rms | model | extracted OTA |
+| Model minus core at codes 85, 170, 127, 128 and 255 | -0.059, -0.020, -0.047, -0.032, -0.101 | -0.025, +0.003, -0.013, +0.002, -0.083 | -0.059, -0.020, -0.047, -0.032, -0.104 | agree | extracted core |
+
+The trim bench hands the program one exact transistor reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference that the datasheet gives the tester. Its ratio codes (0, +1 and -1) equal those that the model bench picks from noisy tester readings at the same corners; the D64 inference, printed beside, lands one code higher at every corner, which is why the tester reads code 127. The program's offset line through offset codes 0 and 8 holds at both ends of the range: code 0 at offset codes -12 and +12 lies within 0.015 mV of it (0.004 LSB), since every offset weight is built from one unit device.
+
+With mismatch, the units' own spread makes the offset steps uneven: over the 16 samples of the model bench the largest step error was 0.056 to 0.362 of a step (steps from 0.65 to 1.37 mV), against at most 0.010 with nominal devices. The trimmed INL and DNL rows of those samples include it. Over the 8 samples of the offset bench, the code-0 error before the offset trim ran from -0.82 to +0.40 LSB and the program picked offset codes -1 to +3.
+
+The settling benches read OUT at the very edge that ends each phase, so their figures move with the simulator's largest time step, which CI leaves at the 1 ns print step: a run of the settle20 deck at slow_cold on the same code with a 0.5 ns largest step, outside CI, read 0.294 LSB against the 0.262 LSB above. Both lie far inside the row's 1 LSB.
+
+## Curves
+
+![INL and DNL after both trims at each corner, model](linearity.png)
+
+![DNL before the ratio trim in 16 mismatch samples, model](dnl_untrimmed.png)
+
+![Settling at the end of every phase at 10 MHz, extracted core](settling.png)
+
+![OTA loop gain at each corner, schematic](ota_loop.png)
+
+The curves are drawn by `make plots` (benches/datasheet_plots.py) from the run folders of the CI run of e87da2f. The conversion at the top is from the same run's conv bench (schematic).
+
 ## Model
 
 model/inistep_model.sv is a real-number SystemVerilog model of the core behind the sequencer's RTL. In phase 2 of each bit cycle it computes
@@ -173,7 +258,7 @@ and holds VOUT = V + p0 + p1·(V - VCM) + p2·(V - VCM)^2 after cycle 8. The res
 
 The core run converts code 213 in the model bench, and in the agreement bench it converts 213 last, after the codes that it judges. Under mismatch each deck draws its own devices from the sample's seed, so a sample's parameters are a mix of draws: a, b1 and b2 come from one draw of the array (its two AC decks draw it alike), b from another, the offset steps, A and vq from the OTA deck's draw, p1 and p2 from the hold deck's, and the offset at code 0, q, r, r8, p0 and the reset level from the core run's. The mismatch rows of the model therefore judge parts whose blocks come from different dies. The offset at code 0 and the share, which set most of a sample's untrimmed error, each come from one deck.
 
-The model's step at a major carry is larger than the core's. The agreement bench prints the difference across the carry from 127 to 128 as `carry_step_difference_lsb`, which a row of the project's own holds within 0.1 LSB (@@CARRY). A design review of commit 1118c36 found 0.041 to 0.046 LSB at the carry from 191 to 192 on the extracted core at tt and slow_cold, so expect the model to overstate the steps at the major carries by about 0.04 LSB.
+The model's step at a major carry is larger than the core's. The agreement bench prints the difference across the carry from 127 to 128 as `carry_step_difference_lsb`, which a row of the project's own holds within 0.1 LSB (+0.016, +0.015 and +0.015 LSB at tt, slow_cold and fast_hot in the CI run of e87da2f). A design review of commit 1118c36 found 0.041 to 0.046 LSB at the carry from 191 to 192 on the extracted core at tt and slow_cold, so expect the model to overstate the steps at the major carries by about 0.04 LSB.
 
 ## Noise
 
@@ -181,11 +266,11 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 | Corner | OTA output noise in the share phase | Estimated output noise of a conversion |
 | --- | --- | --- |
-| tt | 262 uV rms | 312 uV rms (0.080 LSB) |
-| slow_cold | 243 uV rms | 288 uV rms (0.074 LSB) |
-| fast_hot | 279 uV rms | 332 uV rms (0.085 LSB) |
+| tt | 267 uV rms | 317 uV rms (0.081 LSB) |
+| slow_cold | 247 uV rms | 293 uV rms (0.075 LSB) |
+| fast_hot | 284 uV rms | 337 uV rms (0.086 LSB) |
 
-These figures come from `make noise` (schematic) on the noise deck of commit c719ea0, outside CI, and no row judges them. The model bench runs the same estimate on the extracted OTA at each corner and mismatch sample in CI, and takes it as the noise of each tester reading: 293, 266 and 316 uV rms at tt, slow_cold and fast_hot in the CI run of af13e42.
+These figures come from `make noise` (schematic) on commit e87da2f, outside CI, and no row judges them. The model bench runs the same estimate on the extracted OTA at each corner and mismatch sample in CI, and takes it as the noise of each tester reading: 303, 276 and 327 uV rms at tt, slow_cold and fast_hot in the CI run of e87da2f.
 
 ## Implementation
 
@@ -203,4 +288,4 @@ The sizes come from the GDS that `make layout` draws on the commit that this dat
 
 ![OTA](ota.png) ![Switch](tgate.png) ![Capacitor array](caparray.png)
 
-In the CI run of af13e42, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.
+In the CI run of e87da2f, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair, as counted in the CI run of af13e42 on the same RTL and flow settings), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.
