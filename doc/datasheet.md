@@ -215,7 +215,7 @@ The same run printed these figures, which no row judges:
 | Noise of one tester reading, estimated | 303 uV rms | 276 uV rms | 327 uV rms | model | extracted OTA |
 | Model minus core at codes 85, 170, 127, 128 and 255 | -0.059, -0.020, -0.047, -0.032, -0.101 | -0.025, +0.003, -0.013, +0.002, -0.083 | -0.059, -0.020, -0.047, -0.032, -0.104 | agree | extracted core |
 
-The trim bench hands the program one exact transistor reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference that the datasheet gives the tester. Its ratio codes (0, +1 and -1) equal those that the model bench picks from noisy tester readings at the same corners; the D64 inference, printed beside, lands one code higher at every corner, which is why the tester reads code 127. The program's offset line through offset codes 0 and 8 holds at both ends of the range: code 0 at offset codes -12 and +12 lies within 0.015 mV of it (0.004 LSB), since every offset weight is built from one unit device.
+The trim bench hands the program one exact transistor reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference that the section on trimming gives the tester. Its ratio codes (0, +1 and -1) equal those that the model bench picks from noisy tester readings at the same corners; the D64 inference, printed beside, lands one code higher at every corner, which is why the tester reads code 127. The program's offset line through offset codes 0 and 8 holds at both ends of the range: code 0 at offset codes -12 and +12 lies within 0.015 mV of it (0.004 LSB), since every offset weight is built from one unit device.
 
 With mismatch, the units' own spread makes the offset steps uneven: over the 16 samples of the model bench the largest step error was 0.056 to 0.362 of a step (steps from 0.65 to 1.37 mV), against at most 0.010 with nominal devices. The trimmed INL and DNL rows of those samples include it. Over the 8 samples of the offset bench, the code-0 error before the offset trim ran from -0.82 to +0.40 LSB and the program picked offset codes -1 to +3.
 
