@@ -44,12 +44,15 @@ def device(words, number):
 def reduce(lines):
     """The netlist with parallel fingers merged into one multi-finger device each, and shorted dummies dropped.
 
-    Fingers merge where model, gate, bulk, the pair of channel nets, length and finger width agree. Junction
+    Fingers merge where subcircuit, model, gate, bulk, the pair of channel nets, length and finger width agree. Junction
     areas and perimeters are summed on each net, so a finger drawn with its source and drain exchanged adds
     its drain junction to the source net of the merged device. Every other line is kept as it is."""
-    kept, groups, dropped = [], {}, 0
+    kept, groups, dropped, subcircuit = [], {}, 0, None
     for number, line in enumerate(lines, 1):
         words = line.split()
+        # Net names are local to a subcircuit, so fingers never merge across two of them
+        if words and words[0].lower() == ".subckt":
+            subcircuit = number
         if not (words and words[0][0] in "Xx" and len(words) > 5 and words[5] in MOS_MODELS):
             kept.append(line)
             continue
@@ -61,7 +64,7 @@ def reduce(lines):
         width = value(parameters["w"], "w")
         if fingers < 1 or width <= 0:
             raise ReduceError(f"line {number}: w={parameters['w']} with ng={fingers} is no device")
-        key = (model, gate, bulk, frozenset((drain, source)), value(parameters["l"], "l"),
+        key = (subcircuit, model, gate, bulk, frozenset((drain, source)), value(parameters["l"], "l"),
                round(width / fingers * 1e12), parameters.get("pre_layout"))
         if key not in groups:
             groups[key] = {"drain": drain, "source": source, "width": 0.0, "fingers": 0,
@@ -76,7 +79,7 @@ def reduce(lines):
 
     # Write one line for each merged device, where its first finger stood
     for index, (key, group) in enumerate(groups.items(), 1):
-        model, gate, bulk, _, _, _, layout_flag = key
+        _, model, gate, bulk, _, _, _, layout_flag = key
         drain, source = group["drain"], group["source"]
         share = 2 if drain == source else 1
         junctions = [group["area"][drain] / share, group["area"][source] / share,

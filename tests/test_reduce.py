@@ -69,6 +69,14 @@ def test_netlist_without_subcircuit_is_refused(tmp_path):
     assert done.returncode == 1 and "no .subckt line" in done.stderr
 
 
+def test_fingers_of_two_subcircuits_stay_apart():
+    lines = [".subckt one a g s b", "X0 a g s b sg13_hv_nmos w=1u l=1u", ".ends one",
+             ".subckt two a g s b", "X0 a g s b sg13_hv_nmos w=1u l=1u", ".ends two"]
+    reduced, devices, _ = reduce.reduce(lines)
+    assert devices == 2
+    assert [line.split()[0] for line in reduced] == [".subckt", "XM1", ".ends", ".subckt", "XM2", ".ends"]
+
+
 def test_unreadable_number_is_refused():
     with pytest.raises(reduce.ReduceError, match="w=wide is not a number"):
         reduce.reduce(["X0 a g s b sg13_hv_nmos w=wide l=1u"])
