@@ -67,7 +67,7 @@ Every row is met. `signoff/pending` lists one aim of the project's own that is n
 
 ### CPU time
 
-The whole `.ci/run` took 22 min 41 s on 8 cores and 120.5 CPU-minutes (119.1 user, 1.4 system), over the 100 allowed on this machine. This machine runs the same deck about 1.75 times slower than the one on which CI once took 102 CPU-minutes, and the CPU time of one deck varies by up to a quarter from run to run here: the trim bench at tt took 380 s in one run and 481 s in a CI run an hour later, on the same code (with the 10 ns step that was later dropped) and with identical figures. Three cuts were tried without dropping a row, corner or sample: merging the parallel fingers of the extracted OTA and switch (kept), the KLU solver (kept), and a largest time step of 10 ns (dropped, since it stopped two offset samples and the model's tail fit and moved the settling figures); the design failures give the figures. CI is not gated on CPU time. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
+The whole `.ci/run` took 22 min 41 s on 8 cores and 120.5 CPU-minutes (119.1 user, 1.4 system), over the 100 allowed on this machine. A second CI run, of 3ddf95a, which only keeps the finger merging within one subcircuit and left the reduced netlists byte for byte the same, printed the same figures in every row and took 23 min 13 s and 121.9 CPU-minutes (120.5 user, 1.4 system), the worst run measured. This machine runs the same deck about 1.75 times slower than the one on which CI once took 102 CPU-minutes, and the CPU time of one deck varies by up to a quarter from run to run here: the trim bench at tt took 380 s in one run and 481 s in a CI run an hour later, on the same code (with the 10 ns step that was later dropped) and with identical figures. Three cuts were tried without dropping a row, corner or sample: merging the parallel fingers of the extracted OTA and switch (kept), the KLU solver (kept), and a largest time step of 10 ns (dropped, since it stopped two offset samples and the model's tail fit and moved the settling figures); the design failures give the figures. CI is not gated on CPU time. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
 | Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |

@@ -98,4 +98,4 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Toggled-code check from code 128 alone missed by 0.1%.** To save conversions, the trim bench first inferred the share at ratio code -1 from code 128 there and code 0 at ratio code 0, and then from codes 0 and 128 both at -1. The C2 change missed the step table by +0.107% and then by -0.052% at tt, because the span from 0 to 128 carries the unequal injection of the VREFH and VREFL switches, which moves a little with the ratio code, as the code-128 spans of the earlier check did. The bench converts codes 0, 64 and 128 at ratio code -1 again, and the differences of the three cancel that injection.
 
-**CI over its CPU budget on a slower machine.** At 140.7 CPU-minutes on another machine, CI was over its 130, and every bench ran 30 to 55% above the README's table. Most of the time is in transients of the extracted core, where ngspice spends about 85% of its time evaluating the PSP devices. Three cuts were tried, none of which drops a row, corner or sample. First, layout/reduce.py merges parallel fingers of one size into one device with their count as ng (37 devices in the OTA as then drawn, 42 since its trim sources are built from units, and 6 in the switch), which took the ratio-bit bench at tt from 58 s to 40 s of CPU on a machine that ran these benches about 1.75 times faster than the one that found the overrun; kept. Second, KLU (`.option klu`) cut the CPU time of a whole-DAC transient by 6 to 18%: on the slower machine at tt, with the drawn cells extracted, one conversion took 40 s against 49 s, the trim bench 442 s against 471 s with its codes within 0.004 LSB, and the settling bench 253 s against 281 s; kept. Third, a largest time step of 10 ns, instead of the 1 ns that the print step sets, cut a further 14 to 20% at tt, but in CI two of the eight offset samples stopped with 'Timestep too small' some 350 ns after the trim was changed in the paused session (a replay of sample 4 failed the same way with or without KLU, and ran past that point with the 1 ns step), and the model bench's core run at fast_hot sampled the tail of cycle 8 so coarsely that the fit refused it (-5.1 uV, then +25.4 uV). The settling figures moved with the step as well: settle20 at slow_cold read 0.220 LSB with 10 ns, 0.262 LSB with 1 ns and 0.294 LSB with 0.5 ns, because the bench reads OUT at the very edge that ends each phase. The 10 ns step was dropped. CI then took 120.5 CPU-minutes (22 min 41 s on 8 cores) in the CI run of e87da2f, so the budget of 100 CPU-minutes is not met and the pending list says so. The same trim deck, with the 10 ns step, took 380 s of CPU at tt in one run and 481 s in a CI run an hour later, with identical figures, so a reading here varies by a quarter from run to run. A reltol of 2e-4 moved one conversion's output by 23 uV and was not used; itl4, maxord and bypass changed nothing, and the trapezoidal method failed on the core.
+**CI over its CPU budget on a slower machine.** At 140.7 CPU-minutes on another machine, CI was over its 130, and every bench ran 30 to 55% above the README's table. Most of the time is in transients of the extracted core, where ngspice spends about 85% of its time evaluating the PSP devices. Three cuts were tried, none of which drops a row, corner or sample. First, layout/reduce.py merges parallel fingers of one size into one device with their count as ng (37 devices in the OTA as then drawn, 42 since its trim sources are built from units, and 6 in the switch), which took the ratio-bit bench at tt from 58 s to 40 s of CPU on a machine that ran these benches about 1.75 times faster than the one that found the overrun; kept. Second, KLU (`.option klu`) cut the CPU time of a whole-DAC transient by 6 to 18%: on the slower machine at tt, with the drawn cells extracted, one conversion took 40 s against 49 s, the trim bench 442 s against 471 s with its codes within 0.004 LSB, and the settling bench 253 s against 281 s; kept. Third, a largest time step of 10 ns, instead of the 1 ns that the print step sets, cut a further 14 to 20% at tt, but in CI two of the eight offset samples stopped with 'Timestep too small' some 350 ns after the trim was changed in the paused session (a replay of sample 4 failed the same way with or without KLU, and ran past that point with the 1 ns step), and the model bench's core run at fast_hot sampled the tail of cycle 8 so coarsely that the fit refused it (-5.1 uV, then +25.4 uV). The settling figures moved with the step as well: settle20 at slow_cold read 0.220 LSB with 10 ns, 0.262 LSB with 1 ns and 0.294 LSB with 0.5 ns, because the bench reads OUT at the very edge that ends each phase. The 10 ns step was dropped. CI then took 120.5 CPU-minutes (22 min 41 s on 8 cores) in the CI run of e87da2f and 121.9 in that of 3ddf95a, so the budget of 100 CPU-minutes is not met and the pending list says so. The same trim deck, with the 10 ns step, took 380 s of CPU at tt in one run and 481 s in a CI run an hour later, with identical figures, so a reading here varies by a quarter from run to run. A reltol of 2e-4 moved one conversion's output by 23 uV and was not used; itl4, maxord and bypass changed nothing, and the trapezoidal method failed on the core.
