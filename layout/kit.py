@@ -1,7 +1,10 @@
 """SG13G2 drawing helpers"""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -9,6 +12,11 @@ KLAYOUT_PYTHON = PDK / "libs.tech" / "klayout" / "python"
 if not KLAYOUT_PYTHON.is_dir():
     sys.exit(f"error: no IHP SG13G2 KLayout library under {PDK}: set PDK_ROOT")
 sys.path += [str(KLAYOUT_PYTHON), str(KLAYOUT_PYTHON / "pycell4klayout-api" / "source" / "python")]
+
+# Give the PCell library a temporary folder of its own, because it writes and deletes fixed file
+# names in the temporary folder and two drawings at once would remove each other's files.
+tempfile.tempdir = tempfile.mkdtemp(prefix="inistep-pycell-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 
 import pya  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
