@@ -4,11 +4,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 DRAWN := ota tgate caparray levelshift
 REDUCED := ota tgate
 CORNERS := tt slow_cold fast_hot
 
-.PHONY: all clean demo test layout reduced rules pictures crossings steps plots noise
+.PHONY: all clean demo test layout reduced core rules pictures crossings steps plots noise
 
 all: build/sequencer.vvp cells/caparray.spice
 
@@ -29,11 +30,20 @@ demo: all $(VENV)/done
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/inistep_schematic.toml conv --corner tt
 	$(PYTHON) benches/plot.py $(CONV_RUN)/conv.dat build/conversion.png
 
-# Drawn cells
-layout: $(DRAWN:%=build/gds/%.gds)
+# Drawn cells and the core placed from them
+layout: $(DRAWN:%=build/gds/%.gds) build/gds/cdac.gds
+
+build/gds/cdac.gds: layout/cdac.py layout/kit.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/cdac.py
 
 build/gds/%.gds: layout/%.py layout/kit.py
 	$(PYTHON_EXE) layout/$*.py
+
+# The core netlist with the drawn core's own wiring, which the benches of the extracted core include
+core: build/core/cdac.spice
+
+build/core/cdac.spice: build/gds/cdac.gds cells/cdac.spice layout/wiring.py
+	$(PYTHON_EXE) layout/wiring.py build/gds/cdac.gds cells/cdac.spice $@ --pdk-root $(PDK_ROOT)
 
 # Extracted drawn cells
 .SECONDARY: $(DRAWN:%=build/extracted/%.spice)
@@ -55,13 +65,13 @@ build/steps/ratio_steps.csv: build/extracted/caparray.spice trim/ratio_steps.py 
 steps: build/steps/ratio_steps.csv
 	cp build/steps/ratio_steps.csv trim/ratio_steps.csv
 
-# Tie distance and wide-metal spacing on every drawn cell
+# Tie distance and wide-metal spacing on every drawn cell and on the core
 rules: layout $(VENV)/done
-	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds)
+	$(PYTHON) layout/rules.py $(DRAWN:%=build/gds/%.gds) build/gds/cdac.gds
 
 # Pictures of the drawn cells for the datasheet
 pictures: layout $(VENV)/done
-	for cell in $(DRAWN); do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
+	for cell in $(DRAWN) cdac; do $(PYTHON) layout/picture.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 # Datasheet curves from the folders of a whole sign-off run
 plots: $(VENV)/done

@@ -33,6 +33,20 @@ def environment(name):
     return value
 
 
+def core_netlist():
+    """The core netlist that the configuration's header includes: the schematic, or the drawn core with its wiring."""
+    header = Path(environment("HEADER"))
+    if not header.is_file():
+        raise BenchError(f"{header}: no such header")
+    found = [Path(name) for name in re.findall(r'^\.include\s+"?([^"\s]+)"?\s*$', header.read_text(), re.M | re.I)
+             if Path(name).name == "cdac.spice"]
+    if len(found) != 1:
+        raise BenchError(f"the header includes {len(found)} core netlists named cdac.spice, not one")
+    if not found[0].is_file():
+        raise BenchError(f"{found[0]}: no such core netlist")
+    return found[0]
+
+
 def bits(code, width):
     return [code >> bit & 1 for bit in range(width)]
 
@@ -59,7 +73,6 @@ def head(title, clock, codes, changes):
         title,
         f".include {environment('HEADER')}",
         f".include {environment('NETLIST')}",
-        f".include {ROOT / 'cells' / 'cdac.spice'}",
         ".include sequencer.inc",
         f".include {ROOT / 'benches' / 'dac_bench.inc'}",
         "",

@@ -1,5 +1,6 @@
-* Inistep core and its leaf cells
-.include ../cells/cdac.spice
+* Inistep leaf cells
+* The core itself, cdac, comes from the configuration's spice include: the schematic, or the drawn core with
+* its extracted wiring.
 .include ../cells/ota.spice
 .include ../cells/tgate.spice
 .include ../cells/caparray.spice

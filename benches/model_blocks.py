@@ -56,16 +56,21 @@ def printed(text, names):
     return found
 
 
+# Nets of the array decks that carry the core's wiring
+WIRED_NETS = {"x", "out", "c1a", "c1b", "m0", "t0", "t1", "t2", "t3", "vcm"}
+
+
 def wire_loads(nets):
-    """The estimated wire loads that cdac puts on the given nets, as deck lines."""
+    """The drawn core's wiring capacitance on the given nets, as deck lines; a far end on no such net is ground."""
     lines = []
-    for line in (ROOT / "cells" / "cdac.spice").read_text().splitlines():
+    for line in dac.core_netlist().read_text().splitlines():
         words = line.split()
-        if len(words) >= 4 and words[0].upper().startswith("CW") and words[1].lower() in nets:
-            if words[2].upper() != "VSS":
-                raise dac.BenchError(f"cdac's wire load {words[0]} does not go to VSS")
-            lines.append(f"{words[0]} {words[1]} 0 {words[3]}")
-    return lines
+        if len(words) != 4 or not words[0].upper().startswith("CP"):
+            continue
+        ends = [word.lower() if word.lower() in nets else "0" for word in words[1:3]]
+        if ends != ["0", "0"]:
+            lines.append(f"{words[0]} {ends[0]} {ends[1]} {words[3]}")
+    return lines or ["* no wiring in this core netlist"]
 
 
 def ns(seconds):
@@ -91,23 +96,10 @@ def deck_text(path, includes):
     return text
 
 
-def check_wire_loads(name, text):
-    """Fail unless the CW lines of a deck are the wire loads that cdac puts on the same nets, in its order."""
-    found = [" ".join(line.split()) for line in text.splitlines() if line[:2].upper() == "CW"]
-    if not found:
-        raise dac.BenchError(f"{name} has no wire loads")
-    wanted = wire_loads({line.split()[1].lower() for line in found})
-    if found != wanted:
-        raise dac.BenchError(f"the wire loads of {name} ({'; '.join(found)}) are not those of cdac "
-                             f"({'; '.join(wanted)})")
-
-
-def run_deck(folder, name, includes, wires=False):
+def run_deck(folder, name, includes):
     """Run benches/model_NAME.sp in folder as NAME.sp, beside its generated includes {file name: lines}."""
     path = ROOT / "benches" / f"model_{name}.sp"
     text = deck_text(path, includes)
-    if wires:
-        check_wire_loads(path.name, text)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for file_name, lines in includes.items():
@@ -129,7 +121,7 @@ def array_parameters(folder):
     print(f"array: AC in {folder}", file=sys.stderr, flush=True)
     caps = caparray_bench.grouped(caparray_bench.read_capacitances(
         dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist))))
-    network = printed(run_deck(folder, "network", {"run.inc": run_include()}, wires=True), ["cap_x", "cap_share"])
+    network = printed(run_deck(folder, "network", {"run.inc": run_include(), "wires.inc": wire_loads(WIRED_NETS)}), ["cap_x", "cap_share"])
 
     # split the phase-2 capacitances
     c1 = caps["c1"]
@@ -161,7 +153,7 @@ def plate_parameters(folder):
     capacitance, with the part that couples plate B to X, carries the offset into the share. So the
     converter moves cb = C_B/(C1+C2) more per volt of offset than the share of C1 alone gives."""
     print(f"plate: AC of plate B in {folder}", file=sys.stderr, flush=True)
-    found = printed(run_deck(folder, "plate", {"run.inc": run_include()}, wires=True), ["cap_b", "cap_bo"])
+    found = printed(run_deck(folder, "plate", {"run.inc": run_include(), "wires.inc": wire_loads(WIRED_NETS)}), ["cap_b", "cap_bo"])
     c_b = found["cap_b"] - found["cap_bo"]
     if not 0 < c_b < found["cap_bo"]:
         raise dac.BenchError(f"plate B reads {found['cap_b'] * 1e15:.2f} fF in all and {found['cap_bo'] * 1e15:.2f} fF "
@@ -396,7 +388,7 @@ HOLD_START = 40e-9
 
 def analog_core():
     """cdac without its level shifters and phase generator, the phases brought out as ports."""
-    text = (ROOT / "cells" / "cdac.spice").read_text()
+    text = dac.core_netlist().read_text()
     body = text[text.index(".subckt cdac"):text.index(".ends cdac")].splitlines()
     header, lines = [], []
     for line in body:

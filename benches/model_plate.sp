@@ -43,12 +43,8 @@ XST2O t2 out 0 vdd vdd 0 tgate
 XST3O t3 out vdd 0 vdd 0 tgate
 XST3C t3 vcm 0 vdd vdd 0 tgate
 
-* Wire loads of cdac on these nets
-CWX x 0 10f
-CWOUT out 0 20f
-CWC1A c1a 0 10f
-CWC1B c1b 0 10f
-CWM0 m0 0 0.5f
+* Wiring of the drawn core on these nets, none with the schematic core
+.include wires.inc
 .option rshunt=1e12
 
 .control

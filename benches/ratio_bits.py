@@ -66,7 +66,6 @@ def deck(cycles, data_file):
         "Inistep ratio-trim bits",
         f".include {dac.environment('HEADER')}",
         f".include {dac.environment('NETLIST')}",
-        f".include {ROOT / 'cells' / 'cdac.spice'}",
         "",
         *bench_circuit(),
         "",

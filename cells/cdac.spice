@@ -52,27 +52,4 @@ XST3C t3 VCM RAT3 rat3b VDD VSS tgate
 * Output track-and-hold
 XTH out VOUT p2 p2b trkl VDD VSS trackhold
 
-* Estimated wire loads between cells
-* The drawn OTA, switches and array carry their own wiring, so these stand only for the runs between them.
-CWX x VSS 10f
-CWOUT out VSS 20f
-CWC1A c1a VSS 10f
-CWC1B c1b VSS 10f
-CWM0 m0 VSS 0.5f
-CWVOUT VOUT VSS 20f
-CWP1E p1e VSS 15f
-CWP1EB p1eb VSS 15f
-CWP1H p1h VSS 15f
-CWP1HB p1hb VSS 15f
-CWP1L p1l VSS 15f
-CWP1LB p1lb VSS 15f
-CWP2E p2e VSS 15f
-CWP2EB p2eb VSS 15f
-CWP2 p2 VSS 25f
-CWP2B p2b VSS 25f
-CWPR pr VSS 25f
-CWPRB prb VSS 25f
-CWTRKL trkl VSS 15f
-CWCLK clkh VSS 10f
-
 .ends cdac

@@ -25,7 +25,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "ThickGateOx": (44, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "pSD": (14, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
+    "NWell": (31, 0), "nBuLay": (32, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0),
     "Vmim": (129, 0),
 }

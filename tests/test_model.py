@@ -386,8 +386,8 @@ def test_a_garbled_parameter_file_stops_the_model(tmp_path):
 # Decks and their generated includes
 
 DECK_INCLUDES = {
-    "network": ["run.inc"],
-    "plate": ["run.inc"],
+    "network": ["run.inc", "wires.inc"],
+    "plate": ["run.inc", "wires.inc"],
     "ota": ["run.inc"],
     "core": ["head.inc", "trims.inc"],
     "hold": ["run.inc", "core_analog.inc", "phases.inc"],
@@ -434,13 +434,41 @@ def test_decks_write_the_columns_that_the_bench_reads():
         assert written_vectors(text, "wrdata") == [data, *names]
 
 
-def test_decks_carry_the_wire_loads_of_cdac():
+def header_with_core(tmp_path, core):
+    header = tmp_path / "header.spice"
+    header.write_text(f'* tt\n.lib /kit/models.lib mos_tt\n.include "{core}"\n')
+    return header
+
+
+def test_wire_loads_come_from_the_core_netlist_in_force(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header_with_core(tmp_path, CASES / "wired" / "cdac.spice")))
+    loads = model_blocks.wire_loads({"x", "c1b", "vcm"})
+    print("\n".join(loads))
+    assert loads == ["CP0 x 0 2.500f", "CP1 x 0 0.300f", "CP2 c1b x 0.120f", "CP3 vcm 0 1.000f"]
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header_with_core(tmp_path, ROOT / "cells" / "cdac.spice")))
+    assert model_blocks.wire_loads({"x"}) == ["* no wiring in this core netlist"]
+
+
+def test_core_netlist_must_be_included_exactly_once(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/models.lib mos_tt\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    with pytest.raises(dac.BenchError):
+        dac.core_netlist()
+    core = CASES / "wired" / "cdac.spice"
+    header.write_text(f'.include "{core}"\n.include {core}\n')
+    with pytest.raises(dac.BenchError):
+        dac.core_netlist()
+    header.write_text(f".include {tmp_path / 'none' / 'cdac.spice'}\n")
+    with pytest.raises(dac.BenchError):
+        dac.core_netlist()
+
+
+def test_array_decks_include_the_wiring():
     for name in ("network", "plate"):
-        model_blocks.check_wire_loads(name, deck_path(name).read_text())
-    with pytest.raises(dac.BenchError):
-        model_blocks.check_wire_loads("plate", (CASES / "plate_wrong_wire_load.sp").read_text())
-    with pytest.raises(dac.BenchError):
-        model_blocks.check_wire_loads("hold", deck_path("hold").read_text())
+        text = deck_path(name).read_text()
+        assert ".include wires.inc" in text
+        assert not [line for line in text.splitlines() if line[:2].upper() == "CW"]
 
 
 def test_run_deck_writes_the_includes_beside_the_committed_deck(tmp_path, monkeypatch):
@@ -526,7 +554,8 @@ def test_phase_sources_replay_the_template_once_a_cycle():
         model_blocks.phase_sources(template, 2)
 
 
-def test_analog_core_drops_the_phase_generator_and_brings_the_phases_out():
+def test_analog_core_drops_the_phase_generator_and_brings_the_phases_out(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header_with_core(tmp_path, ROOT / "cells" / "cdac.spice")))
     text = model_blocks.analog_core()
     assert text.startswith(".subckt core_analog CLK BIT RST TRK")
     assert text.rstrip().endswith(".ends core_analog")
