@@ -6,7 +6,7 @@ CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 DRAWN := ota tgate caparray levelshift
-REDUCED := ota tgate
+REDUCED := ota tgate nonoverlap levelshift trackhold
 CORNERS := tt slow_cold fast_hot
 
 .PHONY: all clean demo test layout reduced core rules pictures crossings steps plots noise

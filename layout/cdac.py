@@ -28,12 +28,13 @@ SWITCH_LEFT, SWITCH_BOTTOM, SWITCH_TOP = -0.9, -1.3, 8.04
 
 # Rows above the array: the lower channel holds the array's nets, the upper channel the controls
 ARRAY_ORIGIN = (44.0, 4.2)
-LOWER_TRACKS = ["c1a", "out", "c1b", "t0", "m0", "t1", "t2", "t3", "x"]
+# X and plate B run short, at the top of the channel, behind a grounded track
+LOWER_TRACKS = ["m0", "c1a", "t0", "t1", "out", "t2", "t3", "shield", "c1b", "x"]
 LOWER_FIRST = 70.0
 LOWER_PITCH = 1.2
-ROW_ORIGINS = [(41.9, 81.8), (49.6, 92.4)]
+ROW_ORIGINS = [(41.9, 83.4), (49.6, 94.0)]
 ROWS = [
-    ["XSO", "XSC", "XSX", "XST0O", "XST0C", "XSM", "XST1O", "XST1C", "XST2O", "XST2C", "XST3O", "XST3C", "XSR"],
+    ["XSO", "XST0O", "XSM", "XST0C", "XST1O", "XST1C", "XSC", "XSX", "XSR", "XST2O", "XST2C", "XST3O", "XST3C"],
     ["XSH", "XSL"],
 ]
 # Ratio-trim inverters in row 2, each in a 3.2 um slot; pin access points from the NMOS origin
@@ -275,9 +276,9 @@ def draw():
     # C1A: the replica line on Metal4
     taps["c1a"] = ax - 2.65
     core.vertical("c1a", taps["c1a"], ay + 60.0, track["c1a"], layer="Metal4", width=0.7)
-    # C1B: the replica's TopMetal1 strap
-    taps["c1b"] = ax + 3.3
-    rect("TopMetal1", ax + 2.35, ay + 60.0, ax + 4.25, track["c1b"] + 0.8)
+    # C1B: a TopMetal1 riser from the plate B bus, under the X bus, beside its two switches
+    taps["c1b"] = ax + 42.0
+    rect("TopMetal1", ax + 41.05, ay + 50.0, ax + 42.95, track["c1b"] + 0.8)
     core.drop("TopMetal1", "Metal4", taps["c1b"], track["c1b"])
     # M0: the series pair's TopMetal1
     taps["m0"] = ax + 11.7
@@ -289,9 +290,9 @@ def draw():
         taps[net] = ax + (left + right) / 2
         rect("Metal5", ax + left, ay + top - 0.5, ax + right, track[net] + 0.3)
         core.via("Metal4", "Metal5", taps[net], track[net])
-    # X: the X bus in TopMetal2
-    taps["x"] = ax + 37.0
-    rect("TopMetal2", ax + 36.0, ay + 53.4, ax + 38.0, track["x"] + 1.0)
+    # X: a TopMetal2 riser from the X bus, between the X-side and reset switches
+    taps["x"] = ax + 51.2
+    rect("TopMetal2", ax + 50.2, ay + 53.4, ax + 52.2, track["x"] + 1.0)
     core.drop("TopMetal2", "Metal4", taps["x"], track["x"])
 
     # Place the switch rows
@@ -310,7 +311,7 @@ def draw():
         rect("Metal1", x0 + SWITCH_LEFT, y0 + 6.9, right + SWITCH_LEFT, y0 + 7.7)
 
     # Drop each array-side switch pin to its lower track
-    lower_pins = {net: [] for net in LOWER_TRACKS}
+    lower_pins = {net: [] for net in LOWER_TRACKS if net != "shield"}
     upper_pins = {}
     for name, nets in SWITCHES.items():
         if name not in switch_origins:
@@ -332,6 +333,12 @@ def draw():
         core.horizontal(net, track[net], min(ends), max(ends))
         core.label("Metal4", net, start, track[net])
 
+    # Ground the track between the trim lines and plate B, over the span of plate B and X
+    span = lower_pins["c1b"] + lower_pins["x"] + [taps["c1b"], taps["x"]]
+    shield_end = max(span) + 1.5
+    core.horizontal("VSS", track["shield"], min(span) - 1.5, shield_end)
+    core.vertical("VSS", shield_end, track["shield"], ROW_ORIGINS[0][1] - 0.8, layer="Metal4")
+    core.drop("Metal4", "Metal1", shield_end, ROW_ORIGINS[0][1] - 0.8, "VSS")
     # Invert the ratio-trim bits beside the reference switches
     x0, y0 = ROW_ORIGINS[1]
     inverter_x = x0 + len(ROWS[1]) * SWITCH_PITCH + INVERTER_SHIFT

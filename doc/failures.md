@@ -84,6 +84,18 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Array: ratio off by 0.7% in the core although C1 equalled C2.** On the extracted core the trim bench inferred C1/(C1+C2) of 0.4980 to 0.4985 at every corner, where the array's own AC measurement gave 0.50001, so the ratio code sat at the end of its range (-8 at fast_hot) and code 170 read up to 0.71 LSB low. Transients of the readings at tt with one cell extracted at a time put the whole shift in the array, and deleting the array's couplings one kind at a time put it in the 3.8 fF from C1A to X and the 3.8 fF from C1B to OUT. Both weigh like C2 in the charge share: C1A's step onto Vref moves OUT through the C1A-to-X coupling in phase 1, and the C1B-to-OUT coupling carries that OUT into phase 2. The array bench and the step table now count both with C2, and the replica on C1 grew from 2.33 um to 3.3 um to balance them.
 
+**Two drawings at once deleted each other's PCell code.** When the OTA and the level shifter were drawn in parallel, one stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". The kit's PCell library writes its preprocessed code under fixed names in the temporary folder and deletes it after loading. layout/kit.py now gives each drawing its own temporary folder.
+
+## Core
+
+**Switch enables shorted along a row.** The first placement abutted the switch cells at their 6.4 um width, and LVS of the core found RAT0, RAT1, RAT2, PR, PRB and P2EB on one net. Each cell's EN line runs to its left edge at the height where its left neighbour's ENB strap reaches the right edge, so the two touched at every junction. The switches now sit at a 6.8 um pitch, with the rails, well, buried layer and thick oxide drawn across each row.
+
+**Trim lines coupled to X in the lower channel.** With every array net on one Metal4 track in the channel above the array, the ratio-bit bench read 0.224% at tt against a limit of 0.05%, because the extracted wiring put 2.8 fF between the T3 and X tracks and 0.7 fF between T0 and X over 60 um of parallel run. That charge moves with the trim bits like a larger trim unit. The X-side, VCM and reset switches now sit beside a TopMetal2 riser from the X bus and a TopMetal1 riser from plate B, so X and plate B run only a few um at the top of the channel, behind a grounded track. X then carried 2.9 fF of wiring and the bench read 0.018% (schematic track-and-hold, runs outside CI).
+
+**X shorted to VSS through a pad under the switch row.** LVS of the core merged X with VSS after the X track moved to the top of the channel. The Metal5 pad of the via stack on the X riser overlapped the Metal5 strap of the first switch row's VSS rail. Both switch rows moved up by 1.6 um.
+
+**Extracted phase generator 20% slower.** With nonoverlap and levelshift taken from their extractions, the ratio-bit bench at tt took 68.8 s of CPU against 54.8 s for the schematic cells in a run beside it. The extraction had 140 devices where the schematic has 96, because each wide device is drawn as fingers. layout/reduce.py now merges their parallel fingers too, which gave 59.3 s against 62.1 s.
+
 ## Benches
 
 **Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run outside the bench that way, the two transients held the same output to 1 uV.
