@@ -389,9 +389,17 @@ def held_outputs(table, vdd, dvdd, codes, period=PERIOD):
 # Hold pedestal
 
 HOLD_NAMES = {"out": "v(xdut.out)", "vout": "v(vout)", "p2": "v(p2)", "p2e": "v(p2e)"}
-# Reset cycles of the hold deck, one for each VREFL level, from 40 ns on
-HOLD_LEVELS = 4
+# Reset cycles of the hold deck from 40 ns on, one for each VREFL level: the bottom of the range, the
+# top twice, then two levels between
+HOLD_LEVELS = 5
 HOLD_START = 40e-9
+# Cycles of the hold deck that the pedestal fit takes, one at each level, and the two at the top,
+# held after the bottom and after the top, whose difference is the history term
+HOLD_FITTED = (0, 2, 3, 4)
+HOLD_HISTORY = (1, 2)
+# Start of one more cycle replayed after the last, so that the last hold also sees the next reset
+# edge couple through the open switch before VOUT is read
+HOLD_TAIL = 10e-9
 
 
 def analog_core():
@@ -427,17 +435,21 @@ def phase_template(table, start, vdd, period=PERIOD, resolution=0.05):
     return template
 
 
-def phase_sources(template, count=HOLD_LEVELS, period=PERIOD):
-    """PWL sources through 10 Ohm that replay each phase's template once in each of count cycles."""
+def phase_sources(template, count=HOLD_LEVELS, period=PERIOD, tail=HOLD_TAIL):
+    """PWL sources through 10 Ohm that replay each phase's template once in each of count cycles,
+    and its first tail seconds once more."""
     lines = []
     for name in PHASES:
         if not template.get(name):
             raise dac.BenchError(f"the phase template has no points for {name}")
         first = template[name][0][1]
         points = ["0 0", f"{ns(dac.RAMP)} {first:.4f}"]
-        for index in range(count):
+        for index in range(count + 1):
             offset = HOLD_START + index * period
-            points += [f"{ns(offset + when)} {volts:.4f}" for when, volts in template[name][1 if index else 0:]]
+            cycle = template[name][1 if index else 0:]
+            if index == count:
+                cycle = [(when, volts) for when, volts in cycle if when <= tail]
+            points += [f"{ns(offset + when)} {volts:.4f}" for when, volts in cycle]
         lines += [f"V{name.upper()} {name}s 0 pwl({' '.join(points)})", f"R{name.upper()} {name}s {name} 10"]
     return lines
 
@@ -470,17 +482,36 @@ def pedestal_fit(steps):
     return float(p0), float(p1), float(p2)
 
 
+def pedestal_history(steps, cycles=HOLD_HISTORY):
+    """Pedestal at the top of the range held after the bottom, less the same held after the top.
+
+    steps are hold_steps' pairs; the cycle before the first of cycles must be held at the bottom."""
+    after_bottom, after_top = cycles
+    if after_bottom < 1 or max(cycles) >= len(steps):
+        raise measure.MeasureError(f"{len(steps)} holds have no cycles {after_bottom - 1} to {max(cycles)}")
+    bottom = steps[after_bottom - 1][0]
+    top = [steps[cycle][0] for cycle in cycles]
+    if abs(top[0] - top[1]) > 0.01 or min(top) - bottom < 0.5:
+        raise measure.MeasureError(f"the history holds are at {top[0]:.3f} and {top[1]:.3f} V after {bottom:.3f} V, "
+                                   "not twice at the top after the bottom")
+    return steps[after_bottom][1] - steps[after_top][1]
+
+
 def pedestal_parameters(folder, template):
-    """p0, p1 and p2 of the hold pedestal, from reset cycles of the core at several levels."""
-    print(f"hold: {HOLD_LEVELS} levels in {folder}", file=sys.stderr, flush=True)
+    """p0, p1 and p2 of the hold pedestal, from reset cycles of the core at several levels, and its
+    history term."""
+    print(f"hold: {HOLD_LEVELS} holds in {folder}", file=sys.stderr, flush=True)
     includes = {"run.inc": run_include(), "core_analog.inc": analog_core().splitlines(),
                 "phases.inc": phase_sources(template)}
     run_deck(folder, "hold", includes)
     table = measure.read_table(Path(folder) / "hold.dat", list(HOLD_NAMES.values()))
     steps = hold_steps(table, float(dac.environment("VDD")), HOLD_LEVELS)
     print("hold: " + ", ".join(f"{step * 1e3:+.4f} mV at {level:.3f} V" for level, step in steps), file=sys.stderr)
-    p0, p1, p2 = pedestal_fit(steps)
-    return {"p0": p0, "p1": p1, "p2": p2}
+    p0, p1, p2 = pedestal_fit([steps[cycle] for cycle in HOLD_FITTED])
+    history = pedestal_history(steps)
+    print(f"hold: the top moves {history * 1e3:+.4f} mV held after the bottom against after the top",
+          file=sys.stderr)
+    return {"p0": p0, "p1": p1, "p2": p2, "history": history}
 
 
 # All the parameters at the corner and sample in force
@@ -584,7 +615,7 @@ def block_parameters(folder, codes, offset_code=0, ratio_code=0):
 
     others = {"cx_ff": array["cx"] * 1e15, "c2_outside_ff": array["outside"] * 1e15,
               "plate_b_ff": plate["c_b"] * 1e15, "q_spread_mv": (max(steps) - min(steps)) * 1e3,
-              "tail_ns": core["tau"] * 1e9}
+              "tail_ns": core["tau"] * 1e9, "pedestal_history_lsb": abs(pedestal["history"]) / measure.LSB}
     return params, core, others
 
 

@@ -1,9 +1,10 @@
 Inistep hold pedestal in the core
-* Four reset cycles of the core, with OUT tracked in every phase 2 and VREFL stepped from cycle to cycle.
+* Five reset cycles of the core, with OUT tracked in every phase 2 and VREFL stepped from cycle to cycle.
 * The reset cycle shorts X to OUT and samples VREFL on C1, so phase 2 shares it into OUT, and the
 * track-and-hold opens at the end of it as in cycle 8, with every switch and load of the core around it.
 * The phases are the core's own from the held-clock run, replayed at the switch gates from 40 ns on,
-* one 100 ns cycle for each VREFL level.
+* one 100 ns cycle for each VREFL level, and the start of one more so that the last hold also sees the
+* next reset edge before VOUT is read.
 
 * Models and extracted cells of the corner and sample
 .include run.inc
@@ -28,9 +29,10 @@ RBIAS ibias 0 10Meg
 VTRKL trkls 0 pwl(0 0 20n {vdd})
 RTRKL trkls trkl 10
 
-* VREFL levels that bring OUT, at about (VREFL + VCM)/2, across the output range.
-* Each level is set 60 ns into the cycle before, while the VREFL switch is open.
-VREFL refl 0 pwl(0 0 20.000n -0.05 100.000n -0.05 101.000n 0.6 200.000n 0.6 201.000n 1.25 300.000n 1.25 301.000n 1.9)
+* VREFL levels that bring OUT, at about (VREFL + VCM)/2, to the bottom of the range, the top twice,
+* then two levels between. Each level is set 10 ns into the phase 1 that samples it, so that no step
+* lands in a phase 2 that is held.
+VREFL refl 0 pwl(0 0 20.000n -0.05 150.000n -0.05 151.000n 1.9 350.000n 1.9 351.000n 0.6 450.000n 0.6 451.000n 1.25)
 
 * Phases of the core run, as PWL sources through 10 Ohm
 .include phases.inc
@@ -47,7 +49,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xdut.out) v(vout) v(p2) v(p2e)
-tran 1n 450.000n
+tran 1n 550.000n
 wrdata hold.dat v(xdut.out) v(vout) v(p2) v(p2e)
 .endc
 .end

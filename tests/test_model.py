@@ -318,6 +318,17 @@ def test_pedestal_fit_returns_a_known_quadratic():
         model_blocks.pedestal_fit(steps[:2])
 
 
+def test_pedestal_history_compares_the_top_after_the_bottom_and_after_the_top():
+    steps = [(0.42, 2e-3), (1.40, 1.3e-3), (1.40, 1.2e-3), (0.75, 1.8e-3), (1.07, 1.5e-3)]
+    assert model_blocks.pedestal_history(steps) == pytest.approx(0.1e-3, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        model_blocks.pedestal_history([(0.42, 2e-3), (1.40, 1.3e-3), (1.07, 1.2e-3)])
+    with pytest.raises(measure.MeasureError):
+        model_blocks.pedestal_history([(1.07, 2e-3), (1.40, 1.3e-3), (1.40, 1.2e-3)])
+    with pytest.raises(measure.MeasureError):
+        model_blocks.pedestal_history(steps[:2])
+
+
 def test_clock_is_held_low_after_the_last_cycle_8():
     text, release = model_blocks.clock_pwl(1, 100 * NS)
     assert release == pytest.approx(dac.START + 900 * NS + 100 * NS)
@@ -524,6 +535,12 @@ def test_phase_sources_replay_the_template_once_a_cycle():
     del template["p2b"]
     with pytest.raises(dac.BenchError):
         model_blocks.phase_sources(template, 2)
+
+
+def test_phase_sources_replay_the_start_of_one_more_cycle():
+    template = {name: [(0.0, 0.0), (5 * NS, 3.3), (50 * NS, 0.0)] for name in model_blocks.PHASES}
+    lines = model_blocks.phase_sources(template, 1)
+    assert lines[0] == "VPR prs 0 pwl(0 0 20.000n 0.0000 40.000n 0.0000 45.000n 3.3000 90.000n 0.0000 145.000n 3.3000)"
 
 
 def test_analog_core_drops_the_phase_generator_and_brings_the_phases_out():
