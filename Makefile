@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
-DRAWN := ota tgate caparray levelshift
+DRAWN := ota tgate caparray levelshift trackhold
 REDUCED := ota tgate nonoverlap levelshift trackhold
 CORNERS := tt slow_cold fast_hot
 
