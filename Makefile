@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
-DRAWN := ota tgate caparray
+DRAWN := ota tgate caparray nonoverlap
 REDUCED := ota tgate
 CORNERS := tt slow_cold fast_hot
 

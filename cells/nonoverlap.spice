@@ -7,10 +7,10 @@ XMPC clkb CLK VDD VDD sg13_hv_pmos w=2u l=0.4u $ twice the NMOS for even edges
 
 * delay the clock for the main phases
 * Long channels keep these delays nearly flat over the corners, because the mobility gained in the cold offsets the slow process.
-XMND1 clkd clkb VSS VSS sg13_hv_nmos w=0.5u l=1.9u $ sets the early lead with XMND2, about 1.5 ns
-XMPD1 clkd clkb VDD VDD sg13_hv_pmos w=1u l=1.9u $ as XMND1
-XMND2 clkbd clkd VSS VSS sg13_hv_nmos w=0.5u l=1.9u $ as XMND1
-XMPD2 clkbd clkd VDD VDD sg13_hv_pmos w=1u l=1.9u $ as XMND1
+XMND1 clkd clkb VSS VSS sg13_hv_nmos w=0.5u l=1.6u $ sets the early lead with XMND2, 1.2 to 1.8 ns extracted; at 1.9 um the wiring of the drawn cell pushed the largest gap past 5 ns
+XMPD1 clkd clkb VDD VDD sg13_hv_pmos w=1u l=1.6u $ as XMND1
+XMND2 clkbd clkd VSS VSS sg13_hv_nmos w=0.5u l=1.6u $ as XMND1
+XMPD2 clkbd clkd VDD VDD sg13_hv_pmos w=1u l=1.6u $ as XMND1
 
 * form early phase 1
 XMNE1A e1 clkb VSS VSS sg13_hv_nmos w=1u l=0.45u $ drives about 10 um of gate
