@@ -4,8 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
-PDK_ROOT ?= /opt/pdk
-DRAWN := ota tgate caparray levelshift trackhold
+DRAWN := ota tgate caparray levelshift trackhold nonoverlap
 REDUCED := ota tgate nonoverlap levelshift trackhold
 CORNERS := tt slow_cold fast_hot
 
