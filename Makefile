@@ -4,6 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONV_RUN := build/signoff/inistep_schematic.sim.conv/spec/conv/tt
 PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
 DRAWN := ota tgate caparray levelshift trackhold nonoverlap
 REDUCED := ota tgate nonoverlap levelshift trackhold
 CORNERS := tt slow_cold fast_hot
@@ -81,7 +82,7 @@ noise: all $(VENV)/done
 	for corner in $(CORNERS); do PATH=$(abspath $(VENV))/bin:$$PATH signoff sim signoff/inistep_schematic.toml noise --corner $$corner || exit 1; done
 
 # Block benches at the crossings of the operating ranges, outside CI
-crossings: all $(VENV)/done
+crossings: all layout reduced core $(VENV)/done
 	$(PYTHON) benches/crossings.py --jobs 4
 
 test: all $(VENV)/done

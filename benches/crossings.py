@@ -18,6 +18,12 @@ ROOT = dac.ROOT
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech" / "ngspice" / "models"
 OPTIONS = "method=gear reltol=1e-4 rshunt=1e12 xtrtol=7"
+# Drawn netlists that stand in for the cells' schematics: the extractions with merged fingers, the array as
+# extracted, and the core with its own extracted wiring
+DRAWN = {name: ROOT / "build" / "reduced" / f"{name}.spice"
+         for name in ("ota", "tgate", "nonoverlap", "levelshift", "trackhold")}
+DRAWN["caparray"] = ROOT / "build" / "extracted" / "caparray.spice"
+DRAWN["cdac"] = ROOT / "build" / "core" / "cdac.spice"
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|inf|nan)\s*$")
 
 
@@ -51,17 +57,43 @@ class Bench:
 BENCHES = [
     Bench("ota", "ota.sp"),
     Bench("tgate", "tgate.sp"),
+    Bench("nonoverlap", "nonoverlap.sp"),
+    Bench("levelshift", "levelshift.sp"),
+    Bench("trackhold", "trackhold.sp"),
     Bench("timing", "timing.sp", ("timing",)),
     Bench("settle", "settle.sp", ("settle", "--period", "100e-9", "--reference", "200e-9"), ("ss_hot_3v0",)),
 ]
 
 
+def drawn_include(target):
+    """The include line for a deck's include, with each cell's schematic replaced by its drawn netlist."""
+    path = (ROOT / "benches" / target).resolve()
+    if path.parent == ROOT / "cells" and path.stem in DRAWN:
+        path = DRAWN[path.stem]
+        if not path.is_file():
+            raise ValueError(f"no drawn netlist {path}: run make layout reduced core first")
+    return f".include {path}"
+
+
+def expand(text):
+    """The deck's lines with dac_cells.inc written out, so that its cells can be replaced one by one."""
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include" and words[1] == "dac_cells.inc":
+            lines += expand((ROOT / "benches" / "dac_cells.inc").read_text())
+        else:
+            lines.append(line)
+    return lines
+
+
 def corner_deck(text, crossing):
-    """The deck at a crossing: the kit's sections, parameters, temperature and options replaced."""
+    """The deck at a crossing: the kit's sections, parameters, temperature and options replaced, and the
+    drawn netlists in place of the cells' schematics."""
     sections = {"cornerMOShv.lib": f"mos_{crossing.process}", "cornerMOSlv.lib": f"mos_{crossing.process}",
                 "cornerCAP.lib": f"cap_{crossing.passives}", "cornerRES.lib": f"res_{crossing.passives}"}
     lines = []
-    for line in text.splitlines():
+    for line in expand(text):
         words = line.split()
         if words and words[0].lower() == ".lib":
             library = Path(words[1]).name
@@ -73,7 +105,7 @@ def corner_deck(text, crossing):
         elif words and words[0].lower() == ".include":
             target = words[1]
             if not target.startswith("/") and target != "sequencer.inc":
-                line = f".include {(ROOT / 'benches' / target).resolve()}"
+                line = drawn_include(target)
         lines.append(line)
     if sections:
         raise ValueError(f"the deck loads no {', '.join(sections)}")

@@ -1,6 +1,7 @@
-* Inistep leaf cells
-* The core itself, cdac, comes from the configuration's spice include: the schematic, or the drawn core with
-* its extracted wiring.
+* Inistep core and its leaf cells
+* In the extracted configuration the header defines cdac first, as the drawn core with its extracted wiring.
+* ngspice keeps the first definition of a subcircuit and ignores this one with a warning.
+.include ../cells/cdac.spice
 .include ../cells/ota.spice
 .include ../cells/tgate.spice
 .include ../cells/caparray.spice

@@ -16,6 +16,8 @@ WIRE = 0.3
 TRACK_PITCH = 0.8
 TRUNK_PITCH = 0.8
 SPACE = 0.25
+# Pads of 0.145 um2 at least, long along the layer's routing direction
+PAD = {"Metal2": (0.25, 0.145), "Metal3": (0.145, 0.25), "Metal4": (0.25, 0.145)}
 STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # Switch pin access points of the tgate cell, from its own origin
@@ -162,6 +164,11 @@ class Core:
         stack = STACK[STACK.index(bottom):STACK.index(top) + 1]
         for lower, upper in zip(stack, stack[1:]):
             self.drawing.via(lower, upper, x, y)
+        # widen the pads of the thin metals passed through to their minimum area
+        for layer in stack[1:-1]:
+            if layer in PAD:
+                half_x, half_y = PAD[layer]
+                self.drawing.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
         if "Metal3" in stack[1:-1]:
             self.verticals.append((net, x, y, y, "Metal3"))
 
@@ -459,8 +466,8 @@ def draw():
             # jog in Metal2 within the inverter's own slot, clear of the switch row's rising pins
             x = core.free_vertical(pin_x, pin_y, y, step=0.1, both=True, net=net, reach=INVERTER_PITCH / 2 - 0.35)
             core.drop("Metal2", "Metal1", pin_x, pin_y)
-            rect("Metal2", min(x, pin_x) - 0.145, pin_y - 0.15, max(x, pin_x) + 0.145, pin_y + 0.15)
-            core.drop("Metal4", "Metal2", x, pin_y, net)
+            rect("Metal2", min(x, pin_x) - 0.25, pin_y - 0.15, max(x, pin_x) + 0.25, pin_y + 0.15)
+            core.drop("Metal3", "Metal2", x, pin_y, net)
             core.vertical(net, x, pin_y, y)
             core.via("Metal3", "Metal4", x, y)
             upper_pins[net].append((x, pin_y))

@@ -1,5 +1,6 @@
 """Tests of the whole-DAC deck writer"""
 
+import subprocess
 import math
 import re
 import sys
@@ -103,3 +104,17 @@ def test_session_fails_when_ngspice_ends(tmp_path):
     session = dac.Session(tmp_path, "rc.sp")
     with pytest.raises(dac.BenchError, match="ended"):
         session.run("quit")
+
+
+def test_ngspice_keeps_the_first_definition_of_the_core(tmp_path):
+    # The extracted configuration's header defines cdac before the decks include the schematic core
+    deck = tmp_path / "first.sp"
+    deck.write_text("first definition wins\n"
+                    ".subckt core a b\nR1 a b 1k\n.ends core\n"
+                    ".subckt core a b\nR1 a b 2k\n.ends core\n"
+                    "V1 1 0 1\nX1 1 0 core\n"
+                    ".control\nop\nprint -i(V1)\n.endc\n.end\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    print(result.stdout)
+    assert "redefinition of .subckt core, ignored" in result.stdout + result.stderr
+    assert "-i(v1) = 1.000000e-03" in result.stdout
