@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of Inistep was reviewed before design work by reviewers who had no part in it, who worked by reading the specification and the plan alone, with no simulation. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. A review of the built cells, benches, model, trim program and faults, which also ran the trim program and the model on cases that the project had not used, added R1 to R6. A review of the landed design, which ran the model and the trim program again on cases that the project had not used and a part trimmed at 27 C at -40 and 85 C, added R7 to R12. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
+The plan of Inistep was reviewed before design work by reviewers who had no part in it, who worked by reading the specification and the plan alone, with no simulation. A second reading of the first plan added four cases (S1 to S4), and a review of the plan's layout, model, trim-program and logic sections, with the schematic's measured figures, added E1 to E5. A review of the built cells, benches, model, trim program and faults, which also ran the trim program and the model on cases that the project had not used, added R1 to R6. A review of the landed design, which ran the model and the trim program again on cases that the project had not used and a part trimmed at 27 C at -40 and 85 C, added R7 to R12. Drawing the whole core added L1 and L2, found by the project's own benches on the drawn cells and core. The table keeps each finding that held for the plan, its severity, the fix, and the bench or run that covers it. A run named here is a schematic run unless it says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -157,3 +157,13 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - Minor
      - Both sections were restored from a CI run of the landed code, each figure naming its run and whether it comes from the model, the schematic or the extracted core.
      - The datasheet's Results and Curves sections, from the CI run of e87da2f.
+   * - L1
+     - The ratio-trim step table comes from the array alone, while the placed core adds wiring of its own. With every array net on a shared Metal4 channel, the trim lines ran beside X for 60 um (2.8 fF from T3 to X, 0.7 fF from T0), and that charge switches with the trim bits like a larger unit: the ratio-bit row read 0.224% at tt against 0.05%.
+     - Serious
+     - X and plate B run only a few um, at the top of the channel behind a grounded track, beside the switches that use them, and the benches of the extracted core take the core's own wiring from its extraction (build/core/cdac.spice, layout/wiring.py).
+     - ratio_bits at every corner in CI on the drawn core. In runs outside CI on commit c3ea62b it read 0.020% at tt and 0.011% at slow_cold.
+   * - L2
+     - The hold pedestal bowed with level by 0.9e-3 to 2.3e-3 per volt squared over the corners, which would bow a 10-bit endpoint INL by up to 0.59 LSB10. The 10 um hold switch let VOUT follow the kick that plate A's switch gives OUT on the same edge, and the instant the switch opened moved with the level.
+     - Serious
+     - The hold switch was narrowed to 1.2 um NMOS and 4 um PMOS (2.2 kOhm worst, 2.2 ns into 1 pF at slow_cold), with half-size dummies. The model bench's hold deck also holds the top level after the bottom level and after itself, and prints the difference as ``pedestal_history_lsb``.
+     - The trackhold configuration's row on the extracted cell (p2 within 0.8e-3 per volt squared at every corner) and the model bench's ``pedestal_curvature`` and ``pedestal_history_lsb`` at every corner and sample in CI. Runs of the model bench outside CI on the new circuit read p2 of 0.22e-3, 0.12e-3 and 0.25e-3 and a history term of 0.0006 LSB or less at tt, slow_cold and fast_hot, against 1.19e-3, 1.80e-3 and 0.74e-3 before.

@@ -111,26 +111,31 @@ Other targets:
 
 | Target | What it does |
 | --- | --- |
-| `make layout` | draws the OTA, the switch and the array into `build/gds/` |
-| `make reduced` | extracts the drawn OTA and switch and merges their parallel fingers into one device of each size (`layout/reduce.py`), into `build/reduced/`, which the core's benches include |
-| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on each drawn cell, and fails on a violation |
+| `make layout` | draws every cell and the placed core (`layout/cdac.py`) into `build/gds/` |
+| `make reduced` | extracts the drawn OTA, switch, phase generator, level shifter and track-and-hold and merges their parallel fingers into one device of each size (`layout/reduce.py`), into `build/reduced/`, which the core's benches include |
+| `make core` | extracts the placed core's own wiring with Magic (`layout/wiring.py`) and writes `build/core/cdac.spice`, cdac with that wiring, which the extracted core's benches include |
+| `make rules` | measures the latch-up tie distance (LU.b) and the wide-metal spacing on each drawn cell and on the placed core, and fails on a violation |
 | `make steps` | extracts the array, writes its ratio-trim step table to `build/steps/` and copies it to `trim/ratio_steps.csv` |
-| `make pictures` | draws `doc/ota.png`, `doc/tgate.png` and `doc/caparray.png` from the GDS |
+| `make pictures` | draws a picture of each drawn cell and of the placed core (`doc/cdac.png`) from the GDS |
 | `make plots` | draws the datasheet's curves from the folders of a whole sign-off run in `build/signoff/` |
 | `make noise` | runs the noise estimate at the three corners (schematic OTA) |
-| `make crossings` | runs the block benches at the crossings of the operating ranges (about 10 minutes on 4 cores) and writes `build/crossings/table.md` |
+| `make crossings` | runs the block benches on the drawn netlists at the crossings of the operating ranges (about 9 minutes on 4 cores) and writes `build/crossings/table.md` |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. There are five configurations:
+The project needs `signoff`, the sign-off tool installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints. There are nine configurations:
 
 | Configuration | Kind | Judges |
 | --- | --- | --- |
 | `signoff/inistep_schematic.toml` | models | convert_tt, the supply current and the OTA's gain and phase margin, on the schematic |
-| `signoff/inistep.toml` | models | the trimmed errors and settling on the core with the drawn cells extracted, then the model and the sequencer |
+| `signoff/inistep.toml` | models | the trimmed errors and settling on the drawn core (every cell extracted, with the wiring extracted from the placed core), then the model and the sequencer |
+| `signoff/cdac.toml` | analog | DRC, LVS against cdac as a whole, extraction and the quiescent current of the placed core, and its area as a stretch row |
 | `signoff/ota.toml` | analog | DRC, LVS, extraction and the phase margin of the extracted OTA |
 | `signoff/tgate.toml` | analog | DRC, LVS, extraction, the settling of C1 through two extracted switches, and the planted layout fault |
 | `signoff/caparray.toml` | analog | DRC, LVS, extraction, the trimmed DNL of the extracted array under mismatch, and the committed step table |
+| `signoff/nonoverlap.toml` | analog | DRC, LVS, extraction and the smallest and largest non-overlap gap of the extracted phase generator |
+| `signoff/levelshift.toml` | analog | DRC, LVS, extraction, the delay of the extracted level shifter at the corners and at DVDD 1.08 V with VDD 3.6 V, and the planted layout fault |
+| `signoff/trackhold.toml` | analog | DRC, LVS, extraction and the pedestal curvature of the extracted track-and-hold |
 
 To run one bench at one corner while you work, use for example `signoff sim signoff/inistep.toml settle --corner slow_cold`.
 
@@ -139,12 +144,12 @@ To run one bench at one corner while you work, use for example `signoff sim sign
 | Folder | Contents |
 | --- | --- |
 | `cells/` | one SPICE subcircuit a block, and `cdac`, the core that wires them |
-| `layout/` | one drawing script a drawn cell, the drawing helpers, the rule script and the picture script |
+| `layout/` | one drawing script a drawn cell, the core's placement script, the wiring extraction, the drawing helpers, the rule script and the picture script |
 | `benches/` | ngspice decks, the command benches, their measurement code and the datasheet plots |
 | `model/` | the real-number SystemVerilog model and the parameters of an ideal converter |
 | `rtl/` | the sequencer, its self-checking testbench and its reset test |
 | `flow/` | the script and settings that take the sequencer through the stock OpenROAD flow |
 | `trim/` | the production trim program, the step table of the extracted array with its generator, and the repeat-count study |
-| `signoff/` | the five configurations, the locked limits and the pending list |
+| `signoff/` | the nine configurations, the locked limits and the pending list |
 | `tests/` | unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the design review, the design failures, the crossings and the plots |

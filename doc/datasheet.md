@@ -151,8 +151,8 @@ At the default flow of 40 readings, the first answer held every one of the 4000 
 ## Results
 
 Every figure below was made by the CI run of commit e87da2f (`.ci/run` on a fresh clone with an empty HOME), which signed off all five configurations with SIGNOFF PASS. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, DVDD 1.08 V, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, DVDD 1.32 V, best-case passives). The view says what was simulated:
-- schematic: every cell from its SPICE netlist, with junction areas and estimated wire loads.
-- extracted core: the OTA, the switches and the capacitor array from their extracted layouts (capacitance only, with the OTA's and the switch's parallel fingers merged), and the phase generator, the level shifters and the track-and-hold, which are not drawn yet, from their SPICE netlists. signoff's own tables call these runs schematic, because part of the core still is.
+- schematic: every cell from its SPICE netlist, with junction areas and no wiring between the cells.
+- extracted core: every cell of the core from its extracted layout (capacitance only, with parallel fingers merged in all but the array), and the wiring between the cells from the extraction of the placed core (see Implementation).
 - extracted cell: the drawn cell alone.
 - extracted OTA: the model bench's OTA deck on the extracted OTA, in unity feedback.
 - model: the real-number model with the parameters that the model bench measured on the extracted core at that corner or mismatch sample.
@@ -253,7 +253,7 @@ and holds VOUT = V + p0 + p1·(V - VCM) + p2·(V - VCM)^2 after cycle 8. The res
 | q | net step that the switches leave in a share | the phase-2 ends of the core run's last conversion, with every other term in place |
 | r, r8 | settling residue of cycles 1 to 7 and of cycle 8 | the core run, whose last cycle 8 is held 100 ns |
 | p0 | pedestal at the held level | the core run |
-| p1, p2 | slope and curvature of the pedestal | four reset cycles of the core's switches and track-and-hold at four levels, driven by the core run's phases |
+| p1, p2 | slope and curvature of the pedestal | five reset cycles of the core's switches and track-and-hold at four levels (bottom, top, top and two middle levels), driven by the core run's phases; the top level held after the bottom against after itself gives the pedestal's history term, which the bench prints |
 | reset level | V after the reset cycle | the core run |
 
 The core run converts code 213 in the model bench, and in the agreement bench it converts 213 last, after the codes that it judges. Under mismatch each deck draws its own devices from the sample's seed, so a sample's parameters are a mix of draws: a, b1 and b2 come from one draw of the array (its two AC decks draw it alike), b from another, the offset steps, A and vq from the OTA deck's draw, p1 and p2 from the hold deck's, and the offset at code 0, q, r, r8, p0 and the reset level from the core run's. The mismatch rows of the model therefore judge parts whose blocks come from different dies. The offset at code 0 and the share, which set most of a sample's untrimmed error, each come from one deck.
@@ -274,18 +274,28 @@ These figures come from `make noise` (schematic) on commit e87da2f, outside CI, 
 
 ## Implementation
 
-The OTA, the switch and the capacitor array are drawn by the scripts in layout/ and are clean in the kit's DRC and LVS. The phase generator, the level shifters and the track-and-hold are simulated from their SPICE netlists and are not drawn yet.
+Every cell of the core is drawn by a script in layout/, and layout/cdac.py places them and draws the wires between them. The placed core is clean in the kit's DRC and in LVS against cdac as a whole, and each leaf cell is clean in its own configuration.
 
-| Cell | Size | Area |
-| --- | --- | --- |
-| ota | 39.0 x 149.8 um | 5847 um2 |
-| tgate | 6.4 x 9.3 um | 60 um2 |
-| caparray | 91.0 x 68.5 um | 6235 um2 |
+![Drawn core](cdac.png)
 
-The core uses 20 switches, so the drawn cells take about 13,300 um2, already over the 0.012 mm2 target before the rest of the core is drawn. The OTA grew from 4118 um2 when its offset-trim sources were rebuilt from 72 instances of one 0.54 by 4.6 um unit (so that the steps are even) and given the sixth bit OST5 that the 10-bit version will use; the 8-bit core ties OST5 to OST4, so its offset codes stay -16 to 15. The trim rows and the OTA's wiring channels are the first places to win area back.
+The core is 132.0 um wide and 175.0 um tall, 23,097 um2, as a strip whose narrow side is the OTA beside the array. The OTA and the capacitor array sit side by side at the bottom, with X joined to the OTA's inverting input in TopMetal2 along the array's X bus and OUT brought round from the array's lower bus in Metal4. Above the array a channel of Metal4 tracks carries the array's nets to two rows of switches. X and plate B run only a few um, at the top of that channel and behind a grounded track, beside the X-side, VCM and reset switches. A second channel carries the phases, the trims and the references between the switch rows and the phase generator, with the level shifters above it. Wires run in Metal3 vertically and Metal4 horizontally over cells drawn in Metal1 and Metal2, the supplies run in Metal5 straps into TopMetal1 trunks at the right edge, and every pin is on the top edge except VOUT on the right.
+
+| Cell | Size | Area | Count |
+| --- | --- | --- | --- |
+| ota | 39.0 x 149.8 um | 5847 um2 | 1 |
+| caparray | 91.0 x 68.5 um | 6235 um2 | 1 |
+| tgate | 6.4 x 9.3 um | 60 um2 | 15 |
+| nonoverlap | 46.0 x 27.2 um | 1251 um2 | 1 |
+| levelshift | 11.7 x 10.1 um | 118 um2 | 4 |
+| trackhold | 14.6 x 13.8 um | 202 um2 | 1 |
+| cdac (placed core) | 132.0 x 175.0 um | 23,097 um2 | |
+
+The core is over the 0.012 mm2 target by 11,100 um2, or 92%. The OTA and the array alone take 12,082 um2. The cells together take 14,900 um2, and the remaining 8,200 um2 are the two routing channels (about 35 um of height across the array's width), the space above the OTA beside the phase generator and level shifters, and the supply straps. The OTA grew from 4118 um2 when its offset-trim sources were rebuilt from 72 instances of one 0.54 by 4.6 um unit (so that the steps are even) and given the sixth bit OST5 that the 10-bit version will use; the 8-bit core ties OST5 to OST4, so its offset codes stay -16 to 15. The OTA's trim rows and wiring channels, and a core that stacks the logic over the OTA's column, are the first places to win area back.
 
 The sizes come from the GDS that `make layout` draws on the commit that this datasheet describes.
 
-![OTA](ota.png) ![Switch](tgate.png) ![Capacitor array](caparray.png)
+![OTA](ota.png) ![Switch](tgate.png) ![Capacitor array](caparray.png) ![Phase generator](nonoverlap.png) ![Level shifter](levelshift.png) ![Track-and-hold](trackhold.png)
+
+signoff can extract the placed core as one flat layout, but a run of the core's benches with cdac listed beside its leaf cells hands the benches only the leaves' netlists. The benches therefore simulate each drawn leaf from its own extraction, and take the core's own wiring from build/core/cdac.spice: layout/wiring.py extracts the placed core hierarchically with Magic and adds each capacitance of the top level's wires to cdac as a capacitor, with a far end in a cell or on a well or the substrate taken to VSS. On commit c3ea62b that netlist holds 482 capacitors, with 2.9 fF of wiring on X, 4.7 fF on plate B, 12.9 fF on plate A and 26.5 fF on OUT.
 
 In the CI run of e87da2f, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair, as counted in the CI run of af13e42 on the same RTL and flow settings), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.

@@ -86,6 +86,24 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Two drawings at once deleted each other's PCell code.** When the OTA and the level shifter were drawn in parallel, one stopped with "No such file or directory: '/tmp/via_stack_code_pre.py'". The kit's PCell library writes its preprocessed code under fixed names in the temporary folder and deletes it after loading. layout/kit.py now gives each drawing its own temporary folder.
 
+**Level shifter: DVDD tap cut off from the input inverter (LVS, M1.b).** The first layout left one PMOS source of the input inverter on a net of its own, and DRC reported a Metal1 notch beside the DVDD well tap. The Metal1 that joins the tap to the DVDD strap started at 8.30 um while the tap's own Metal1 ends at 8.29 um. The joining Metal1 now starts inside the tap's Metal1.
+
+**Level shifter: VDD well tap too close to the DVDD well (NBL.d).** The ntap1 PCell draws its buried layer 0.24 um around its active area, and the VDD tap started 0.42 um inside the VDD well, only 1.98 um from the DVDD well against 2.2 um. The tap now starts 0.72 um inside the VDD well.
+
+**Phase generator: largest gap over 5 ns on the extracted cell.** The first routed layout passed DRC and LVS, but its extracted gaps ran from 2.79 to 5.84 ns, against 2.21 to 4.65 ns on the schematic, so the largest gap missed at every corner. The gap is the delay of the weak feedback inverters, and the early lead of the delay line adds to it. Removing one net's extracted capacitance at a time at fast_hot gave about 0.12 ns per fF on fb2 and 0.15 ns per fF on fb1b. The tracks beside clkd, clkbd, fb1b and fb2 were kept empty, each feedback inverter was placed beside the gates that it feeds, and the long gates are contacted at the end that faces their driver, which brought the largest gap to 5.06 to 5.16 ns at fast_hot. The early lead was still 2.6 ns, so the delay devices XMND1, XMPD1, XMND2 and XMPD2 were shortened from 1.9 to 1.6 um. The extracted gaps are now 2.35 to 4.63 ns, with the X-side lead at 1.21 ns or more; 1.5 um left only 1.13 ns of lead at slow_cold, and 1.7 um gave a 4.85 ns gap.
+
+**Phase generator: tie inside the PCells' thick oxide (TGO.b), merged vias (V1.b) and Metal1 notches (M1.b).** The nmosHV PCell draws ThickGateOx 0.52 um beyond its active area, which came within 0.09 um of the bottom tie, so the tie and the rows were moved apart. Two vias of one net 0.4 um apart are now merged into one, and jogs are drawn as wide as their landings.
+
+**Phase generator: bench over its CPU budget.** Three clock cycles at a 20 ps step took 18 s at tt. Two cycles give every output an edge, and a 100 ps step moved no edge by more than 2 ps, so the bench takes 5 to 6 s a corner on the extracted cell.
+
+**Track-and-hold: pedestal curved by 1.2e-3 to 1.8e-3 per V2 in the core.** The hold switch's own charge alone bends the other way (about -1.1e-3 per V2 with 500 Ohm at OUT). P2 also opens plate A's switch, which kicks OUT by 10 to 20 mV for about 0.5 ns, and the 10 um switch (180 to 400 Ohm) let VOUT follow that kick until its own EN fell, 0.35 ns later, at an instant that moves with the level. The switch is now 1.2 um NMOS and 4 um PMOS (2.2 kOhm worst at slow_cold), which filters the kick, and the model bench read p2 of 0.12e-3 to 0.25e-3 per V2 in the core (schematic track-and-hold). The NMOS width sets it: at fast_hot 2 um gave 0.69e-3, 1.5 um 0.43e-3 and 1 um 0.21e-3.
+
+**Track-and-hold: last hold of the pedestal deck read unlike the others.** VOUT is read 5 ns after the hold, after the next reset edge has coupled OUT's swing through the open switch into VOUT, and the last cycle had no next reset, so it read about 0.035 mV higher. The hold deck now replays the first 10 ns of one more cycle.
+
+**Track-and-hold: cell-alone pedestal moved with the time step.** At the default trtol of 7 the held values moved by 0.09 mV and p2 by 0.6e-3 per V2 between steps of 50 ps and 2 ps. The cell's bench sets `trtol=1 chgtol=1e-16`, which at 50 ps agrees with the 2 ps result within 2e-5 per V2.
+
+**Track-and-hold: gate contacts under the Metal1 minimum area and off grid.** The kit's single via stack leaves 0.061 um2 of Metal1, and the centres of bridged gates fell on 2.5 nm. Each gate contact has a 0.32 by 0.3 um Metal1 pad, and via centres are rounded to the grid.
+
 ## Core
 
 **Switch enables shorted along a row.** The first placement abutted the switch cells at their 6.4 um width, and LVS of the core found RAT0, RAT1, RAT2, PR, PRB and P2EB on one net. Each cell's EN line runs to its left edge at the height where its left neighbour's ENB strap reaches the right edge, so the two touched at every junction. The switches now sit at a 6.8 um pitch, with the rails, well, buried layer and thick oxide drawn across each row.
