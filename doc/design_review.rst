@@ -126,7 +126,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The model's five block decks were written as lists of strings in Python.
      - Minor
      - Each block deck is a plain ngspice deck, benches/model_network.sp, model_plate.sp, model_ota.sp, model_core.sp and model_hold.sp, with its constants on .param lines; the Python writes only the includes that carry measured values, runs the decks and fits the parameters.
-     - tests/test_model.py checks that each deck includes exactly the files that the bench writes, that the decks write the columns that the bench reads, and that they carry cdac's wire loads, with a deck that lacks its models and one with a wrong wire load.
+     - tests/test_model.py checks that each deck includes exactly the files that the bench writes, that the decks write the columns that the bench reads, and that the array decks take their wiring from the core netlist that the configuration includes, with a deck that lacks its models and a cut-down wired core.
    * - R7
      - The ratio-switch check weighed C2 at ratio code -1 against code 0, switch codes 0111 and 1000, which no swap among RAT0, RAT1 and RAT2 changes. With RAT0 and RAT2 swapped in cdac the check missed by 0.000% while C2 was wrong by up to 0.30% at other codes, about 0.37 LSB of DNL, and no other run simulated cdac's RAT wiring.
      - Serious
@@ -151,7 +151,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - CI took 140.7 CPU-minutes on a slower machine against 130, every bench 30 to 55% above the README's table.
      - Serious
      - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU, which cut a core transient by 6 to 18% more. A largest time step of 10 ns was tried and dropped: two offset samples stopped with 'Timestep too small' after a trim change, the model's fit of the cycle-8 tail failed at fast_hot, and the settling figures moved with the step (Design failures, section Benches). No row, corner or sample was dropped, and CI is not gated on CPU time. The budget of 100 CPU-minutes is not met and stays in the pending list.
-     - The CPU time printed by CI: 120.5 CPU-minutes (119.1 user, 1.4 system) and 22 min 41 s on 8 cores in the CI run of e87da2f on a fresh clone with an empty HOME, and 121.9 CPU-minutes (120.5 user, 1.4 system) in that of 3ddf95a with the same figures, the worst run measured; in the first, the largest items were the model bench (1378 s, and 188 s more under the replica fault), trim (1359 s over three corners), offset (861 s), agree (843 s), settle20 (807 s) and settle (776 s).
+     - The CPU time printed by CI: 120.5 CPU-minutes (119.1 user, 1.4 system) and 22 min 41 s on 8 cores in the CI run of e87da2f on a fresh clone with an empty HOME, and 121.9 CPU-minutes (120.5 user, 1.4 system) in that of 3ddf95a with the same figures, the worst run measured; in the first, the largest items were the model bench (1378 s, and 188 s more under the replica fault), trim (1359 s over three corners), offset (861 s), agree (843 s), settle20 (807 s) and settle (776 s). With the whole core drawn, the CI run of a33e508 took 103.4 CPU-minutes (102.1 user, 1.3 system) and 19 min 49 s, within the 120 allowed for that work.
    * - R12
      - The datasheet had lost its Results and Curves sections, while the README sent the reader there for every corner and ``make plots`` drew curves that no document showed.
      - Minor
@@ -161,9 +161,9 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - The ratio-trim step table comes from the array alone, while the placed core adds wiring of its own. With every array net on a shared Metal4 channel, the trim lines ran beside X for 60 um (2.8 fF from T3 to X, 0.7 fF from T0), and that charge switches with the trim bits like a larger unit: the ratio-bit row read 0.224% at tt against 0.05%.
      - Serious
      - X and plate B run only a few um, at the top of the channel behind a grounded track, beside the switches that use them, and the benches of the extracted core take the core's own wiring from its extraction (build/core/cdac.spice, layout/wiring.py).
-     - ratio_bits at every corner in CI on the drawn core. In runs outside CI on commit c3ea62b it read 0.020% at tt and 0.011% at slow_cold.
+     - ratio_bits at every corner in CI on the drawn core: 0.020%, 0.011% and 0.030% at tt, slow_cold and fast_hot in the CI run of a33e508.
    * - L2
      - The hold pedestal bowed with level by 0.9e-3 to 2.3e-3 per volt squared over the corners, which would bow a 10-bit endpoint INL by up to 0.59 LSB10. The 10 um hold switch let VOUT follow the kick that plate A's switch gives OUT on the same edge, and the instant the switch opened moved with the level.
      - Serious
      - The hold switch was narrowed to 1.2 um NMOS and 4 um PMOS (2.2 kOhm worst, 2.2 ns into 1 pF at slow_cold), with half-size dummies. The model bench's hold deck also holds the top level after the bottom level and after itself, and prints the difference as ``pedestal_history_lsb``.
-     - The trackhold configuration's row on the extracted cell (p2 within 0.8e-3 per volt squared at every corner) and the model bench's ``pedestal_curvature`` and ``pedestal_history_lsb`` at every corner and sample in CI. Runs of the model bench outside CI on the new circuit read p2 of 0.22e-3, 0.12e-3 and 0.25e-3 and a history term of 0.0006 LSB or less at tt, slow_cold and fast_hot, against 1.19e-3, 1.80e-3 and 0.74e-3 before.
+     - The trackhold configuration's row on the extracted cell (p2 within 0.8e-3 per volt squared at every corner) and the model bench's ``pedestal_curvature`` and ``pedestal_history_lsb`` at every corner and sample in CI. In the CI run of a33e508 on the drawn core, the model bench read p2 of 0.34e-3, 0.34e-3 and 0.32e-3 per volt squared and a history term of 0.0004, 0.0004 and 0.0007 LSB at tt, slow_cold and fast_hot (0.29e-3 to 0.41e-3 and at most 0.0013 LSB over the 16 samples), against 1.19e-3, 1.80e-3 and 0.74e-3 before the change, and the cell alone read 0.05e-3 to 0.10e-3.

@@ -19,24 +19,24 @@ Inistep is an 8-bit cyclic switched-capacitor DAC hard macro for one column of a
 
 ## Results
 
-The figures below were made by the CI run of commit e87da2f (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all five configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
+The figures below were made by the CI run of commit a33e508 (`.ci/run` on a fresh clone with an empty HOME), which ended with SIGNOFF PASS on all nine configurations. Each row gives the worst figure over the corners tt, slow_cold and fast_hot, or over the mismatch samples. The [datasheet](doc/datasheet.md) gives every corner, the views in full, and the figures that no row judges.
 
 | Specification row | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| INL after both trims | 0.5 LSB or less | 0.123 LSB | slow_cold | model | model |
-| DNL after both trims | 0.5 LSB or less | 0.049 LSB | tt | model | model |
-| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.131 LSB | tt, sample 16 | model | model |
-| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.096 LSB | tt, sample 16 | model | model |
-| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.133 LSB | tt, sample 7 | model | model |
-| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too) | 1 LSB or less | 0.104 LSB | fast_hot, code 255 | agree | extracted core |
-| Code-0 error after the offset trim | within 1 LSB | 0.131 LSB | fast_hot | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.132 LSB | tt, sample 6 | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.278 LSB | tt | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.421 LSB | tt | trim | extracted core |
-| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.039 LSB | tt | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.262 LSB | slow_cold | settle20 | extracted core |
-| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.636 LSB | tt | conv | schematic |
-| Supply current from VDD, bias included | 0.7 mA or less | 0.431 mA | tt | conv | schematic |
+| INL after both trims | 0.5 LSB or less | 0.056 LSB | tt | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.067 LSB | tt | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.063 LSB | tt, sample 2 | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.078 LSB | tt, sample 14 | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.180 LSB | tt, sample 1 | model | model |
+| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too) | 1 LSB or less | 0.024 LSB | slow_cold, code 127 | agree | extracted core |
+| Code-0 error after the offset trim | within 1 LSB | 0.118 LSB | fast_hot | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | 0.148 LSB | tt, sample 1 | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | 0.172 LSB | fast_hot | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | 0.149 LSB | fast_hot | trim | extracted core |
+| Settling at the end of each phase at 10 MHz | 0.5 LSB or less | 0.032 LSB | fast_hot | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.363 LSB | fast_hot | settle20 | extracted core |
+| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.590 LSB | tt | conv | schematic |
+| Supply current from VDD, bias included | 0.7 mA or less | 0.425 mA | tt | conv | schematic |
 | OTA DC gain | 66 dB or more | 72.9 dB | fast_hot | ota | schematic |
 | OTA phase margin at feedback factor 1 | 60 degrees or more | 69.9 degrees | fast_hot | ota | schematic |
 | OTA phase margin, drawn OTA | 60 degrees or more | 64.1 degrees | fast_hot | ota | extracted cell |
@@ -48,40 +48,48 @@ The figures below were made by the CI run of commit e87da2f (`.ci/run` on a fres
 | Sequencer hold slack, slow and fast corners, 5% derate | 0 ns or more | 0.106 ns | | flow | routed netlist |
 | Sequencer routing violations | 0 | 0 | | flow | routed netlist |
 
-The project holds four rows of its own, beyond the specification (in `signoff/inistep.toml`), judged in the same run:
+The project holds rows of its own, beyond the specification, judged in the same run. The first four are in `signoff/inistep.toml`, and the others each in the configuration of the drawn cell or core that they judge:
 
 | Row of the project's own | Limit | Result | Worst at | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.016 LSB | tt | agree | extracted core |
-| Model minus core at the trimmed conversion | 0.15 LSB or less | 0.046 LSB | fast_hot | agree | extracted core |
-| C2's change with each ratio bit alone against the step table | 0.05% of C1 or less | 0.0095% | slow_cold | ratio_bits | extracted core |
+| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.020 LSB | fast_hot | agree | extracted core |
+| Model minus core at the trimmed conversion | 0.15 LSB or less | 0.025 LSB | tt | agree | extracted core |
+| C2's change with each ratio bit alone against the step table | 0.05% of C1 or less | 0.030% | fast_hot | ratio_bits | extracted core |
 | Largest offset step less the mean step, nominal devices | 0.25 step or less | 0.010 step | slow_cold | model | extracted OTA |
+| Quiescent current of the placed core, clock held | 0.7 mA or less | 0.395 mA | fast_hot | cdac | extracted core, flat |
+| Area of the placed core (stretch) | 12,000 um2 or less | 23,097 um2, missed | | cdac | drawn core |
+| Smallest non-overlap gap | 2 ns or more | 2.35 ns | slow_cold | nonoverlap | extracted cell |
+| Largest non-overlap gap | 5 ns or less | 4.63 ns | fast_hot | nonoverlap | extracted cell |
+| Level shifter delay | 3 ns or less | 1.55 ns | slow_cold | levelshift | extracted cell |
+| Level shifter delay at DVDD 1.08 V and VDD 3.6 V | 3 ns or less | 1.62 ns | slow_cold | levelshift | extracted cell |
+| Hold pedestal curvature on the cell alone | within 0.8e-3 per V2 | +0.10e-3 per V2 | fast_hot | trackhold | extracted cell |
 
-The views are those of the datasheet. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample, trimmed by the trim program from seeded tester readings with the noise deck's estimate (8 readings of each code, and more while the program asked). The agreement bench fits the model on a conversion of code 213 and judges five other codes and one trimmed conversion. The trim bench passes the program one exact reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference on the transistors, and prints the D64 answer beside it. An extracted core has the OTA, the switches and the array extracted (capacitance only) and the phase generator, the level shifters and the track-and-hold from their SPICE netlists, which is why signoff's own tables call those runs schematic.
+The views are those of the datasheet. An extracted core has every cell of the core from its extracted layout (capacitance only) and the wiring between the cells from the extraction of the placed core. The model rows use the real-number model with the parameters that the model bench measured on the extracted core at that corner or sample, trimmed by the trim program from seeded tester readings with the noise deck's estimate (8 readings of each code, and more while the program asked). The agreement bench fits the model on a conversion of code 213 and judges five other codes and one trimmed conversion. The trim bench passes the program one exact reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference on the transistors, and prints the D64 answer beside it.
 
-The five planted faults were caught in the same run: the OTA's netlist with its compensation resistor 1 um long instead of 10 um (about 270 Ohm, the drawn OTA unchanged) fails the phase margin on the schematic (48.1 degrees at fast_hot), an EN line drawn into the switch's ENB bar fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.84 to 1.02 LSB), RAT0 and RAT2 swapped on cdac's subcircuit line fail the ratio-bit row at every corner (0.297 to 0.305%), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
+The six planted faults were caught in the same run: the OTA's netlist with its compensation resistor 1 um long instead of 10 um (about 270 Ohm, the drawn OTA unchanged) fails the phase margin on the schematic (48.1 degrees at fast_hot), an EN line drawn into the switch's ENB bar fails LVS, the level shifter drawn without the via from its DVDD pin to the input inverter's well tap fails LVS, the replica left out of C1 fails the trimmed DNL at every corner (0.95 to 1.15 LSB), RAT0 and RAT2 swapped on cdac's subcircuit line fail the ratio-bit row at every corner (0.311 to 0.329%), and the word sent most significant bit first fails the sequencer's testbench (3049 failed checks).
 
-Every row is met. `signoff/pending` lists one aim of the project's own that is not: the CPU time of CI (below).
+Every row is met. `signoff/pending` lists one aim of the project's own that is not, the core's area, and one item that waits on the sign-off tool: the benches take the placed core's wiring from the project's own extraction (see the datasheet's Implementation section).
 
 ![Conversion at tt](doc/conversion.png)
 
 ### CPU time
 
-The whole `.ci/run` took 22 min 41 s on 8 cores and 120.5 CPU-minutes (119.1 user, 1.4 system), over the 100 allowed on this machine. A second CI run, of 3ddf95a, which only keeps the finger merging within one subcircuit and left the reduced netlists byte for byte the same, printed the same figures in every row and took 23 min 13 s and 121.9 CPU-minutes (120.5 user, 1.4 system), the worst run measured. This machine runs the same deck about 1.75 times slower than the one on which CI once took 102 CPU-minutes, and the CPU time of one deck varies by up to a quarter from run to run here: the trim bench at tt took 380 s in one run and 481 s in a CI run an hour later, on the same code (with the 10 ns step that was later dropped) and with identical figures. Three cuts were tried without dropping a row, corner or sample: merging the parallel fingers of the extracted OTA and switch (kept), the KLU solver (kept), and a largest time step of 10 ns (dropped, since it stopped two offset samples and the model's tail fit and moved the settling figures); the design failures give the figures. CI is not gated on CPU time. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
+The whole `.ci/run` took 19 min 49 s on 8 cores and 103.4 CPU-minutes (102.1 user, 1.3 system), within the 120 allowed on this machine. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
 | Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |
-| trim | 3 corners | 13 conversions in one transient | 438 to 465 s |
-| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and a short hold run | 59 to 79 s |
-| offset | 8 samples | 3 conversions in one transient | 98 to 113 s |
-| agree | 3 corners | 7 conversions with the clock held after the last | 273 to 286 s |
-| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 254 to 277 s |
-| ratio_bits | 3 corners, and 3 more under the RAT swap | 1.6 us, a reset cycle and two shares at each of 5 switch codes | 63 to 68 s |
-| conv (schematic) | 1 | 4.7 us, 5 conversions | 226 s |
-| flow | 1 | the stock flow | 237 s |
-| logic, ota, tgate, caparray | one run, or 3 corners or 16 samples | Icarus, AC and short transients | under 7 s each |
+| trim | 3 corners | 13 conversions in one transient | 378 to 394 s |
+| model | 3 corners and 16 samples, and 3 more under the replica fault | one conversion with the clock held, and a short hold run | 50 to 64 s |
+| offset | 8 samples | 3 conversions in one transient | 89 to 103 s |
+| agree | 3 corners | 7 conversions with the clock held after the last | 233 to 241 s |
+| settle, settle20 | 3 corners each | 7.4 to 9.2 us | 203 to 216 s |
+| ratio_bits | 3 corners, and 3 more under the RAT swap | 1.6 us, a reset cycle and two shares at each of 5 switch codes | 55 to 62 s |
+| conv (schematic) | 1 | 4.7 us, 5 conversions | 176 s |
+| flow | 1 | the stock flow | 243 s |
+| cdac | 3 corners | 0.4 us of the placed core with the clock held | 5 to 7 s |
+| logic, ota, tgate, caparray, nonoverlap, levelshift, trackhold | one run, or 3 to 6 runs, or 16 samples | Icarus, AC and short transients | under 6 s each |
 
-A command bench's figure is its own CPU time with that of its simulations; a deck's is ngspice's analysis time. The simulations listed add up to 118.3 CPU-minutes. The trim and offset benches run one ngspice session each and set a trim found from the readings in the reset cycle of the same transient.
+A command bench's figure is its own CPU time with that of its simulations; a deck's is ngspice's analysis time. The simulations listed add up to 99.7 CPU-minutes. The trim and offset benches run one ngspice session each and set a trim found from the readings in the reset cycle of the same transient. The CPU time of one deck varies by up to a quarter from run to run on this machine: the two whole CI runs before the core was drawn took 120.5 and 121.9 CPU-minutes, with the trim bench at 438 to 465 s a corner.
 
 ## Running it
 

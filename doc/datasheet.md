@@ -98,7 +98,7 @@ dnl_excess_bound_lsb = 0
 
 The program averages the readings of each code and measures this part's own offset step from the code-0 means at the two offset codes, because the step moves by about 10% over the corners. It infers a = C1/(C1 + C2) from differences of the means, which cancels the offset and the references, and picks the ratio code from the step table of the extracted array (trim/ratio_steps.csv). It then prints the code-0 error and the DNL that it expects after the trim.
 
-With code 127 read, the program solves D/D128 = (2a - 1 + (1 - a)^8)/a for a, where D = V128 - V127 is the step across the major carry and D128 = V128 - V0. A reading error e then moves the trimmed DNL by about sqrt(2)·e. Without code 127, the program takes a = 1 - D64/D128, and the trimmed DNL moves by about 4·(e64 - (e0 + e128)/2), for reading errors in LSB. The track-and-hold's pedestal also bends the readings at 0.4, 0.65 and 0.9 V unequally. At a curvature of 2.3e-3 per volt squared this raises the D64 result by about 2.9e-4 in a, which picks a ratio code one or two codes high. Codes 127 and 128 lie 4 mV apart, where the pedestal is flat, so the carry result does not see it.
+With code 127 read, the program solves D/D128 = (2a - 1 + (1 - a)^8)/a for a, where D = V128 - V127 is the step across the major carry and D128 = V128 - V0. A reading error e then moves the trimmed DNL by about sqrt(2)·e. Without code 127, the program takes a = 1 - D64/D128, and the trimmed DNL moves by about 4·(e64 - (e0 + e128)/2), for reading errors in LSB. The track-and-hold's pedestal also bends the readings at 0.4, 0.65 and 0.9 V unequally. At a curvature of 2.3e-3 per volt squared, the former hold switch's worst, this raises the D64 result by about 2.9e-4 in a, which picks a ratio code one or two codes high; the narrow switch gives about 0.3e-3 per volt squared in the core. Codes 127 and 128 lie 4 mV apart, where the pedestal is flat, so the carry result does not see it.
 
 | Output | Meaning |
 | --- | --- |
@@ -150,7 +150,7 @@ At the default flow of 40 readings, the first answer held every one of the 4000 
 
 ## Results
 
-Every figure below was made by the CI run of commit e87da2f (`.ci/run` on a fresh clone with an empty HOME), which signed off all five configurations with SIGNOFF PASS. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, DVDD 1.08 V, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, DVDD 1.32 V, best-case passives). The view says what was simulated:
+Every figure below was made by the CI run of commit a33e508 (`.ci/run` on a fresh clone with an empty HOME), which signed off all nine configurations with SIGNOFF PASS. The corners are tt (3.3 V, 27 C, DVDD 1.2 V), slow_cold (ss, 3.0 V, -40 C, DVDD 1.08 V, worst-case passives) and fast_hot (ff, 3.6 V, 85 C, DVDD 1.32 V, best-case passives). The view says what was simulated:
 - schematic: every cell from its SPICE netlist, with junction areas and no wiring between the cells.
 - extracted core: every cell of the core from its extracted layout (capacitance only, with parallel fingers merged in all but the array), and the wiring between the cells from the extraction of the placed core (see Implementation).
 - extracted cell: the drawn cell alone.
@@ -159,20 +159,20 @@ Every figure below was made by the CI run of commit e87da2f (`.ci/run` on a fres
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| INL after both trims | 0.5 LSB or less | 0.105 | 0.123 | 0.076 | model | model |
-| DNL after both trims | 0.5 LSB or less | 0.049 | 0.010 | 0.047 | model | model |
-| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.090 to 0.131 | | | model | model |
-| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.006 to 0.096 | | | model | model |
-| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.019 to 0.133 | | | model | model |
-| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too), both trims 0 | 1 LSB or less | 0.101 | 0.083 | 0.104 | agree | extracted core |
-| Code-0 error after the offset trim | within 1 LSB | -0.066 | +0.095 | +0.131 | trim | extracted core |
-| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.132 to +0.103 | | | offset | extracted core |
-| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | -0.278 | -0.113 | -0.071 | trim | extracted core |
-| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | -0.421 | -0.154 | -0.295 | trim | extracted core |
-| Settling at the end of every phase at 10 MHz | 0.5 LSB or less | 0.039 | 0.020 | 0.025 | settle | extracted core |
-| Settling at 20 MHz (stretch) | 1 LSB or less | 0.057 | 0.262 | 0.126 | settle20 | extracted core |
-| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.636 | | | conv | schematic |
-| Supply current from VDD | 0.7 mA or less | 0.431 mA | | | conv | schematic |
+| INL after both trims | 0.5 LSB or less | 0.056 | 0.031 | 0.043 | model | model |
+| DNL after both trims | 0.5 LSB or less | 0.067 | 0.020 | 0.046 | model | model |
+| INL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.023 to 0.063 | | | model | model |
+| DNL after both trims, 16 mismatch samples | 0.5 LSB or less | 0.002 to 0.078 | | | model | model |
+| DNL before the ratio trim, 16 mismatch samples (stretch) | 0.5 LSB or less | 0.002 to 0.180 | | | model | model |
+| Model against transistors at codes 85 and 170 (judged at 127, 128 and 255 too), both trims 0 | 1 LSB or less | 0.019 | 0.024 | 0.018 | agree | extracted core |
+| Code-0 error after the offset trim | within 1 LSB | +0.012 | -0.044 | +0.118 | trim | extracted core |
+| Code-0 error after the offset trim, 8 mismatch samples | within 1 LSB | -0.118 to +0.148 | | | offset | extracted core |
+| Code-85 error after the offset trim, before the ratio trim | within 2 LSB | +0.062 | +0.004 | +0.172 | trim | extracted core |
+| Code-170 error after the offset trim, before the ratio trim | within 2 LSB | +0.107 | +0.113 | +0.149 | trim | extracted core |
+| Settling at the end of every phase at 10 MHz | 0.5 LSB or less | 0.029 | 0.020 | 0.032 | settle | extracted core |
+| Settling at 20 MHz (stretch) | 1 LSB or less | 0.118 | 0.182 | 0.363 | settle20 | extracted core |
+| Output error at codes 85 and 170, both trims 0 (convert_tt) | 2 LSB or less | 0.590 | | | conv | schematic |
+| Supply current from VDD | 0.7 mA or less | 0.425 mA | | | conv | schematic |
 | OTA DC gain | 66 dB or more | 73.9 dB | 74.9 dB | 72.9 dB | ota | schematic |
 | OTA phase margin at feedback factor 1 | 60 degrees or more | 78.6 | 87.2 | 69.9 | ota | schematic |
 | OTA phase margin, drawn OTA | 60 degrees or more | 72.3 | 80.2 | 64.1 | ota | extracted cell |
@@ -186,40 +186,54 @@ Every figure below was made by the CI run of commit e87da2f (`.ci/run` on a fres
 
 Figures are in LSB unless a unit is given. The settling of C1 through two switches prints as 0 because 40 ns is about 26 time constants (1.36, 1.53 and 1.20 ns). The sequencer rows are judged once, since the flow times both Liberty corners itself and the RTL bench has no process corner.
 
-Four rows are the project's own, beyond the specification, and the same run judged them:
+The rows of the project's own, beyond the specification, were judged in the same run. The first four are in signoff/inistep.toml, and the others each in the configuration of the drawn cell or core that they judge:
 
 | Row | Limit | tt | slow_cold | fast_hot | Bench | View |
 | --- | --- | --- | --- | --- | --- | --- |
-| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.016 | +0.015 | +0.015 | agree | extracted core |
-| Model minus core at the trimmed conversion (code 170 at offset code +8 and ratio code +5) | 0.15 LSB or less | 0.027 | 0.040 | 0.046 | agree | extracted core |
-| Largest miss of C2's change against the step table, each ratio bit alone | 0.05% or less | 0.0017% | 0.0095% | 0.0077% | ratio_bits | extracted core |
+| Model minus core in the step from code 127 to 128 | within 0.1 LSB | +0.015 | +0.014 | +0.020 | agree | extracted core |
+| Model minus core at the trimmed conversion (code 170 at offset code +8 and ratio code +5) | 0.15 LSB or less | 0.025 | 0.023 | 0.022 | agree | extracted core |
+| Largest miss of C2's change against the step table, each ratio bit alone | 0.05% or less | 0.020% | 0.011% | 0.030% | ratio_bits | extracted core |
 | Largest offset step less the mean step, over the 31 steps, nominal devices | 0.25 step or less | 0.009 | 0.010 | 0.008 | model | extracted OTA |
+| Quiescent current of the placed core, clock held low | 0.7 mA or less | 0.393 mA | 0.391 mA | 0.395 mA | cdac | extracted core, flat |
+| Area of the placed core (stretch) | 12,000 um2 or less | 23,097 um2 | | | cdac | drawn core |
+| Smallest non-overlap gap | 2 ns or more | 2.43 ns | 2.35 ns | 2.45 ns | nonoverlap | extracted cell |
+| Largest non-overlap gap | 5 ns or less | 4.60 ns | 4.48 ns | 4.63 ns | nonoverlap | extracted cell |
+| Level shifter delay into the RST input | 3 ns or less | 0.91 ns | 1.55 ns | 0.70 ns | levelshift | extracted cell |
+| The same at DVDD 1.08 V and VDD 3.6 V | 3 ns or less | 1.23 ns | 1.62 ns | 0.99 ns | levelshift | extracted cell |
+| Hold pedestal curvature, cell alone with OUT through 500 Ohm | within 0.8e-3 per V2 | +0.05e-3 | +0.07e-3 | +0.10e-3 | trackhold | extracted cell |
+
+The quiescent-current row simulates the placed core as signoff extracts it in one piece (flat, with every finger as drawn), 0.4 us with the clock held low. The core's area misses its stretch row, and the pending list says so.
 
 The same run printed these figures, which no row judges:
 
 | Figure | tt | slow_cold | fast_hot | Bench | View |
 | --- | --- | --- | --- | --- | --- |
-| Code-0 error before the offset trim | -0.065 LSB | -0.186 LSB | +0.131 LSB | trim | extracted core |
-| Output change per offset code | 1.157 mV | 1.094 mV | 1.223 mV | trim | extracted core |
-| Offset code and ratio code picked by the trim program (carry inference) | 0, 0 | +1, +1 | 0, -1 | trim | extracted core |
-| Ratio code of the D64 inference, printed beside | +1 | +2 | 0 | trim | extracted core |
-| C1/(C1+C2) inferred from the carry, and from D64 | 0.500067, 0.500218 | 0.500230, 0.500438 | 0.499869, 0.499973 | trim | extracted core |
-| Code 0 at offset codes -12 and +12 against the program's line | -0.015, +0.013 mV | -0.001, -0.002 mV | +0.005, +0.004 mV | trim | extracted core |
-| C2's change at ratio code -1 less the step table's | +0.005% | -0.001% | +0.000% | trim | extracted core |
-| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | -0.030 mV | +0.072 mV | +0.081 mV | settle | extracted core |
-| C1/(C1+C2) at ratio code 0 | 0.49999 | 0.50016 | 0.49978 | model | extracted array |
-| OTA input offset at offset code 0, and its mean step per code | -4.23, 1.027 mV | -4.06, 0.979 mV | -4.42, 1.070 mV | model | extracted OTA |
+| Code-0 error before the offset trim | -1.172 LSB | -1.164 LSB | -1.132 LSB | trim | extracted core |
+| Output change per offset code | 1.157 mV | 1.093 mV | 1.220 mV | trim | extracted core |
+| Offset code and ratio code picked by the trim program (carry inference) | +4, -1 | +4, 0 | +4, -2 | trim | extracted core |
+| Ratio code of the D64 inference, printed beside | 0 | +1 | -1 | trim | extracted core |
+| C1/(C1+C2) inferred from the carry, and from D64 | 0.499832, 0.500077 | 0.500012, 0.500250 | 0.499611, 0.499891 | trim | extracted core |
+| Code 0 at offset codes -12 and +12 against the program's line | +0.010, -0.008 mV | +0.008, +0.000 mV | +0.007, -0.005 mV | trim | extracted core |
+| C2's change at ratio code -1 less the step table's | 0.017% | 0.018% | 0.016% | trim | extracted core |
+| Cycle-8 settling residue less that of cycles 1 to 7, 10 MHz | +0.096 mV | +0.080 mV | -0.070 mV | settle | extracted core |
+| C1/(C1+C2) at ratio code 0 | 0.49975 | 0.49994 | 0.49953 | model | extracted core |
+| OTA input offset at offset code 0, and its mean step per code | -4.21, 1.027 mV | -4.07, 0.979 mV | -4.42, 1.070 mV | model | extracted OTA |
 | Smallest and largest offset step | 1.018, 1.029 mV | 0.970, 0.982 mV | 1.062, 1.073 mV | model | extracted OTA |
-| Net injection step q a cycle | +0.381 mV | +0.268 mV | +0.586 mV | model | extracted core |
-| Hold pedestal p0, its slope p1 and its curvature p2 | 1.47 mV, -0.13%, 1.3 mV/V2 | 1.30 mV, -0.07%, 1.9 mV/V2 | 1.98 mV, -0.17%, 0.8 mV/V2 | model | extracted core |
+| Net injection step q a cycle | +0.560 mV | +0.420 mV | +0.843 mV | model | extracted core |
+| Hold pedestal p0, its slope p1 and its curvature p2 | -1.72 mV, +0.14%, 0.34 mV/V2 | -1.50 mV, +0.16%, 0.34 mV/V2 | -1.94 mV, +0.12%, 0.32 mV/V2 | model | extracted core |
+| Pedestal at the top level after the bottom level, less after itself | 0.0004 LSB | 0.0004 LSB | 0.0007 LSB | model | extracted core |
 | Noise of one tester reading, estimated | 303 uV rms | 276 uV rms | 327 uV rms | model | extracted OTA |
-| Model minus core at codes 85, 170, 127, 128 and 255 | -0.059, -0.020, -0.047, -0.032, -0.101 | -0.025, +0.003, -0.013, +0.002, -0.083 | -0.059, -0.020, -0.047, -0.032, -0.104 | agree | extracted core |
+| Model minus core at codes 85, 170, 127, 128 and 255 | -0.014, -0.011, -0.019, -0.004, -0.010 | -0.021, -0.015, -0.024, -0.010, -0.007 | -0.009, -0.009, -0.018, +0.002, -0.008 | agree | extracted core |
 
-The trim bench hands the program one exact transistor reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference that the section on trimming gives the tester. Its ratio codes (0, +1 and -1) equal those that the model bench picks from noisy tester readings at the same corners; the D64 inference, printed beside, lands one code higher at every corner, which is why the tester reads code 127. The program's offset line through offset codes 0 and 8 holds at both ends of the range: code 0 at offset codes -12 and +12 lies within 0.015 mV of it (0.004 LSB), since every offset weight is built from one unit device.
+Over the 16 mismatch samples of the model bench, the pedestal's curvature ran from 0.29e-3 to 0.41e-3 per V2 and its history term from 0.0001 to 0.0013 LSB, against the 0.8e-3 per V2 and 0.02 LSB that a 10-bit version needs.
 
-With mismatch, the units' own spread makes the offset steps uneven: over the 16 samples of the model bench the largest step error was 0.056 to 0.362 of a step (steps from 0.65 to 1.37 mV), against at most 0.010 with nominal devices. The trimmed INL and DNL rows of those samples include it. Over the 8 samples of the offset bench, the code-0 error before the offset trim ran from -0.82 to +0.40 LSB and the program picked offset codes -1 to +3.
+The trim bench hands the program one exact transistor reading of each of codes 0, 64, 127 and 128 and of code 0 at offset code 8, so the program runs the carry inference that the section on trimming gives the tester. Its ratio codes (-1, 0 and -2) lie within one code of those that the model bench picks from noisy tester readings at the same corners (0, 0 and -2); the D64 inference, printed beside, lands one code higher at every corner, which is why the tester reads code 127. The program's offset line through offset codes 0 and 8 holds at both ends of the range: code 0 at offset codes -12 and +12 lies within 0.010 mV of it (0.003 LSB), since every offset weight is built from one unit device.
 
-The settling benches read OUT at the very edge that ends each phase, so their figures move with the simulator's largest time step, which CI leaves at the 1 ns print step: a run of the settle20 deck at slow_cold on the same code with a 0.5 ns largest step, outside CI, read 0.294 LSB against the 0.262 LSB above. Both lie far inside the row's 1 LSB.
+The code-0 error before the offset trim is about -1.15 LSB at every corner on the drawn core, where it was -0.07 to +0.13 LSB with the former 10 um hold switch and the schematic phase generator, because the narrow hold switch leaves a negative pedestal (p0 of -1.5 to -1.9 mV). The program trims it at offset code +4, so the offset trim now has 11 codes left on the positive side and 20 on the negative side. Over the 8 samples of the offset bench, the code-0 error before the offset trim ran from -1.87 to -0.63 LSB and the program picked offset codes +2 to +6.
+
+With mismatch, the units' own spread makes the offset steps uneven: over the 16 samples of the model bench the largest step error was 0.056 to 0.362 of a step, against at most 0.010 with nominal devices. The trimmed INL and DNL rows of those samples include it.
+
+The settling benches read OUT at the very edge that ends each phase, so their figures move with the simulator's largest time step, which CI leaves at the 1 ns print step. A run of the settle20 deck at slow_cold with a 0.5 ns largest step, outside CI and before the core was drawn, read 0.294 LSB against 0.262 LSB at 1 ns. Every figure lies far inside the row's 1 LSB.
 
 ## Curves
 
@@ -231,7 +245,7 @@ The settling benches read OUT at the very edge that ends each phase, so their fi
 
 ![OTA loop gain at each corner, schematic](ota_loop.png)
 
-The curves are drawn by `make plots` (benches/datasheet_plots.py) from the run folders of the CI run of e87da2f. The conversion at the top is from the same run's conv bench (schematic).
+The curves are drawn by `make plots` (benches/datasheet_plots.py) from the run folders of the CI run of a33e508. The conversion at the top is from the same run's conv bench (schematic).
 
 ## Model
 
@@ -258,7 +272,7 @@ and holds VOUT = V + p0 + p1·(V - VCM) + p2·(V - VCM)^2 after cycle 8. The res
 
 The core run converts code 213 in the model bench, and in the agreement bench it converts 213 last, after the codes that it judges. Under mismatch each deck draws its own devices from the sample's seed, so a sample's parameters are a mix of draws: a, b1 and b2 come from one draw of the array (its two AC decks draw it alike), b from another, the offset steps, A and vq from the OTA deck's draw, p1 and p2 from the hold deck's, and the offset at code 0, q, r, r8, p0 and the reset level from the core run's. The mismatch rows of the model therefore judge parts whose blocks come from different dies. The offset at code 0 and the share, which set most of a sample's untrimmed error, each come from one deck.
 
-The model's step at a major carry is larger than the core's. The agreement bench prints the difference across the carry from 127 to 128 as `carry_step_difference_lsb`, which a row of the project's own holds within 0.1 LSB (+0.016, +0.015 and +0.015 LSB at tt, slow_cold and fast_hot in the CI run of e87da2f). A design review of commit 1118c36 found 0.041 to 0.046 LSB at the carry from 191 to 192 on the extracted core at tt and slow_cold, so expect the model to overstate the steps at the major carries by about 0.04 LSB.
+The model's step at a major carry is larger than the core's. The agreement bench prints the difference across the carry from 127 to 128 as `carry_step_difference_lsb`, which a row of the project's own holds within 0.1 LSB (+0.015, +0.014 and +0.020 LSB at tt, slow_cold and fast_hot in the CI run of a33e508). A design review of commit 1118c36 found 0.041 to 0.046 LSB at the carry from 191 to 192 on the extracted core at tt and slow_cold, so expect the model to overstate the steps at the major carries by about 0.04 LSB.
 
 ## Noise
 
@@ -270,7 +284,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 | slow_cold | 247 uV rms | 293 uV rms (0.075 LSB) |
 | fast_hot | 284 uV rms | 337 uV rms (0.086 LSB) |
 
-These figures come from `make noise` (schematic) on commit e87da2f, outside CI, and no row judges them. The model bench runs the same estimate on the extracted OTA at each corner and mismatch sample in CI, and takes it as the noise of each tester reading: 303, 276 and 327 uV rms at tt, slow_cold and fast_hot in the CI run of e87da2f.
+These figures come from `make noise` (schematic) on commit e87da2f, outside CI, and no row judges them. The model bench runs the same estimate on the extracted OTA at each corner and mismatch sample in CI, and takes it as the noise of each tester reading: 303, 276 and 327 uV rms at tt, slow_cold and fast_hot in the CI run of a33e508.
 
 ## Implementation
 
@@ -298,4 +312,4 @@ The sizes come from the GDS that `make layout` draws on the commit that this dat
 
 signoff can extract the placed core as one flat layout, but a run of the core's benches with cdac listed beside its leaf cells hands the benches only the leaves' netlists. The benches therefore simulate each drawn leaf from its own extraction, and take the core's own wiring from build/core/cdac.spice: layout/wiring.py extracts the placed core hierarchically with Magic and adds each capacitance of the top level's wires to cdac as a capacitor, with a far end in a cell or on a well or the substrate taken to VSS. On commit c3ea62b that netlist holds 482 capacitors, with 2.9 fF of wiring on X, 4.7 fF on plate B, 12.9 fF on plate A and 26.5 fF on OUT.
 
-In the CI run of e87da2f, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair, as counted in the CI run of af13e42 on the same RTL and flow settings), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.
+In the CI run of a33e508, the sequencer went through the kit's stock OpenROAD flow (`flow/flow.py`) at the slow and fast Liberty corners with a 5% derate at 10 MHz. It has 70 cells with 1361 um2 of standard-cell area (17 flip-flops, 10 clock-tree cells and 16 buffers from timing repair, as counted in the CI run of af13e42 on the same RTL and flow settings), placed in a 100 um core because the stock power ring needs one that large. The flow's own LVS step is not run, because it fails as installed.

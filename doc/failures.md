@@ -114,6 +114,8 @@ Each entry gives what failed, its cause and the fix. Runs named here are schemat
 
 **Extracted phase generator 20% slower.** With nonoverlap and levelshift taken from their extractions, the ratio-bit bench at tt took 68.8 s of CPU against 54.8 s for the schematic cells in a run beside it. The extraction had 140 devices where the schematic has 96, because each wide device is drawn as fingers. layout/reduce.py now merges their parallel fingers too, which gave 59.3 s against 62.1 s.
 
+**Swapped-RAT fault no longer caught.** In the first CI run with the drawn core, RAT0 and RAT2 swapped on cdac's subcircuit line passed the ratio-bit row, because the fault run patched cells/cdac.spice while the extracted benches take cdac from build/core/cdac.spice, which had been built before the patch. The fault now rebuilds that netlist (`build = "make core"`), and the row then read 0.31 to 0.33% against 0.05%.
+
 ## Benches
 
 **Two runs of one sample differed by 0.14 LSB on the extracted core.** The offset bench converts code 0 at offset code 0 in two transients and requires them to agree. With the extracted cells they differed by 0.54 mV, although the decks were identical up to the point that was read. The command benches' own ngspice runs did not set `num_threads=1`, so the parallel model evaluation changed results at round-off level, and the hold transient amplified that. Every command bench now sets one thread. Run outside the bench that way, the two transients held the same output to 1 uV.
