@@ -40,7 +40,6 @@ ROWS = [
     ["XSH", "XSL"],
 ]
 # Ratio-trim inverters in row 2, each in a 3.2 um slot; pin access points from the NMOS origin
-INVERTER_SHIFT = 0.0
 INVERTER_PITCH = 3.2
 INVERTER_IN = (-0.3, 2.4)
 INVERTER_OUT = (0.955, 4.2)
@@ -259,7 +258,7 @@ def draw():
     # Place the amplifier, flipped so that its pin lines face the array
     ota = core.place("ota", 39.01, 0.22, mirror=True)
     ota_pins = core.labels("ota", ota)
-    array = core.place("caparray", *ARRAY_ORIGIN)
+    core.place("caparray", *ARRAY_ORIGIN)
     ax, ay = ARRAY_ORIGIN
 
     # Join X to the amplifier's inverting input in TopMetal2, along the array's X bus
@@ -348,7 +347,7 @@ def draw():
     core.drop("Metal4", "Metal1", shield_end, ROW_ORIGINS[0][1] - 0.8, "VSS")
     # Invert the ratio-trim bits beside the reference switches
     x0, y0 = ROW_ORIGINS[1]
-    inverter_x = x0 + len(ROWS[1]) * SWITCH_PITCH + INVERTER_SHIFT
+    inverter_x = x0 + len(ROWS[1]) * SWITCH_PITCH
     for bit in range(4):
         x = inverter_x + bit * INVERTER_PITCH
         inverter(core, x, y0)
