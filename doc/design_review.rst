@@ -151,7 +151,7 @@ The plan of Inistep was reviewed before design work by reviewers who had no part
      - CI took 140.7 CPU-minutes on a slower machine against 130, every bench 30 to 55% above the README's table.
      - Serious
      - The extracted OTA and switch have their parallel fingers merged before the core's benches include them (layout/reduce.py, ``make reduced``), which cut a core run by about 30% (the ratio-bit bench at tt took 40 s against 58 s on a faster machine). The whole-DAC decks solve with KLU, which cut a core transient by 6 to 18% more. A largest time step of 10 ns was tried and dropped: two offset samples stopped with 'Timestep too small' after a trim change, the model's fit of the cycle-8 tail failed at fast_hot, and the settling figures moved with the step (Design failures, section Benches). No row, corner or sample was dropped, and CI is not gated on CPU time. The budget of 100 CPU-minutes is not met and stays in the pending list.
-     - The CPU time printed by CI: 120.5 CPU-minutes (119.1 user, 1.4 system) and 22 min 41 s on 8 cores in the CI run of e87da2f on a fresh clone with an empty HOME, and 121.9 CPU-minutes (120.5 user, 1.4 system) in that of 3ddf95a with the same figures, the worst run measured; in the first, the largest items were the model bench (1378 s, and 188 s more under the replica fault), trim (1359 s over three corners), offset (861 s), agree (843 s), settle20 (807 s) and settle (776 s). With the whole core drawn, the CI run of a33e508 took 103.4 CPU-minutes (102.1 user, 1.3 system) and 19 min 49 s, within the 120 allowed for that work.
+     - The CPU time printed by CI: 120.5 CPU-minutes (119.1 user, 1.4 system) and 22 min 41 s on 8 cores in the CI run of e87da2f on a fresh clone with an empty HOME, and 121.9 CPU-minutes (120.5 user, 1.4 system) in that of 3ddf95a with the same figures, the worst run measured; in the first, the largest items were the model bench (1378 s, and 188 s more under the replica fault), trim (1359 s over three corners), offset (861 s), agree (843 s), settle20 (807 s) and settle (776 s). With the whole core drawn, the CI run of a33e508 took 103.4 CPU-minutes (102.1 user, 1.3 system) and 19 min 49 s, and that of aadc018 110.9 CPU-minutes with the same figures, within the 120 allowed for that work.
    * - R12
      - The datasheet had lost its Results and Curves sections, while the README sent the reader there for every corner and ``make plots`` drew curves that no document showed.
      - Minor

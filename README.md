@@ -74,7 +74,7 @@ Every row is met. `signoff/pending` lists one aim of the project's own that is n
 
 ### CPU time
 
-The whole `.ci/run` took 19 min 49 s on 8 cores and 103.4 CPU-minutes (102.1 user, 1.3 system), within the 120 allowed on this machine. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
+The whole `.ci/run` took 19 min 49 s on 8 cores and 103.4 CPU-minutes (102.1 user, 1.3 system), within the 120 allowed on this machine. A second CI run, of aadc018, which only drops an unused offset from the placement script and draws the same GDS, printed the same figures in every row and took 21 min 30 s and 110.9 CPU-minutes (109.4 user, 1.4 system), the worst run measured. CI prints the CPU time of every bench run from the run folders (benches/cpu_times.py); in that run:
 
 | Bench | Runs | Core time a run | CPU a run |
 | --- | --- | --- | --- |
