@@ -31,6 +31,12 @@ LAYERS = {
 }
 UM = 1000
 
+# Finger geometry of the kit's nmosHV and pmosHV PCells, from the origin of the active area
+STRIP_PITCH = {"nmosHV": 0.83, "pmosHV": 0.78}
+STRIP_CENTRE = 0.15
+GATE_OFFSET = 0.34
+POLY_OVERHANG = 0.18
+
 
 class Drawing:
     """One top cell on the kit's grid, in um."""

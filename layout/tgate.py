@@ -2,6 +2,7 @@
 """Transmission gate layout"""
 
 import kit
+from kit import GATE_OFFSET, POLY_OVERHANG, STRIP_CENTRE, STRIP_PITCH
 
 NMOS_L = 0.45
 PMOS_L = 0.4
@@ -15,11 +16,6 @@ GATE_LINES = {"ENB_N": 2.45, "EN": 3.0, "ENB_P": 3.55}
 LINE_HALF = 0.13
 CONTACT_HALF = 0.08
 POLY_OVER_CONTACT = 0.07
-# Finger geometry of the kit's PCells, relative to the origin of the active area
-STRIP_PITCH = {"nmosHV": 0.83, "pmosHV": 0.78}
-STRIP_CENTRE = 0.15
-GATE_OFFSET = 0.34
-POLY_OVERHANG = 0.18
 LEFT, RIGHT = -0.9, 5.5
 
 drawing = kit.Drawing("tgate")

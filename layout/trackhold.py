@@ -2,14 +2,10 @@
 """Track-and-hold layout"""
 
 import kit
+from kit import GATE_OFFSET, POLY_OVERHANG, STRIP_CENTRE, STRIP_PITCH
 
 NMOS_L = 0.45
 PMOS_L = 0.4
-# Finger geometry of the kit's PCells, relative to the origin of the active area
-STRIP_PITCH = {"nmosHV": 0.83, "pmosHV": 0.78}
-STRIP_CENTRE = 0.15
-GATE_OFFSET = 0.34
-POLY_OVERHANG = 0.18
 STRIP_HALF = 0.08
 GRID = 0.005
 # A gate contact's Metal1 is widened to this on the side away from its device's nearest strip (M1.d)
