@@ -120,27 +120,43 @@ class Core:
         return found
 
     # Wires
+    @staticmethod
+    def clash(entries, position, low, high, layer, width, exempt, margin=0.0):
+        """The first wire of entries on layer within reach of one at position from low to high, unless exempt."""
+        for entry in entries:
+            other, at, other_low, other_high, other_layer = entry
+            if other_layer == layer and abs(at - position) < width + SPACE + margin and other_low < high + SPACE \
+                    and low < other_high + SPACE and not exempt(other, at):
+                return entry
+        return None
+
     def vertical(self, net, x, y1, y2, layer="Metal3", width=WIRE):
         low, high = sorted((y1, y2))
-        for other, ox, olow, ohigh, olayer in self.verticals:
-            if olayer == layer and other != net and abs(ox - x) < width + SPACE and olow < high + SPACE \
-                    and low < ohigh + SPACE and not (other == "pad" and abs(ox - x) < 0.01):
-                raise SystemExit(f"error: {net} at x {x:.2f} runs into {other} at x {ox:.2f}")
+        found = self.clash(self.verticals, x, low, high, layer, width,
+                           lambda other, at: other == net or (other == "pad" and abs(at - x) < 0.01))
+        if found:
+            raise SystemExit(f"error: {net} at x {x:.2f} runs into {found[0]} at x {found[1]:.2f}")
         self.verticals.append((net, x, low, high, layer))
         self.drawing.rect(layer, x - width / 2, low - width / 2, x + width / 2, high + width / 2)
 
     def horizontal(self, net, y, x1, x2, layer="Metal4", width=WIRE):
         low, high = sorted((x1, x2))
-        for other, oy, olow, ohigh, olayer in self.horizontals:
-            if olayer == layer and other != net and abs(oy - y) < width + SPACE and olow < high + SPACE \
-                    and low < ohigh + SPACE:
-                raise SystemExit(f"error: {net} at y {y:.2f} runs into {other} at y {oy:.2f}")
+        found = self.clash(self.horizontals, y, low, high, layer, width, lambda other, at: other == net)
+        if found:
+            raise SystemExit(f"error: {net} at y {y:.2f} runs into {found[0]} at y {found[1]:.2f}")
         self.horizontals.append((net, y, low, high, layer))
         self.drawing.rect(layer, low - width / 2, y - width / 2, high + width / 2, y + width / 2)
 
+    def riser(self, net, x, y1, y2):
+        """A Metal3 vertical from y1 to y2 with a via to Metal4 at each end."""
+        self.via("Metal3", "Metal4", x, y1)
+        self.vertical(net, x, y1, y2)
+        self.via("Metal3", "Metal4", x, y2)
+
     def free_vertical(self, x, y1, y2, step, layer="Metal3", width=WIRE, tries=200, both=False, net=None,
-                      reach=None):
-        """The nearest x from x, in steps, where a vertical from y1 to y2 meets no other net's vertical."""
+                      reach=None, reserved=()):
+        """The nearest x from x, in steps, where a vertical from y1 to y2 meets no other net's vertical, nor one
+        of the reserved verticals."""
         low, high = sorted((y1, y2))
         offsets = [step * (index // 2 + 1) * (1 if index % 2 else -1) for index in range(tries)] if both else \
             [step * index for index in range(1, tries)]
@@ -148,10 +164,10 @@ class Core:
             offsets = [offset for offset in offsets if abs(offset) <= reach]
         else:
             offsets = [offset for offset in offsets if abs(offset) >= 0.7]
+        entries = self.verticals + list(reserved)
         for candidate in [x] + [x + offset for offset in offsets]:
-            if not any(olayer == layer and abs(ox - candidate) < width + SPACE + 0.05 and olow < high + SPACE
-                       and low < ohigh + SPACE and not (other in ("pad", net) and abs(ox - x) < 0.01)
-                       for other, ox, olow, ohigh, olayer in self.verticals):
+            if not self.clash(entries, candidate, low, high, layer, width,
+                              lambda other, at: other in ("pad", net) and abs(at - x) < 0.01, margin=0.05):
                 return candidate
         raise SystemExit(f"error: no free place for a vertical from y {y1:.2f} to {y2:.2f}")
 
@@ -371,14 +387,11 @@ def draw():
     hold_box = core.load("trackhold").dbbox()
     point = hold_pins["OUT"][1]
     core.drop("Metal4", "Metal2", point.x, point.y)
+    # keep clear of the rising pins, whose verticals are drawn once the upper tracks are known
     reserved = [(net, pin[-2], pin[-1], 1e3, "Metal3") for net, pins in upper_pins.items() for pin in pins]
-    core.verticals += reserved
-    x = core.free_vertical(point.x - 0.6, point.y, track["out"], step=-0.2)
-    del core.verticals[-len(reserved):]
+    x = core.free_vertical(point.x - 0.6, point.y, track["out"], step=-0.2, reserved=reserved)
     core.horizontal("out", point.y, x, point.x)
-    core.via("Metal3", "Metal4", x, point.y)
-    core.vertical("out", x, point.y, track["out"])
-    core.via("Metal3", "Metal4", x, track["out"])
+    core.riser("out", x, point.y, track["out"])
     core.horizontal("out", track["out"], x, max(lower_pins["out"]))
     above = {}
     for name in ("P2", "P2B", "TRKL"):
@@ -433,13 +446,9 @@ def draw():
         x_left = LOGIC_X - 0.6 - index * TRUNK_PITCH
         target = phase_pins[name][1]
         core.horizontal(net, point.y, point.x, x_out)
-        core.via("Metal3", "Metal4", x_out, point.y)
-        core.vertical(net, x_out, point.y, middle)
-        core.via("Metal3", "Metal4", x_out, middle)
+        core.riser(net, x_out, point.y, middle)
         core.horizontal(net, middle, x_left, x_out)
-        core.via("Metal3", "Metal4", x_left, middle)
-        core.vertical(net, x_left, middle, target.y)
-        core.via("Metal3", "Metal4", x_left, target.y)
+        core.riser(net, x_left, middle, target.y)
         core.drop("Metal4", "Metal2", target.x, target.y)
         core.horizontal(net, target.y, x_left, target.x)
         core.label("Metal4", net, x_left, target.y)
@@ -480,9 +489,7 @@ def draw():
         for pin_x, pin_y, start in pins:
             x = core.free_vertical(start, pin_y, upper[net], step=0.2)
             core.horizontal(net, pin_y, pin_x, x)
-            core.via("Metal3", "Metal4", x, pin_y)
-            core.vertical(net, x, pin_y, upper[net])
-            core.via("Metal3", "Metal4", x, upper[net])
+            core.riser(net, x, pin_y, upper[net])
             upper_pins[net].append((x, pin_y))
     for net, y in upper.items():
         xs = [x for x, _ in upper_pins.get(net, [])]
