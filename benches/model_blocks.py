@@ -112,6 +112,11 @@ def run_include():
     return [f".include {dac.environment('HEADER')}", f".include {dac.environment('NETLIST')}"]
 
 
+def array_includes():
+    """Includes of the array decks: the corner and sample in force, and the core's wiring on the array's nets."""
+    return {"run.inc": run_include(), "wires.inc": wire_loads(WIRED_NETS)}
+
+
 # Capacitor array in its phase-2 wiring
 
 def array_parameters(folder):
@@ -121,7 +126,7 @@ def array_parameters(folder):
     print(f"array: AC in {folder}", file=sys.stderr, flush=True)
     caps = caparray_bench.grouped(caparray_bench.read_capacitances(
         dac.simulate(folder, "array.sp", caparray_bench.deck(header, netlist))))
-    network = printed(run_deck(folder, "network", {"run.inc": run_include(), "wires.inc": wire_loads(WIRED_NETS)}), ["cap_x", "cap_share"])
+    network = printed(run_deck(folder, "network", array_includes()), ["cap_x", "cap_share"])
 
     # split the phase-2 capacitances
     c1 = caps["c1"]
@@ -153,7 +158,7 @@ def plate_parameters(folder):
     capacitance, with the part that couples plate B to X, carries the offset into the share. So the
     converter moves cb = C_B/(C1+C2) more per volt of offset than the share of C1 alone gives."""
     print(f"plate: AC of plate B in {folder}", file=sys.stderr, flush=True)
-    found = printed(run_deck(folder, "plate", {"run.inc": run_include(), "wires.inc": wire_loads(WIRED_NETS)}), ["cap_b", "cap_bo"])
+    found = printed(run_deck(folder, "plate", array_includes()), ["cap_b", "cap_bo"])
     c_b = found["cap_b"] - found["cap_bo"]
     if not 0 < c_b < found["cap_bo"]:
         raise dac.BenchError(f"plate B reads {found['cap_b'] * 1e15:.2f} fF in all and {found['cap_bo'] * 1e15:.2f} fF "
